@@ -1,0 +1,94 @@
+# Recovery time of the outputs after both were started at a rail
+
+source [file join [file dirname [info script]] wave.tcl]
+
+set cm_band 0.015
+set dm_band 0.020
+set never 1000
+
+proc fail {message} {
+    puts stderr "latch_post: $message"
+    exit 1
+}
+
+# Time where the error leaves its band for the last time, as a fraction of
+# the step from the last violating sample to the next one (linear in between).
+proc band_exit {before after band} {
+    if {abs($before) <= $band} {
+        return 0.0
+    }
+    set sign [expr {$before > 0 ? 1.0 : -1.0}]
+    return [expr {(abs($before) - $band) / (abs($before) - $sign * $after)}]
+}
+
+proc settle_ns {wave vref} {
+    global cm_band dm_band never
+    set times [dict get $wave time]
+
+    foreach p [dict get $wave v(outp)] n [dict get $wave v(outn)] {
+        lappend cm_error [expr {($p + $n) / 2.0 - $vref}]
+        lappend dm_error [expr {$p - $n}]
+    }
+
+    # last sample outside either band
+    set last [expr {[llength $times] - 1}]
+    set index $last
+    while {$index >= 0
+            && abs([lindex $cm_error $index]) <= $cm_band
+            && abs([lindex $dm_error $index]) <= $dm_band} {
+        incr index -1
+    }
+    if {$index == $last} {
+        return $never
+    }
+
+    if {$index < 0} {
+        set settled [lindex $times 0]
+    } else {
+        set next [expr {$index + 1}]
+        set fraction [expr {max(
+            [band_exit [lindex $cm_error $index] [lindex $cm_error $next] $cm_band],
+            [band_exit [lindex $dm_error $index] [lindex $dm_error $next] $dm_band])}]
+        set start [lindex $times $index]
+        set settled [expr {$start + $fraction * ([lindex $times $next] - $start)}]
+    }
+
+    # must hold over the last quarter of the window
+    set first [lindex $times 0]
+    if {$settled > $first + 0.75 * ([lindex $times end] - $first)} {
+        return $never
+    }
+    return [expr {$settled * 1e9}]
+}
+
+# arguments
+switch [llength $argv] {
+    0 {
+        foreach name {SIGNOFF_DIR SIGNOFF_VREF} {
+            if {![info exists env($name)]} {
+                fail "$name is not set (usage: tclsh benches/latch_post.tcl \[VREF FILE_VDD FILE_GND\])"
+            }
+        }
+        set vref $env(SIGNOFF_VREF)
+        set vdd_file [file join $env(SIGNOFF_DIR) latch_vdd.txt]
+        set gnd_file [file join $env(SIGNOFF_DIR) latch_gnd.txt]
+    }
+    3 {
+        lassign $argv vref vdd_file gnd_file
+    }
+    default {
+        fail "usage: tclsh benches/latch_post.tcl \[VREF FILE_VDD FILE_GND\]"
+    }
+}
+if {![wave::is_number $vref] || $vref <= 0} {
+    fail "bad reference voltage \"$vref\""
+}
+
+if {[catch {
+    set from_vdd [settle_ns [wave::load $vdd_file] $vref]
+    set from_gnd [settle_ns [wave::load $gnd_file] $vref]
+} message]} {
+    fail $message
+}
+puts "from_vdd_ns = [wave::decimal $from_vdd 2]"
+puts "from_gnd_ns = [wave::decimal $from_gnd 2]"

@@ -1,4 +1,14 @@
 # Recovery time of the outputs after both were started at a rail
+#
+#   tclsh benches/latch_post.tcl                      (SIGNOFF_DIR, SIGNOFF_VREF)
+#   tclsh benches/latch_post.tcl VREF FILE_VDD FILE_GND
+#
+# Each file is a transient that starts with both outputs at one rail. The
+# figure is the time in ns after which the output CM stays within 15 mV of
+# VREF and Vod within 20 mV up to the end of the file, or 1000 if that point
+# lies in the last quarter of the window or the last sample is outside the
+# bands. Prints "from_vdd_ns = N" and "from_gnd_ns = N"; on any bad input it
+# prints a message to stderr and exits 1 without a figure.
 
 source [file join [file dirname [info script]] wave.tcl]
 
@@ -80,11 +90,8 @@ switch [llength $argv] {
         fail "usage: tclsh benches/latch_post.tcl \[VREF FILE_VDD FILE_GND\]"
     }
 }
-if {![wave::is_number $vref] || $vref <= 0} {
-    fail "bad reference voltage \"$vref\""
-}
-
 if {[catch {
+    set vref [wave::positive $vref "reference voltage"]
     set from_vdd [settle_ns [wave::load $vdd_file] $vref]
     set from_gnd [settle_ns [wave::load $gnd_file] $vref]
 } message]} {

@@ -12,13 +12,41 @@ proc wave::is_number {text} {
     return [regexp $number_pattern $text]
 }
 
+# The value of one unit in the last printed digit of a number as written,
+# e.g. 1e-15 for "9.99000000e-07" and 0.01 for "0.25". A zero in exponent
+# form ("0.00000000e+00", as printf %e writes it) is exact: resolution 0.
+proc wave::resolution {text} {
+    variable number_pattern
+    if {![regexp $number_pattern $text -> mantissa exponent]} {
+        error "not a number: \"$text\""
+    }
+    if {$exponent ne "" && [regexp {^[0.]*$} $mantissa]} {
+        return 0.0
+    }
+    set exponent [expr {$exponent eq "" ? 0 : [scan [string range $exponent 1 end] %d]}]
+    set point [string first . $mantissa]
+    set fraction [expr {$point < 0 ? 0 : [string length $mantissa] - $point - 1}]
+    return [expr {10.0 ** ($exponent - $fraction)}]
+}
+
+# Fixed-point text of a value with at most $digits decimals, trailing zeros
+# dropped: 37.5, 1000, 0 (never "-0").
 proc wave::decimal {value digits} {
-    return [string trimright [string trimright [format %.${digits}f $value] 0] .]
+    set text [format %.${digits}f $value]
+    if {[string first . $text] >= 0} {
+        set text [string trimright [string trimright $text 0] .]
+    }
+    if {$text eq "-0"} {
+        set text 0
+    }
+    return $text
 }
 
 # Returns a dict with the key "time" and one key per column name (lower case).
 # Any line that does not parse raises an error that names the file and line.
-proc wave::load {path {required {v(outp) v(outn)}}} {
+# If resolution_var is given, it receives a dict of the coarsest printed
+# resolution of each column (see wave::resolution).
+proc wave::load {path {required {v(outp) v(outn)}} {resolution_var ""}} {
     variable min_rows
 
     if {![file isfile $path]} {
@@ -37,12 +65,23 @@ proc wave::load {path {required {v(outp) v(outn)}}} {
     if {[lindex $names 0] ne "time"} {
         error "$path: line 1: missing header, expected column names starting with time"
     }
+    set seen {}
+    foreach name $names {
+        if {$name in $seen} {
+            error "$path: line 1: column $name appears twice (written without wr_singlescale?)"
+        }
+        lappend seen $name
+    }
     foreach name $required {
         if {$name ni $names} {
             error "$path: line 1: missing column $name"
         }
     }
     set width [llength $names]
+    for {set column 0} {$column < $width} {incr column} {
+        set data($column) {}
+        set coarsest($column) 0.0
+    }
 
     # rows
     set line_number 1
@@ -58,6 +97,7 @@ proc wave::load {path {required {v(outp) v(outn)}}} {
                 error "$path: line $line_number: non-numeric field \"$field\""
             }
             lappend data($column) $value
+            set coarsest($column) [expr {max($coarsest($column), [resolution $field])}]
             incr column
         }
         if {$line_number > 2 && [lindex $data(0) end] <= [lindex $data(0) end-1]} {
@@ -70,10 +110,26 @@ proc wave::load {path {required {v(outp) v(outn)}}} {
     }
 
     set result [dict create]
+    set resolutions [dict create]
     set column 0
     foreach name $names {
         dict set result $name $data($column)
+        dict set resolutions $name $coarsest($column)
         incr column
     }
+    if {$resolution_var ne ""} {
+        upvar 1 $resolution_var resolution_out
+        set resolution_out $resolutions
+    }
     return $result
+}
+
+# Parses a positive plain decimal number given on the command line or in the
+# environment; raises an error naming what it is otherwise.
+proc wave::positive {text what} {
+    set text [string trim $text]
+    if {![is_number $text] || [scan $text %g value] != 1 || !($value > 0) || $value > 1e300} {
+        error "bad $what \"$text\", expected a positive number"
+    }
+    return $value
 }

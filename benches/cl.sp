@@ -1,0 +1,36 @@
+* tahr-fda closed-loop gain and bandwidth
+.include ../ip/tahr_fda_core.spice
+.include ../ip/tahr_fda.spice
+
+vdd vdd 0 {vdd}
+ibias vdd ibias 20u
+vref vref 0 {vref}
+
+* source, differential AC of 1 V
+vsp sp 0 dc {vicm} ac 0.5
+vsn sn 0 dc {vicm} ac 0.5 180
+rsp sp gp {rsrc}
+rsn sn gn {rsrc}
+
+xdut gp gn outp outn vref ibias vdd 0 tahr_fda
+clp outp 0 {cload}
+cln outn 0 {cload}
+
+* start the operating point in the linear state
+.nodeset v(outp)={vref} v(outn)={vref} v(xdut.inp)=0.7 v(xdut.inn)=0.7 v(xdut.xcore.x1p)={vdd-0.55}
++ v(xdut.xcore.x1n)={vdd-0.55} v(xdut.xcore.pa)={vdd-0.55} v(xdut.xcore.pcm)={vdd-0.55}
+
+.control
+set num_threads=1
+op
+let vocm_mv = ((v(outp) + v(outn)) / 2 - {vref}) * 1000
+print vocm_mv
+ac dec 50 100k 2g
+let dout = v(outp) - v(outn)
+meas ac gain_db find vdb(dout) at=1e6
+let edge = gain_db - 3
+meas ac bw when vdb(dout)=edge fall=1
+let bw_mhz = bw / 1e6
+print gain_db bw_mhz
+.endc
+.end

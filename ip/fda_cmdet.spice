@@ -1,0 +1,10 @@
+* tahr-fda common-mode detector
+
+.subckt fda_cmdet senp senn cms vss
+
+xrp senp cms vss rppd w=0.5u l=98.2u b=0    ; 50 kOhm, 49 um2 for 0.2 % matching
+xrn senn cms vss rppd w=0.5u l=98.2u b=0
+xcp senp cms cap_cmim w=8.2u l=8.2u          ; 100 fF, zero near 30 MHz
+xcn senn cms cap_cmim w=8.2u l=8.2u
+
+.ends fda_cmdet

@@ -1,0 +1,23 @@
+* tahr-fda second stage
+
+.subckt fda_stage2 x1p x1n outp outn pcm nb vdd vss
+
+* common source
+xm2p outp x1p vdd vdd sg13_lv_pmos w=320u l=0.4u ng=32     ; 530 uA near weak inversion for gm2, VSG under 0.55 V so that the stage-1 cascode fits
+xm2n outn x1n vdd vdd sg13_lv_pmos w=320u l=0.4u ng=32
+
+* sinks
+xmsp outp nb vss vss sg13_lv_nmos w=480u l=2u ng=120       ; 600 uA, an exact nb mirror, L = 2 um for output resistance
+xmsn outn nb vss vss sg13_lv_nmos w=480u l=2u ng=120
+
+* path B
+xmbp outp pcm vdd vdd sg13_lv_pmos w=18u l=0.3u ng=2       ; 70 uA, 1:1 copy of MPB
+xmbn outn pcm vdd vdd sg13_lv_pmos w=18u l=0.3u ng=2
+
+* Miller compensation
+xccp x1p zp cap_cmim w=25.8u l=25.8u                        ; 1 pF, DM crossover gm1/(2 pi Cc)/3
+xccn x1n zn cap_cmim w=25.8u l=25.8u
+xrzp zp outp vss rppd w=2u l=1.2u b=0                       ; 160 Ohm, near 1/gm2
+xrzn zn outn vss rppd w=2u l=1.2u b=0
+
+.ends fda_stage2

@@ -1,0 +1,10 @@
+* tahr-fda feedback network
+
+.subckt tahr_fda_fb gp gn inp inn outp outn vss
+
+xrgp gp inp vss rppd w=13u l=97.4u b=0     ; 1.95 kOhm, 1,270 um2 for the CMRR ratio match
+xrgn gn inn vss rppd w=13u l=97.4u b=0
+xrfp inp outn vss rppd w=9u l=138.4u b=0   ; 4 kOhm, 1,250 um2
+xrfn inn outp vss rppd w=9u l=138.4u b=0
+
+.ends tahr_fda_fb

@@ -1,0 +1,440 @@
+# Tests of the measurement scripts benches/latch_post.tcl and
+# benches/thd_post.tcl, run as subprocesses on the waveforms in tests/cases/
+# (written by tests/cases/make_cases.tcl).
+#
+#   tclsh tests/measure_test.tcl        (from the project root)
+#
+# Prints "ok NAME" or "FAIL NAME: why" per case, "miss NAME" for a failing
+# case listed in tests/known_misses.txt, then "measure: N passed, M failed".
+# Exits 1 if a case that is not a listed miss fails, or a listed miss passes.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set latch_script [file join $root benches latch_post.tcl]
+set thd_script [file join $root benches thd_post.tcl]
+set tclsh [info nameofexecutable]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure_test.[pid]]
+
+# ---- running a script -------------------------------------------------------
+
+# Runs tclsh with the arguments, with env entries set (name value ...) and
+# unset (names in unset). Returns a dict: code, stdout, stderr.
+proc run {arguments {set_env {}} {unset_env {}}} {
+    global tclsh scratch env
+    set saved [array get env]
+    foreach {name value} $set_env {
+        set env($name) $value
+    }
+    foreach name $unset_env {
+        unset -nocomplain env($name)
+    }
+    set output_file [file join $scratch stdout.txt]
+    set error_file [file join $scratch stderr.txt]
+    set code 0
+    set failure ""
+    if {[catch {exec $tclsh {*}$arguments > $output_file 2> $error_file} message options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] eq "CHILDSTATUS"} {
+            set code [lindex $status 2]
+        } else {
+            set code -1
+            set failure "could not run tclsh: $message"
+        }
+    }
+    # put the environment back one name at a time ("array unset env" would
+    # cut the array off from the process environment)
+    foreach name [array names env] {
+        if {![dict exists $saved $name]} {
+            unset env($name)
+        }
+    }
+    foreach {name value} $saved {
+        set env($name) $value
+    }
+    set result [dict create code $code]
+    foreach {key path} [list stdout $output_file stderr $error_file] {
+        set text ""
+        if {[file exists $path]} {
+            set channel [open $path r]
+            set text [read $channel]
+            close $channel
+            file delete $path
+        }
+        dict set result $key $text
+    }
+    dict set result stderr [string trim "[dict get $result stderr] $failure"]
+    return $result
+}
+
+proc case_file {name} {
+    global cases
+    return [file join $cases $name]
+}
+
+# Figures printed as "name = number", in the given order and nothing else.
+# Returns a dict name -> number, or raises an error saying what is wrong.
+proc figures {result names} {
+    if {[dict get $result code] != 0} {
+        error "exit [dict get $result code]: [dict get $result stderr]"
+    }
+    set lines [split [string trimright [dict get $result stdout] \n] \n]
+    if {[llength $lines] != [llength $names]} {
+        error "printed [llength $lines] lines, expected [llength $names]: [dict get $result stdout]"
+    }
+    set values [dict create]
+    foreach line $lines name $names {
+        if {![regexp {^(\S+) = (-?[0-9]+(\.[0-9]+)?)$} $line -> printed value]
+                || $printed ne $name} {
+            error "line \"$line\", expected \"$name = NUMBER\""
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Raises an error unless the value is within tolerance of the expected one.
+proc near {what value expected tolerance} {
+    if {abs($value - $expected) > $tolerance} {
+        error [format "%s = %s, expected %.6g +- %g" $what $value $expected $tolerance]
+    }
+}
+
+# ---- cases -----------------------------------------------------------------
+
+# Each case is a name and a script that raises an error saying why it fails.
+set case_names {}
+proc case {name body} {
+    global case_names case_body
+    if {[info exists case_body($name)]} {
+        error "case $name defined twice"
+    }
+    lappend case_names $name
+    set case_body($name) $body
+}
+
+# The script must exit non-zero, print no figure and say why on stderr
+# (matching pattern, case-insensitive).
+proc expect_failure {result pattern} {
+    if {[dict get $result code] == 0} {
+        error "exit 0, expected a failure; printed: [dict get $result stdout]"
+    }
+    if {[string trim [dict get $result stdout]] ne ""} {
+        error "printed a figure on failure: [dict get $result stdout]"
+    }
+    if {![regexp -nocase -- $pattern [dict get $result stderr]]} {
+        error "stderr \"[dict get $result stderr]\" does not match \"$pattern\""
+    }
+}
+
+proc latch {vdd gnd {vref 0.6}} {
+    global latch_script
+    return [run [list $latch_script $vref [case_file $vdd] [case_file $gnd]]]
+}
+
+proc latch_figures {vdd gnd} {
+    return [figures [latch $vdd $gnd] {from_vdd_ns from_gnd_ns}]
+}
+
+proc thd {file {freq 10e6}} {
+    global thd_script
+    return [run [list $thd_script $freq [case_file $file]]]
+}
+
+proc thd_figures {file {freq 10e6}} {
+    return [figures [thd $file $freq] {thd_dbc vod_pp_mv}]
+}
+
+# analytic settling times of the latch cases (see make_cases.tcl), ns
+set tau20_ns [expr {20.0 * log(0.6 / 0.015)}]
+set tau30_ns [expr {30.0 * log(0.6 / 0.015)}]
+set dm_slow_ns [expr {40.0 * log(0.3 / 0.020)}]
+# THD of the known case: H2 -60 dBc, H3 -55 dBc
+set known_thd [expr {10.0 * log10(10.0 ** -6.0 + 10.0 ** -5.5)}]
+
+# -- latch
+
+case latch_exponential {
+    set values [latch_figures latch_vdd_tau20.txt latch_gnd_tau30.txt]
+    near from_vdd_ns [dict get $values from_vdd_ns] $tau20_ns 1.0
+    near from_gnd_ns [dict get $values from_gnd_ns] $tau30_ns 1.0
+}
+
+case latch_dm_band_decides {
+    # CM is in its band at 36.9 ns, Vod only at 108.3 ns
+    set values [latch_figures latch_vdd_dm_slow.txt latch_gnd_tau30.txt]
+    near from_vdd_ns [dict get $values from_vdd_ns] $dm_slow_ns 1.0
+}
+
+case latch_cm_is_the_mean {
+    # an 18 mV output offset is inside the DM band and cancels in the CM
+    set values [latch_figures latch_vdd_offset.txt latch_gnd_tau30.txt]
+    near from_vdd_ns [dict get $values from_vdd_ns] $tau20_ns 1.0
+}
+
+case latch_late_but_in_window {
+    set values [latch_figures latch_vdd_tau20.txt latch_gnd_late.txt]
+    near from_gnd_ns [dict get $values from_gnd_ns] 700.0 1.0
+}
+
+case latch_never_settles_drift {
+    set values [latch_figures latch_vdd_drift.txt latch_gnd_tau30.txt]
+    near from_vdd_ns [dict get $values from_vdd_ns] 1000 0
+    near from_gnd_ns [dict get $values from_gnd_ns] $tau30_ns 1.0
+}
+
+case latch_never_settles_ringing {
+    set values [latch_figures latch_vdd_tau20.txt latch_gnd_ringing.txt]
+    near from_gnd_ns [dict get $values from_gnd_ns] 1000 0
+}
+
+case latch_stuck_at_opposite_rails {
+    set values [latch_figures latch_stuck.txt latch_stuck.txt]
+    near from_vdd_ns [dict get $values from_vdd_ns] 1000 0
+    near from_gnd_ns [dict get $values from_gnd_ns] 1000 0
+}
+
+case latch_settled_from_start {
+    set values [latch_figures latch_at_vref.txt latch_at_vref.txt]
+    near from_vdd_ns [dict get $values from_vdd_ns] 0 0
+    near from_gnd_ns [dict get $values from_gnd_ns] 0 0
+}
+
+case latch_files_in_order {
+    set values [latch_figures latch_vdd_tau20.txt latch_gnd_tau30.txt]
+    near from_vdd_ns [dict get $values from_vdd_ns] $tau20_ns 1.0
+    near from_gnd_ns [dict get $values from_gnd_ns] $tau30_ns 1.0
+}
+
+case latch_files_swapped {
+    set values [latch_figures latch_gnd_tau30.txt latch_vdd_tau20.txt]
+    near from_vdd_ns [dict get $values from_vdd_ns] $tau30_ns 1.0
+    near from_gnd_ns [dict get $values from_gnd_ns] $tau20_ns 1.0
+}
+
+case latch_from_environment {
+    set values [figures [run [list $latch_script] [list SIGNOFF_DIR $cases SIGNOFF_VREF 0.6]] \
+            {from_vdd_ns from_gnd_ns}]
+    near from_vdd_ns [dict get $values from_vdd_ns] $tau20_ns 1.0
+    near from_gnd_ns [dict get $values from_gnd_ns] $tau30_ns 1.0
+}
+
+case latch_vref_follows_argument {
+    # against VREF 0.59 the tau 20 ns CM error tends to 10 mV: it enters the
+    # 15 mV band when 0.6 exp(-t/tau) = 5 mV, at 20 ln 120 ns
+    set values [figures [latch latch_vdd_tau20.txt latch_gnd_tau30.txt 0.59] {from_vdd_ns from_gnd_ns}]
+    near from_vdd_ns [dict get $values from_vdd_ns] [expr {20.0 * log(0.6 / 0.005)}] 1.0
+}
+
+case latch_environment_missing {
+    expect_failure [run [list $latch_script] [list SIGNOFF_DIR $cases] {SIGNOFF_VREF}] SIGNOFF_VREF
+}
+
+case latch_bad_vref {
+    expect_failure [latch latch_vdd_tau20.txt latch_gnd_tau30.txt 0.6V] "reference voltage"
+}
+
+case latch_wrong_argument_count {
+    expect_failure [run [list $latch_script 0.6 [case_file latch_vdd_tau20.txt]]] usage
+}
+
+case latch_missing_file {
+    expect_failure [latch latch_vdd_tau20.txt no_such_file.txt] "no such file"
+}
+
+case latch_missing_vdd_file {
+    expect_failure [latch no_such_file.txt latch_gnd_tau30.txt] "no such file"
+}
+
+case latch_garbled_line {
+    expect_failure [latch latch_garbled.txt latch_gnd_tau30.txt] "line 102: non-numeric"
+}
+
+case latch_nan_field {
+    expect_failure [latch latch_vdd_tau20.txt latch_nan.txt] "line 102: non-numeric"
+}
+
+case latch_missing_outn {
+    expect_failure [latch latch_no_outn.txt latch_gnd_tau30.txt] {missing column v\(outn\)}
+}
+
+case latch_field_count {
+    expect_failure [latch latch_field_count.txt latch_gnd_tau30.txt] "line 102: 2 fields"
+}
+
+case latch_time_backwards {
+    expect_failure [latch latch_time_backwards.txt latch_gnd_tau30.txt] "line 102: time"
+}
+
+case latch_too_short {
+    expect_failure [latch latch_short.txt latch_gnd_tau30.txt] "5 rows"
+}
+
+case latch_no_header {
+    expect_failure [latch latch_no_header.txt latch_gnd_tau30.txt] "missing header"
+}
+
+case latch_no_singlescale {
+    expect_failure [latch latch_no_singlescale.txt latch_gnd_tau30.txt] "appears twice"
+}
+
+case latch_empty_file {
+    expect_failure [latch latch_vdd_tau20.txt latch_empty.txt] "empty"
+}
+
+# -- thd
+
+case thd_known_harmonics {
+    set values [thd_figures thd_known.txt]
+    near thd_dbc [dict get $values thd_dbc] $known_thd 0.1
+    near vod_pp_mv [dict get $values vod_pp_mv] 800.0 0.8
+}
+
+case thd_outputs_swapped {
+    set straight [thd_figures thd_known.txt]
+    set swapped [thd_figures thd_swapped.txt]
+    near thd_dbc [dict get $swapped thd_dbc] [dict get $straight thd_dbc] 0
+    near vod_pp_mv [dict get $swapped vod_pp_mv] [dict get $straight vod_pp_mv] 0
+    near thd_dbc [dict get $swapped thd_dbc] $known_thd 0.1
+}
+
+case thd_pure_sine {
+    set values [thd_figures thd_pure.txt]
+    if {[dict get $values thd_dbc] >= -100} {
+        error "thd_dbc = [dict get $values thd_dbc], expected below -100"
+    }
+    near vod_pp_mv [dict get $values vod_pp_mv] 800.0 0.8
+}
+
+case thd_ninth_harmonic {
+    set values [thd_figures thd_h9.txt]
+    near thd_dbc [dict get $values thd_dbc] -50.0 0.1
+}
+
+case thd_window_off_sample {
+    set values [thd_figures thd_odd_step.txt]
+    near thd_dbc [dict get $values thd_dbc] $known_thd 0.1
+    near vod_pp_mv [dict get $values vod_pp_mv] 800.0 0.8
+}
+
+case thd_three_periods_at_5mhz {
+    set values [thd_figures thd_5mhz.txt 5e6]
+    near thd_dbc [dict get $values thd_dbc] -52.0 0.1
+    near vod_pp_mv [dict get $values vod_pp_mv] 600.0 0.6
+}
+
+case thd_from_environment {
+    set values [figures [run [list $thd_script 10e6] [list SIGNOFF_DIR $cases]] {thd_dbc vod_pp_mv}]
+    near thd_dbc [dict get $values thd_dbc] $known_thd 0.1
+}
+
+case thd_environment_missing {
+    expect_failure [run [list $thd_script 10e6] {} {SIGNOFF_DIR}] SIGNOFF_DIR
+}
+
+case thd_printed_decimals {
+    set result [thd thd_known.txt]
+    set lines [split [string trim [dict get $result stdout]] \n]
+    if {![regexp {^thd_dbc = -?[0-9]+\.[0-9]{2}$} [lindex $lines 0]]
+            || ![regexp {^vod_pp_mv = [0-9]+\.[0-9]$} [lindex $lines 1]]} {
+        error "printed \"[join $lines {", "}]\", expected 2 and 1 decimals"
+    }
+}
+
+case thd_too_few_periods {
+    expect_failure [thd thd_few_periods.txt] "periods"
+}
+
+case thd_too_few_samples {
+    expect_failure [thd thd_few_samples.txt] "samples per period"
+}
+
+case thd_nonuniform_step {
+    expect_failure [thd thd_nonuniform.txt] "not uniform"
+}
+
+case thd_drifting_step {
+    expect_failure [thd thd_step_drift.txt] "not uniform"
+}
+
+case thd_no_signal {
+    expect_failure [thd thd_flat.txt] "no signal"
+}
+
+case thd_missing_file {
+    expect_failure [thd no_such_file.txt] "no such file"
+}
+
+case thd_garbled_field {
+    expect_failure [thd thd_garbled.txt] "line 302: non-numeric"
+}
+
+case thd_missing_outn {
+    expect_failure [thd thd_no_outn.txt] {missing column v\(outn\)}
+}
+
+case thd_bad_frequency {
+    expect_failure [thd thd_known.txt 10MHz] "frequency"
+}
+
+case thd_wrong_argument_count {
+    expect_failure [run [list $thd_script]] usage
+}
+
+# Runs a case script in its own scope, with the common settings at hand.
+proc run_case {body} {
+    global cases latch_script thd_script tau20_ns tau30_ns dm_slow_ns known_thd
+    eval $body
+}
+
+# ---- known misses -----------------------------------------------------------
+
+proc known_misses {} {
+    global root
+    set path [file join $root tests known_misses.txt]
+    set names {}
+    if {![file exists $path]} {
+        return $names
+    }
+    set channel [open $path r]
+    foreach line [split [read $channel] \n] {
+        set name [string trim [regsub {#.*} $line ""]]
+        if {$name ne ""} {
+            lappend names $name
+        }
+    }
+    close $channel
+    return $names
+}
+
+# ---- main ------------------------------------------------------------------
+
+file mkdir $scratch
+set misses [known_misses]
+set passed 0
+set failed 0
+foreach name $misses {
+    if {$name ni $case_names} {
+        puts "FAIL $name: listed in tests/known_misses.txt but there is no such case"
+        incr failed
+    }
+}
+foreach name $case_names {
+    set broken [catch {run_case $case_body($name)} why]
+    if {$name in $misses} {
+        if {$broken} {
+            puts "miss $name"
+        } else {
+            puts "FAIL $name: passes but is listed in tests/known_misses.txt"
+            incr failed
+        }
+    } elseif {$broken} {
+        puts "FAIL $name: $why"
+        incr failed
+    } else {
+        puts "ok $name"
+        incr passed
+    }
+}
+file delete -force $scratch
+puts "measure: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -6,9 +6,15 @@
 xm2p outp x1p vdd vdd sg13_lv_pmos w=320u l=0.4u ng=32     ; 530 uA near weak inversion for gm2, VSG under 0.55 V so that the stage-1 cascode fits
 xm2n outn x1n vdd vdd sg13_lv_pmos w=320u l=0.4u ng=32
 
-* sinks
-xmsp outp nb vss vss sg13_lv_nmos w=480u l=2u ng=120       ; 600 uA, an exact nb mirror, L = 2 um for output resistance
-xmsn outn nb vss vss sg13_lv_nmos w=480u l=2u ng=120
+* cascoded sinks
+* The cascode gate comes from a resistor-fed diode in this block. Its bias only has to keep
+* the sinks out of triode, so it need not track nb.
+xmsp sp nb vss vss sg13_lv_nmos w=480u l=2u ng=120         ; 600 uA, an exact nb mirror
+xmsn sn nb vss vss sg13_lv_nmos w=480u l=2u ng=120
+xmscp outp ncs sp vss sg13_lv_nmos w=60u l=0.3u ng=12      ; sink held cascoded down to an output of about 0.36 V
+xmscn outn ncs sn vss sg13_lv_nmos w=60u l=0.3u ng=12
+xrcs vdd ncs vss rppd w=0.5u l=57.7u b=0                   ; 30 kOhm, about 20 uA
+xmcs ncs ncs vss vss sg13_lv_nmos w=1u l=1.5u ng=1         ; VGS near 0.6 V, one sink VDS above the cascode's
 
 * path B
 xmbp outp pcm vdd vdd sg13_lv_pmos w=18u l=0.3u ng=2       ; 70 uA, 1:1 copy of MPB

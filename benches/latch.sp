@@ -1,0 +1,38 @@
+* tahr-fda recovery from both rails
+.include ../ip/tahr_fda_core.spice
+.include ../ip/tahr_fda.spice
+
+.param start = {vdd}
+
+vdd vdd 0 {vdd}
+ibias vdd ibias 20u
+vref vref 0 {vref}
+
+* quiet source at the input common mode
+vsp sp 0 {vicm}
+vsn sn 0 {vicm}
+rsp sp gp {rsrc}
+rsn sn gn {rsrc}
+
+xdut gp gn outp outn vref ibias vdd 0 tahr_fda
+clp outp 0 {cload}
+cln outn 0 {cload}
+
+* both outputs held at one rail for the operating point, then released
+.ic v(outp)={start} v(outn)={start}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+tran 0.5n 1u
+wrdata latch_vdd.txt v(outp) v(outn)
+
+alterparam start = 0
+reset
+tran 0.5n 1u
+wrdata latch_gnd.txt v(outp) v(outn)
+.endc
+.end

@@ -1,52 +1,57 @@
-* tahr-fda DM and CM loop gain
+* tahr-fda differential and common-mode loop gain
 .include ../ip/tahr_fda_core.spice
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 20u
 vref vref 0 {vref}
 
-* source and network on the load side
+* source and network on the load side of the break
 vsp sp 0 {vicm}
 vsn sn 0 {vicm}
 rsp sp gp {rsrc}
 rsn sn gn {rsrc}
 xfb gp gn inp inn outp outn 0 tahr_fda_fb
 
-* amplifier drives outp_a and outn_a, the CM detector senses the load side
+* amplifier drives outp_a and outn_a, the detector senses the load side
 xdut inp inn outp_a outn_a outp outn vref ibias vdd 0 tahr_fda_core
 clp outp_a 0 {cload}
 cln outn_a 0 {cload}
 
-* Tian probes at both outputs
+* injection at both outputs
 vip outp outp_a dc 0 ac 0
 vin outn outn_a dc 0 ac 0
 iip 0 outp dc 0 ac 0
 iin 0 outn dc 0 ac 0
 
-* start the operating point in the linear state
-.nodeset v(outp)={vref} v(outn)={vref} v(inp)=0.7 v(inn)=0.7 v(xdut.x1p)={vdd-0.55} v(xdut.x1n)={vdd-0.55}
-+ v(xdut.pa)={vdd-0.55} v(xdut.pcm)={vdd-0.55}
+* operating point guess
+* Newton from zero fails at the cold corners and the transient-op fallback is off,
+* so the bias and the linear state are given as a start.
+.nodeset v(outp)={vref} v(outn)={vref} v(outp_a)={vref} v(outn_a)={vref} v(inp)=0.7 v(inn)=0.7
++ v(xdut.x1p)={vdd-0.55} v(xdut.x1n)={vdd-0.55} v(xdut.pa)={vdd-0.55} v(xdut.pcm)={vdd-0.55}
++ v(ibias)=0.35 v(xdut.nb)=0.35 v(xdut.ncas)=0.75 v(xdut.pb)={vdd-0.55} v(xdut.pcas)={vdd-0.85}
 
 .control
 set num_threads=1
 
-* DM voltage injection
+* differential voltage injection
 alter vip acmag=1
 alter vin acmag=1
 alter vin acphase=180
 ac dec 50 1k 10g
 let tv = -(v(outp_a) - v(outn_a)) / (v(outp) - v(outn))
 
-* DM current injection
+* differential current injection
+* i(vip) flows from the load side into the amplifier side, and 2 is injected in all.
 alter vip acmag=0
 alter vin acmag=0
 alter iip acmag=1
 alter iin acmag=1
 alter iin acphase=180
 ac dec 50 1k 10g
-let ti = -(i(vip) - i(vin)) / (i(vip) - i(vin) + 2)
+let idrive = i(vip) - i(vin)
+let ti = idrive / (2 - idrive)
 
-* CM voltage injection
+* common-mode voltage injection
 alter iip acmag=0
 alter iin acmag=0
 alter vip acmag=1
@@ -55,22 +60,35 @@ alter vin acphase=0
 ac dec 50 1k 10g
 let tv = -(v(outp_a) + v(outn_a)) / (v(outp) + v(outn))
 
-* CM current injection
+* common-mode current injection
 alter vip acmag=0
 alter vin acmag=0
 alter iip acmag=1
 alter iin acmag=1
 alter iin acphase=0
 ac dec 50 1k 10g
-let ti = -(i(vip) + i(vin)) / (i(vip) + i(vin) + 2)
+let idrive = i(vip) + i(vin)
+let ti = idrive / (2 - idrive)
 
-* loop gains, Tian and Middlebrook
+* loop gains from both injections
 let t_dm = (ac1.tv * ac2.ti - 1) / (ac1.tv + ac2.ti + 2)
 let t_cm = (ac3.tv * ac4.ti - 1) / (ac3.tv + ac4.ti + 2)
 let mag_dm = mag(t_dm)
 let mag_cm = mag(t_cm)
 let phase_dm = cph(t_dm) * 180 / pi
 let phase_cm = cph(t_cm) * 180 / pi
-print mag_dm[0] phase_dm[0] mag_cm[0] phase_cm[0]
+
+* margins at the first unity crossing
+meas ac fc_dm when mag_dm=1 fall=1
+meas ac fc_cm when mag_cm=1 fall=1
+meas ac phase_at_fc_dm find phase_dm at=fc_dm
+meas ac phase_at_fc_cm find phase_cm at=fc_cm
+let pm_dm_deg = 180 + phase_at_fc_dm
+let pm_cm_deg = 180 + phase_at_fc_cm
+let fc_dm_mhz = fc_dm / 1e6
+let fc_cm_mhz = fc_cm / 1e6
+let t_dm_db = db(mag_dm[0])
+let t_cm_db = db(mag_cm[0])
+print t_dm_db t_cm_db fc_dm_mhz fc_cm_mhz pm_dm_deg pm_cm_deg
 .endc
 .end

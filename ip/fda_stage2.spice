@@ -23,7 +23,7 @@ xmbn outn pcm vdd vdd sg13_lv_pmos w=18u l=0.3u ng=2
 * Miller compensation
 xccp x1p zp cap_cmim w=25.8u l=25.8u                        ; 1 pF, DM crossover gm1/(2 pi Cc)/3
 xccn x1n zn cap_cmim w=25.8u l=25.8u
-xrzp zp outp vss rppd w=2u l=1.2u b=0                       ; 160 Ohm, near 1/gm2
-xrzn zn outn vss rppd w=2u l=1.2u b=0
+xrzp zp outp vss rppd w=2u l=10u b=0                        ; 1.3 kOhm, LHP zero near 140 MHz against the input-node pole
+xrzn zn outn vss rppd w=2u l=10u b=0
 
 .ends fda_stage2

@@ -1,17 +1,9 @@
-# Recovery time of the outputs after both were started at a rail
-#
-#   tclsh benches/latch_post.tcl                      (SIGNOFF_DIR, SIGNOFF_VREF)
-#   tclsh benches/latch_post.tcl VREF FILE_VDD FILE_GND
-#
-# Each file is a transient that starts with both outputs at one rail. The
-# figure is the time in ns after which the output CM stays within 15 mV of
-# VREF and Vod within 20 mV up to the end of the file, or 1000 if that point
-# lies in the last quarter of the window or the last sample is outside the
-# bands. Prints "from_vdd_ns = N" and "from_gnd_ns = N"; on any bad input it
-# prints a message to stderr and exits 1 without a figure.
+# Output recovery time after a start at either rail
 
 source [file join [file dirname [info script]] wave.tcl]
 
+# Settled means the CM stays within 15 mV of VREF and Vod within 20 mV up to
+# the end of the file. We report 1000 ns for a run that never settles.
 set cm_band 0.015
 set dm_band 0.020
 set never 1000
@@ -21,8 +13,7 @@ proc fail {message} {
     exit 1
 }
 
-# Time where the error leaves its band for the last time, as a fraction of
-# the step from the last violating sample to the next one (linear in between).
+# Linear band crossing in a step
 proc band_exit {before after band} {
     if {abs($before) <= $band} {
         return 0.0
@@ -31,16 +22,18 @@ proc band_exit {before after band} {
     return [expr {(abs($before) - $band) / (abs($before) - $sign * $after)}]
 }
 
+# Settling time in ns
 proc settle_ns {wave vref} {
     global cm_band dm_band never
     set times [dict get $wave time]
 
+    # CM and DM errors
     foreach p [dict get $wave v(outp)] n [dict get $wave v(outn)] {
         lappend cm_error [expr {($p + $n) / 2.0 - $vref}]
         lappend dm_error [expr {$p - $n}]
     }
 
-    # last sample outside either band
+    # Last sample outside a band
     set last [expr {[llength $times] - 1}]
     set index $last
     while {$index >= 0
@@ -52,6 +45,7 @@ proc settle_ns {wave vref} {
         return $never
     }
 
+    # Interpolated crossing
     if {$index < 0} {
         set settled [lindex $times 0]
     } else {
@@ -63,7 +57,7 @@ proc settle_ns {wave vref} {
         set settled [expr {$start + $fraction * ([lindex $times $next] - $start)}]
     }
 
-    # must hold over the last quarter of the window
+    # A crossing in the last quarter of the window counts as never settled
     set first [lindex $times 0]
     if {$settled > $first + 0.75 * ([lindex $times end] - $first)} {
         return $never
@@ -71,7 +65,7 @@ proc settle_ns {wave vref} {
     return [expr {$settled * 1e9}]
 }
 
-# arguments
+# Arguments
 switch [llength $argv] {
     0 {
         foreach name {SIGNOFF_DIR SIGNOFF_VREF} {
@@ -90,6 +84,8 @@ switch [llength $argv] {
         fail "usage: tclsh benches/latch_post.tcl \[VREF FILE_VDD FILE_GND\]"
     }
 }
+
+# Measure and report
 if {[catch {
     set vref [wave::positive $vref "reference voltage"]
     set from_vdd [settle_ns [wave::load $vdd_file] $vref]

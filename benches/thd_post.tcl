@@ -1,29 +1,15 @@
-# Total harmonic distortion of the differential output
-#
-#   tclsh benches/thd_post.tcl FREQ              (reads $SIGNOFF_DIR/thd.txt)
-#   tclsh benches/thd_post.tcl FREQ FILE
-#
-# FREQ is the fundamental in Hz. The file holds time v(outp) v(outn) on a
-# uniform time step (ngspice linearize). The first 30 % of the window is
-# settling; of the rest, the largest whole number of periods that ends at the
-# last sample is kept (at least 3, with at least 16 samples per period). The
-# single-bin DFT of vod = v(outp) - v(outn), DC removed, gives the amplitude
-# |H_k| of harmonics 1 to 9, and
-#
-#   thd_dbc   = 10 log10(sum_{k=2..9} |H_k|^2 / |H_1|^2)
-#   vod_pp_mv = 2 |H_1| in mV, peak-to-peak of the fundamental
-#
-# Prints "thd_dbc = N" (2 decimals) and "vod_pp_mv = N" (1 decimal); on any
-# bad input it prints a message to stderr and exits 1 without a figure.
+# THD of the differential output
 
 source [file join [file dirname [info script]] wave.tcl]
 
+# The first 30 % of the window is skipped as settling. Of the rest we keep
+# the whole periods that end at the last sample.
 set skip_fraction 0.3
 set min_periods 3
 set min_samples_per_period 20
 set last_harmonic 9
-# allowed departure of a sample time from the uniform grid, relative to the
-# step, on top of the rounding of the printed times
+
+# Grid tolerance relative to the step
 set step_tolerance 1e-6
 
 proc fail {message} {
@@ -31,10 +17,9 @@ proc fail {message} {
     exit 1
 }
 
-# The time step of a uniform grid, or an error naming the first sample that
-# is off the grid. The grid runs from the first to the last sample; a sample
-# may be off by step_tolerance of the step plus the resolution of the printed
-# times (ngspice prints 9 significant digits unless numdgt is set).
+# Step of a uniform time grid
+# The tolerance adds the printed resolution of the times because ngspice
+# prints only 9 significant digits unless numdgt is set.
 proc uniform_step {times resolution} {
     global step_tolerance
     set count [llength $times]
@@ -54,14 +39,14 @@ proc uniform_step {times resolution} {
     return $step
 }
 
-# Amplitudes |H_1| .. |H_last_harmonic| of the signal in values (one sample
-# per step) at frequency freq, over the whole periods that end at the last
-# sample. Positions are counted in samples from the first one. When the
-# window does not start on a sample, its first point is interpolated
-# linearly; the correlation integrals use the trapezoidal rule, which over a
-# window of whole samples equals the plain DFT sum.
+# Harmonic amplitudes over whole periods
+# Positions are counted in samples. When the window does not start on a
+# sample, its first point is interpolated linearly. The trapezoidal rule
+# used here equals the plain DFT sum on a window of whole samples.
 proc harmonics {values step freq} {
     global skip_fraction min_periods min_samples_per_period last_harmonic
+
+    # Window of whole periods
     set last [expr {[llength $values] - 1}]
     set per_period [expr {1.0 / ($freq * $step)}]
     if {$per_period < $min_samples_per_period * (1 - 1e-9)} {
@@ -77,7 +62,7 @@ proc harmonics {values step freq} {
     set length [expr {$periods * $per_period}]
     set start [expr {$last - $length}]
 
-    # points (position, value, weight) of the trapezoidal rule
+    # Trapezoidal points (position, value, weight)
     set nearest [expr {round($start)}]
     if {abs($start - $nearest) < 1e-6} {
         set start [expr {double($nearest)}]
@@ -91,7 +76,7 @@ proc harmonics {values step freq} {
         set x1 [lindex $values $next]
         set partial [expr {$next - $start}]
         set points [list $start [expr {$x0 + $fraction * ($x1 - $x0)}] [expr {$partial / 2.0}]]
-        # the first whole sample closes the partial interval and opens a whole one
+        # The first whole sample closes the partial interval and opens a full one.
         lappend points $next $x1 [expr {$partial / 2.0 + 0.5}]
         incr next
     }
@@ -100,12 +85,14 @@ proc harmonics {values step freq} {
         lappend points $index [lindex $values $index] $weight
     }
 
+    # DC removal
     set sum 0.0
     foreach {position value weight} $points {
         set sum [expr {$sum + $weight * $value}]
     }
     set mean [expr {$sum / $length}]
 
+    # Single-bin DFT per harmonic
     set pi [expr {acos(-1.0)}]
     set amplitudes {}
     for {set k 1} {$k <= $last_harmonic} {incr k} {
@@ -123,7 +110,7 @@ proc harmonics {values step freq} {
     return $amplitudes
 }
 
-# arguments
+# Arguments
 set usage "usage: tclsh benches/thd_post.tcl FREQ \[FILE\]"
 switch [llength $argv] {
     1 {
@@ -140,12 +127,15 @@ switch [llength $argv] {
     }
 }
 
+# Load
 if {[catch {
     set freq [wave::positive [lindex $argv 0] "frequency"]
     set wave [wave::load $file {v(outp) v(outn)} resolution]
 } message]} {
     fail $message
 }
+
+# Differential output spectrum
 if {[catch {
     set step [uniform_step [dict get $wave time] [dict get $resolution time]]
     set vod {}
@@ -157,6 +147,7 @@ if {[catch {
     fail "$file: $message"
 }
 
+# THD over harmonics 2 to 9
 set fundamental [lindex $amplitudes 0]
 if {!($fundamental > 1e-12)} {
     fail "$file: no signal at $freq Hz in the differential output"
@@ -165,7 +156,8 @@ set distortion 0.0
 foreach amplitude [lrange $amplitudes 1 end] {
     set distortion [expr {$distortion + $amplitude ** 2}]
 }
-# an exactly clean sine would have no logarithm; hold it at -300 dBc
+# We clamp the ratio at 1e-30 (-300 dBc) because an exactly clean sine has
+# no logarithm.
 set ratio [expr {max($distortion / $fundamental ** 2, 1e-30)}]
 puts [format "thd_dbc = %.2f" [expr {10.0 * log10($ratio)}]]
 puts [format "vod_pp_mv = %.1f" [expr {2.0 * $fundamental * 1e3}]]

@@ -1,20 +1,20 @@
-# Reader for ngspice wrdata files (wr_singlescale, wr_vecnames)
+# ngspice wrdata reader (wr_singlescale, wr_vecnames)
 
 namespace eval wave {
     variable min_rows 8
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-# Plain decimal numbers only. We avoid "string is double" because it also
-# takes nan, inf and hex, which ngspice must never hand us silently.
+# We match plain decimals with a regexp because "string is double" also
+# accepts nan, inf and hex, and those must not get through silently.
 proc wave::is_number {text} {
     variable number_pattern
     return [regexp $number_pattern $text]
 }
 
-# The value of one unit in the last printed digit of a number as written,
-# e.g. 1e-15 for "9.99000000e-07" and 0.01 for "0.25". A zero in exponent
-# form ("0.00000000e+00", as printf %e writes it) is exact: resolution 0.
+# Weight of the last printed digit (1e-15 for 9.99000000e-07)
+# A zero in exponent form (0.00000000e+00) is taken as exact and gives 0,
+# because that is how printf %e writes an exact zero.
 proc wave::resolution {text} {
     variable number_pattern
     if {![regexp $number_pattern $text -> mantissa exponent]} {
@@ -23,14 +23,14 @@ proc wave::resolution {text} {
     if {$exponent ne "" && [regexp {^[0.]*$} $mantissa]} {
         return 0.0
     }
+    # scan reads the exponent as decimal, where expr would take 08 as octal
     set exponent [expr {$exponent eq "" ? 0 : [scan [string range $exponent 1 end] %d]}]
     set point [string first . $mantissa]
     set fraction [expr {$point < 0 ? 0 : [string length $mantissa] - $point - 1}]
     return [expr {10.0 ** ($exponent - $fraction)}]
 }
 
-# Fixed-point text of a value with at most $digits decimals, trailing zeros
-# dropped: 37.5, 1000, 0 (never "-0").
+# Fixed point without trailing zeros
 proc wave::decimal {value digits} {
     set text [format %.${digits}f $value]
     if {[string first . $text] >= 0} {
@@ -42,10 +42,9 @@ proc wave::decimal {value digits} {
     return $text
 }
 
-# Returns a dict with the key "time" and one key per column name (lower case).
-# Any line that does not parse raises an error that names the file and line.
-# If resolution_var is given, it receives a dict of the coarsest printed
-# resolution of each column (see wave::resolution).
+# Load columns by lower-case name
+# If resolution_var is given, it receives the coarsest printed resolution of
+# each column as a dict.
 proc wave::load {path {required {v(outp) v(outn)}} {resolution_var ""}} {
     variable min_rows
 
@@ -60,7 +59,7 @@ proc wave::load {path {required {v(outp) v(outn)}} {resolution_var ""}} {
     }
     set lines [split [string trimright $text] \n]
 
-    # header
+    # Header line
     set names [regexp -all -inline {\S+} [string tolower [lindex $lines 0]]]
     if {[lindex $names 0] ne "time"} {
         error "$path: line 1: missing header, expected column names starting with time"
@@ -83,7 +82,7 @@ proc wave::load {path {required {v(outp) v(outn)}} {resolution_var ""}} {
         set coarsest($column) 0.0
     }
 
-    # rows
+    # Data rows
     set line_number 1
     foreach line [lrange $lines 1 end] {
         incr line_number
@@ -109,6 +108,7 @@ proc wave::load {path {required {v(outp) v(outn)}} {resolution_var ""}} {
         error "$path: only $rows rows, need at least $min_rows"
     }
 
+    # Columns by name
     set result [dict create]
     set resolutions [dict create]
     set column 0
@@ -124,8 +124,7 @@ proc wave::load {path {required {v(outp) v(outn)}} {resolution_var ""}} {
     return $result
 }
 
-# Parses a positive plain decimal number given on the command line or in the
-# environment; raises an error naming what it is otherwise.
+# Positive number from an argument
 proc wave::positive {text what} {
     set text [string trim $text]
     if {![is_number $text] || [scan $text %g value] != 1 || !($value > 0) || $value > 1e300} {

@@ -1,0 +1,37 @@
+* tahr-fda harmonic distortion at 800 mVpp and 10 MHz
+.include ../ip/tahr_fda_core.spice
+.include ../ip/tahr_fda.spice
+
+vdd vdd 0 {vdd}
+ibias vdd ibias 20u
+vref vref 0 {vref}
+
+* 102 mV a side, so that Vod reaches 800 mVpp with a gain a little under 2
+vsp sp 0 dc {vicm} sin({vicm} 0.102 10e6 0 0 0)
+vsn sn 0 dc {vicm} sin({vicm} 0.102 10e6 0 0 180)
+rsp sp gp {rsrc}
+rsn sn gn {rsrc}
+
+xdut gp gn outp outn vref ibias vdd 0 tahr_fda
+clp outp 0 {cload}
+cln outn 0 {cload}
+
+* operating point guess
+* Newton from zero fails at the cold corners and the transient-op fallback is off,
+* so the bias and the linear state are given as a start.
+.nodeset v(outp)={vref} v(outn)={vref} v(xdut.inp)=0.7 v(xdut.inn)=0.7
++ v(xdut.xcore.x1p)={vdd-0.55} v(xdut.xcore.x1n)={vdd-0.55} v(xdut.xcore.pa)={vdd-0.55} v(xdut.xcore.pcm)={vdd-0.55}
++ v(ibias)=0.35 v(xdut.xcore.nb)=0.35 v(xdut.xcore.ncas)=0.75 v(xdut.xcore.pb)={vdd-0.55} v(xdut.xcore.pcas)={vdd-0.85}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* ten periods, resampled on a uniform 0.5 ns grid for the DFT
+tran 0.1n 1u 0 0.1n
+linearize v(outp) v(outn)
+wrdata thd.txt v(outp) v(outn)
+.endc
+.end

@@ -57,7 +57,7 @@ proc settle_ns {wave vref} {
         set settled [expr {$start + $fraction * ([lindex $times $next] - $start)}]
     }
 
-    # A crossing in the last quarter of the window counts as never settled
+    # A crossing in the last quarter of the window counts as never settled.
     set first [lindex $times 0]
     if {$settled > $first + 0.75 * ([lindex $times end] - $first)} {
         return $never

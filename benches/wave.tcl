@@ -23,7 +23,7 @@ proc wave::resolution {text} {
     if {$exponent ne "" && [regexp {^[0.]*$} $mantissa]} {
         return 0.0
     }
-    # scan reads the exponent as decimal, where expr would take 08 as octal
+    # We use scan because expr would read an exponent such as 08 as octal.
     set exponent [expr {$exponent eq "" ? 0 : [scan [string range $exponent 1 end] %d]}]
     set point [string first . $mantissa]
     set fraction [expr {$point < 0 ? 0 : [string length $mantissa] - $point - 1}]
@@ -124,7 +124,7 @@ proc wave::load {path {required {v(outp) v(outn)}} {resolution_var ""}} {
     return $result
 }
 
-# Positive number from an argument
+# Positive plain number
 proc wave::positive {text what} {
     set text [string trim $text]
     if {![is_number $text] || [scan $text %g value] != 1 || !($value > 0) || $value > 1e300} {

@@ -1,12 +1,4 @@
-# Tests of the measurement scripts benches/latch_post.tcl and
-# benches/thd_post.tcl, run as subprocesses on the waveforms in tests/cases/
-# (written by tests/cases/make_cases.tcl).
-#
-#   tclsh tests/measure_test.tcl        (from the project root)
-#
-# Prints "ok NAME" or "FAIL NAME: why" per case, "miss NAME" for a failing
-# case listed in tests/known_misses.txt, then "measure: N passed, M failed".
-# Exits 1 if a case that is not a listed miss fails, or a listed miss passes.
+# Tests of the latch and THD measurement scripts
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
@@ -15,12 +7,13 @@ set thd_script [file join $root benches thd_post.tcl]
 set tclsh [info nameofexecutable]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure_test.[pid]]
 
-# ---- running a script -------------------------------------------------------
+# ---- Running a script -------------------------------------------------------
 
-# Runs tclsh with the arguments, with env entries set (name value ...) and
-# unset (names in unset). Returns a dict: code, stdout, stderr.
+# Run a script in tclsh
 proc run {arguments {set_env {}} {unset_env {}}} {
     global tclsh scratch env
+
+    # Environment overrides
     set saved [array get env]
     foreach {name value} $set_env {
         set env($name) $value
@@ -28,6 +21,8 @@ proc run {arguments {set_env {}} {unset_env {}}} {
     foreach name $unset_env {
         unset -nocomplain env($name)
     }
+
+    # Output to scratch files
     set output_file [file join $scratch stdout.txt]
     set error_file [file join $scratch stderr.txt]
     set code 0
@@ -41,8 +36,9 @@ proc run {arguments {set_env {}} {unset_env {}}} {
             set failure "could not run tclsh: $message"
         }
     }
-    # put the environment back one name at a time ("array unset env" would
-    # cut the array off from the process environment)
+
+    # Restore the environment one name at a time, because "array unset env"
+    # would cut the array off from the process environment.
     foreach name [array names env] {
         if {![dict exists $saved $name]} {
             unset env($name)
@@ -51,6 +47,8 @@ proc run {arguments {set_env {}} {unset_env {}}} {
     foreach {name value} $saved {
         set env($name) $value
     }
+
+    # Collect output
     set result [dict create code $code]
     foreach {key path} [list stdout $output_file stderr $error_file] {
         set text ""
@@ -71,8 +69,7 @@ proc case_file {name} {
     return [file join $cases $name]
 }
 
-# Figures printed as "name = number", in the given order and nothing else.
-# Returns a dict name -> number, or raises an error saying what is wrong.
+# Printed figures, in order and alone
 proc figures {result names} {
     if {[dict get $result code] != 0} {
         error "exit [dict get $result code]: [dict get $result stderr]"
@@ -92,16 +89,16 @@ proc figures {result names} {
     return $values
 }
 
-# Raises an error unless the value is within tolerance of the expected one.
+# Value within tolerance
 proc near {what value expected tolerance} {
     if {abs($value - $expected) > $tolerance} {
         error [format "%s = %s, expected %.6g +- %g" $what $value $expected $tolerance]
     }
 }
 
-# ---- cases -----------------------------------------------------------------
+# ---- Cases ------------------------------------------------------------------
 
-# Each case is a name and a script that raises an error saying why it fails.
+# Case registry
 set case_names {}
 proc case {name body} {
     global case_names case_body
@@ -112,8 +109,7 @@ proc case {name body} {
     set case_body($name) $body
 }
 
-# The script must exit non-zero, print no figure and say why on stderr
-# (matching pattern, case-insensitive).
+# Failure with a reason on stderr
 proc expect_failure {result pattern} {
     if {[dict get $result code] == 0} {
         error "exit 0, expected a failure; printed: [dict get $result stdout]"
@@ -126,6 +122,7 @@ proc expect_failure {result pattern} {
     }
 }
 
+# Script runners
 proc latch {vdd gnd {vref 0.6}} {
     global latch_script
     return [run [list $latch_script $vref [case_file $vdd] [case_file $gnd]]]
@@ -144,14 +141,15 @@ proc thd_figures {file {freq 10e6}} {
     return [figures [thd $file $freq] {thd_dbc vod_pp_mv}]
 }
 
-# analytic settling times of the latch cases (see make_cases.tcl), ns
+# Expected latch settling in ns
 set tau20_ns [expr {20.0 * log(0.6 / 0.015)}]
 set tau30_ns [expr {30.0 * log(0.6 / 0.015)}]
 set dm_slow_ns [expr {40.0 * log(0.3 / 0.020)}]
-# THD of the known case: H2 -60 dBc, H3 -55 dBc
+
+# Known THD (H2 -60 dBc, H3 -55 dBc)
 set known_thd [expr {10.0 * log10(10.0 ** -6.0 + 10.0 ** -5.5)}]
 
-# -- latch
+# Latch cases
 
 case latch_exponential {
     set values [latch_figures latch_vdd_tau20.txt latch_gnd_tau30.txt]
@@ -160,13 +158,13 @@ case latch_exponential {
 }
 
 case latch_dm_band_decides {
-    # CM is in its band at 36.9 ns, Vod only at 108.3 ns
+    # CM enters its band at 36.9 ns but Vod only at 108.3 ns
     set values [latch_figures latch_vdd_dm_slow.txt latch_gnd_tau30.txt]
     near from_vdd_ns [dict get $values from_vdd_ns] $dm_slow_ns 1.0
 }
 
 case latch_cm_is_the_mean {
-    # an 18 mV output offset is inside the DM band and cancels in the CM
+    # An 18 mV output offset is inside the DM band and cancels in the CM.
     set values [latch_figures latch_vdd_offset.txt latch_gnd_tau30.txt]
     near from_vdd_ns [dict get $values from_vdd_ns] $tau20_ns 1.0
 }
@@ -219,8 +217,8 @@ case latch_from_environment {
 }
 
 case latch_vref_follows_argument {
-    # against VREF 0.59 the tau 20 ns CM error tends to 10 mV: it enters the
-    # 15 mV band when 0.6 exp(-t/tau) = 5 mV, at 20 ln 120 ns
+    # Against VREF 0.59 the CM error tends to 10 mV, so it enters the 15 mV
+    # band when 0.6 exp(-t/20 ns) falls to 5 mV, at 20 ln 120 ns.
     set values [figures [latch latch_vdd_tau20.txt latch_gnd_tau30.txt 0.59] {from_vdd_ns from_gnd_ns}]
     near from_vdd_ns [dict get $values from_vdd_ns] [expr {20.0 * log(0.6 / 0.005)}] 1.0
 }
@@ -281,7 +279,7 @@ case latch_empty_file {
     expect_failure [latch latch_vdd_tau20.txt latch_empty.txt] "empty"
 }
 
-# -- thd
+# THD cases
 
 case thd_known_harmonics {
     set values [thd_figures thd_known.txt]
@@ -380,13 +378,13 @@ case thd_wrong_argument_count {
     expect_failure [run [list $thd_script]] usage
 }
 
-# Runs a case script in its own scope, with the common settings at hand.
+# Case scope with shared settings
 proc run_case {body} {
     global cases latch_script thd_script tau20_ns tau30_ns dm_slow_ns known_thd
     eval $body
 }
 
-# ---- known misses -----------------------------------------------------------
+# ---- Known misses -----------------------------------------------------------
 
 proc known_misses {} {
     global root
@@ -406,18 +404,22 @@ proc known_misses {} {
     return $names
 }
 
-# ---- main ------------------------------------------------------------------
+# ---- Main -------------------------------------------------------------------
 
 file mkdir $scratch
 set misses [known_misses]
 set passed 0
 set failed 0
+
+# Listed misses without a case
 foreach name $misses {
     if {$name ni $case_names} {
         puts "FAIL $name: listed in tests/known_misses.txt but there is no such case"
         incr failed
     }
 }
+
+# Run every case
 foreach name $case_names {
     set broken [catch {run_case $case_body($name)} why]
     if {$name in $misses} {
@@ -435,6 +437,7 @@ foreach name $case_names {
         incr passed
     }
 }
+
 file delete -force $scratch
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

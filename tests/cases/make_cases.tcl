@@ -1,24 +1,16 @@
-# Writes every file in tests/cases/ except this script and README: the
-# waveform cases that tests/measure_test.tcl feeds to benches/latch_post.tcl
-# and benches/thd_post.tcl. The files are in ngspice wrdata format, whose
-# header cannot carry a comment, so what each one holds is described here.
-# The output is deterministic: run it again and git shows no change.
-#
-#   tclsh tests/cases/make_cases.tcl
-#
-# Stale *.txt files in this folder are removed first, so the folder holds
-# exactly what this script writes.
+# Waveform cases for the measurement tests
 
 set folder [file dirname [file normalize [info script]]]
 set pi [expr {acos(-1.0)}]
 
-# ---- writers -----------------------------------------------------------------
+# ---- Writers ----------------------------------------------------------------
 
-# One number as ngspice wrdata prints it with the default numdgt ("% .8e ").
+# Number as wrdata prints it (default numdgt)
 proc field {value} {
     return [format "% .8e " $value]
 }
 
+# Header line
 proc header {names} {
     set line ""
     foreach name $names {
@@ -27,8 +19,9 @@ proc header {names} {
     return $line
 }
 
-# rows: a list of rows, each a list of numbers or of ready-made text fields
-# (anything that does not look like a number is written as it is)
+# Write rows of fields
+# A field that does not look like a number is written as it is, which is how
+# the garbled cases get their bad fields.
 proc write_file {name names rows} {
     global folder
     set channel [open [file join $folder $name] w]
@@ -48,8 +41,9 @@ proc write_file {name names rows} {
     close $channel
 }
 
-# Rows time v(outp) v(outn) from a script that sets cm and vod for time t.
-# The script sees the signal constants below as globals.
+# Rows from a script setting cm and vod
+# The script runs at each time t and sees the signal constants below as
+# globals.
 proc sample {count step body} {
     global pi f a1 a2 a3
     set rows {}
@@ -67,104 +61,119 @@ proc write_wave {name rows} {
     write_file $name {time v(outp) v(outn)} $rows
 }
 
-# Replaces field $column of row $index by text (for the garbled cases).
+# Replace one field by text
 proc garble {rows index column text} {
     lset rows $index $column $text
     return $rows
 }
 
+# We delete stale *.txt files first so the folder holds only what this script
+# writes. Every case is described at its writer here because the wrdata
+# header cannot carry a comment.
 foreach stale [glob -nocomplain -directory $folder *.txt] {
     file delete $stale
 }
 
-# ---- latch: 1 us at 2 ns, VDD 1.2 V, VREF 0.6 V -----------------------------
+# ---- Latch, 1 us at 2 ns, VDD 1.2 V, VREF 0.6 V -----------------------------
 
 set latch_count 501
 set latch_step 2e-9
 
-# from VDD, CM 0.6 + 0.6 exp(-t/20 ns), Vod 0: settles at 20 ln 40 = 73.78 ns
+# From VDD with CM tau 20 ns (settles at 20 ln 40 = 73.78 ns)
 set latch_vdd_tau20 [sample $latch_count $latch_step {
     set cm [expr {0.6 + 0.6 * exp(-$t / 20e-9)}]
 }]
 write_wave latch_vdd_tau20.txt $latch_vdd_tau20
 
-# from ground, CM 0.6 - 0.6 exp(-t/30 ns): settles at 30 ln 40 = 110.67 ns
+# From ground with CM tau 30 ns (settles at 30 ln 40 = 110.67 ns)
 set latch_gnd_tau30 [sample $latch_count $latch_step {
     set cm [expr {0.6 - 0.6 * exp(-$t / 30e-9)}]
 }]
 write_wave latch_gnd_tau30.txt $latch_gnd_tau30
 
-# from VDD, CM tau 10 ns (in its band at 10 ln 40 = 36.89 ns) but
-# Vod 0.3 exp(-t/40 ns) is slower: settles at 40 ln 15 = 108.32 ns
+# Vod slower than CM
+# From VDD the CM (tau 10 ns) is in its band at 10 ln 40 = 36.89 ns, but Vod
+# (0.3 V, tau 40 ns) enters its band only at 40 ln 15 = 108.32 ns.
 write_wave latch_vdd_dm_slow.txt [sample $latch_count $latch_step {
     set cm [expr {0.6 + 0.6 * exp(-$t / 10e-9)}]
     set vod [expr {0.3 * exp(-$t / 40e-9)}]
 }]
 
-# from VDD, CM tau 20 ns as latch_vdd_tau20 with an output offset: Vod
-# 18 mV (inside its band) at the end. The CM still settles at 73.78 ns, but
-# v(outp) alone stays 9 mV above the CM.
+# Output offset
+# This is latch_vdd_tau20 with Vod ending at 18 mV, inside its band. The CM
+# still settles at 73.78 ns, but v(outp) alone stays 9 mV above the CM.
 write_wave latch_vdd_offset.txt [sample $latch_count $latch_step {
     set cm [expr {0.6 + 0.6 * exp(-$t / 20e-9)}]
     set vod [expr {0.018 * (1.0 - exp(-$t / 5e-9))}]
 }]
 
-# from ground, CM tau 700/ln 40 ns: settles at 700 ns, just inside the first
-# three quarters of the window
+# Late but inside the window
+# From ground with CM tau 700/ln 40 ns, which settles at 700 ns, just inside
+# the first three quarters of the window.
 write_wave latch_gnd_late.txt [sample $latch_count $latch_step {
     set cm [expr {0.6 - 0.6 * exp(-$t * log(40.0) / 700e-9)}]
 }]
 
-# from VDD, slow drift that enters the CM band only at 850 ns: never settles
+# Slow drift, never settles
+# From VDD the CM enters its band only at 850 ns.
 write_wave latch_vdd_drift.txt [sample $latch_count $latch_step {
     set cm [expr {0.6 + 0.6 * exp(-$t * log(40.0) / 850e-9)}]
 }]
 
-# from ground, CM settles at 20 ln 40 ns but Vod rings at 25 MHz with 50 mV
-# amplitude to the end: never settles
+# Vod ringing, never settles
+# From ground the CM settles at 20 ln 40 ns, but Vod rings at 25 MHz with
+# 50 mV amplitude to the end.
 write_wave latch_gnd_ringing.txt [sample $latch_count $latch_step {
     set cm [expr {0.6 - 0.6 * exp(-$t / 20e-9)}]
     set vod [expr {0.05 * sin(2.0 * $pi * 25e6 * $t)}]
 }]
 
-# outputs stuck at opposite rails: CM exactly 0.6 V, Vod 1.2 V
+# Stuck at opposite rails (CM 0.6 V, Vod 1.2 V)
 write_wave latch_stuck.txt [sample $latch_count $latch_step {
     set cm 0.6
     set vod 1.2
 }]
 
-# already at VREF from the first sample: settles at 0 ns
+# At VREF from the start
 write_wave latch_at_vref.txt [sample $latch_count $latch_step {
     set cm 0.6
 }]
 
-# the files read through SIGNOFF_DIR: the tau 20 ns and tau 30 ns cases
+# Files read through SIGNOFF_DIR
 write_wave latch_vdd.txt $latch_vdd_tau20
 write_wave latch_gnd.txt $latch_gnd_tau30
 
-# malformed copies of latch_vdd_tau20
+# Malformed copies of latch_vdd_tau20
 write_wave latch_garbled.txt [garble $latch_vdd_tau20 100 1 5.9x000000e-01]
 write_wave latch_nan.txt [garble $latch_vdd_tau20 100 2 nan]
 write_wave latch_short.txt [lrange $latch_vdd_tau20 0 4]
+
+# Short row
 set rows $latch_vdd_tau20
 lset rows 100 [lrange [lindex $rows 100] 0 1]
 write_wave latch_field_count.txt $rows
+
+# Time going backwards
 set rows $latch_vdd_tau20
 lset rows 100 0 [lindex $rows 98 0]
 write_wave latch_time_backwards.txt $rows
+
+# No v(outn) column
 set rows {}
 foreach row $latch_vdd_tau20 {
     lappend rows [lrange $row 0 1]
 }
 write_file latch_no_outn.txt {time v(outp)} $rows
-# written without wr_singlescale: the scale is repeated before each vector
+
+# Without wr_singlescale the scale is repeated before each vector.
 set rows {}
 foreach row $latch_vdd_tau20 {
     lassign $row t p n
     lappend rows [list $t $p $t $n]
 }
 write_file latch_no_singlescale.txt {time v(outp) time v(outn)} $rows
-# no header line
+
+# No header line
 set channel [open [file join $folder latch_no_header.txt] w]
 fconfigure $channel -translation lf
 foreach row $latch_vdd_tau20 {
@@ -175,22 +184,26 @@ foreach row $latch_vdd_tau20 {
     puts $channel $line
 }
 close $channel
-# empty
+
+# Empty file
 close [open [file join $folder latch_empty.txt] w]
 
-# ---- thd: 10 MHz, 1 us at 2 ns (50 samples per period) ------------------------
+# ---- THD, 10 MHz, 1 us at 2 ns (50 samples per period) ----------------------
 
 set thd_count 501
 set thd_step 2e-9
 set f 10e6
-# amplitudes of the differential output: 800 mVpp fundamental, second
-# harmonic -60 dBc, third -55 dBc: THD = 10 log10(10^-6 + 10^-5.5) = -53.81 dBc
+
+# Known case amplitudes
+# The fundamental is 800 mVpp with H2 at -60 dBc and H3 at -55 dBc, which
+# gives a THD of 10 log10(10^-6 + 10^-5.5) = -53.81 dBc.
 set a1 0.4
 set a2 [expr {$a1 * 10.0 ** (-60.0 / 20.0)}]
 set a3 [expr {$a1 * 10.0 ** (-55.0 / 20.0)}]
 
-# With a settling offset (Vod 50 mV, CM 10 mV, dying in tens of ns) and a CM
-# second harmonic of 20 mV that cancels in Vod.
+# Known case
+# It also carries a settling offset (Vod 50 mV, CM 10 mV, decaying in tens
+# of ns) and a 20 mV CM second harmonic that cancels in Vod.
 set thd_known_body {
     set w [expr {2.0 * $pi * $f * $t}]
     set vod [expr {$a1 * sin($w + 0.3) + $a2 * sin(2.0 * $w + 1.1)
@@ -201,7 +214,7 @@ set thd_known [sample $thd_count $thd_step $thd_known_body]
 write_wave thd_known.txt $thd_known
 write_wave thd.txt $thd_known
 
-# the same with v(outp) and v(outn) swapped
+# Outputs swapped
 set rows {}
 foreach row $thd_known {
     lassign $row t p n
@@ -209,48 +222,50 @@ foreach row $thd_known {
 }
 write_wave thd_swapped.txt $rows
 
-# pure sine, 800 mVpp
+# Pure sine, 800 mVpp
 write_wave thd_pure.txt [sample $thd_count $thd_step {
     set vod [expr {$a1 * sin(2.0 * $pi * $f * $t)}]
     set cm 0.6
 }]
 
-# ninth harmonic alone at -50 dBc: THD -50 dBc
+# H9 alone at -50 dBc
 write_wave thd_h9.txt [sample $thd_count $thd_step {
     set w [expr {2.0 * $pi * $f * $t}]
     set vod [expr {$a1 * sin($w) + $a1 * 10.0 ** (-50.0 / 20.0) * sin(9.0 * $w + 0.4)}]
     set cm 0.6
 }]
 
-# the known case on a step of 1.7 ns, 58.8 samples per period: the window of
-# whole periods does not start on a sample
+# Window off the sample grid
+# The known case on a 1.7 ns step has 58.8 samples per period, so the window
+# of whole periods does not start on a sample.
 write_wave thd_odd_step.txt [sample 589 1.7e-9 $thd_known_body]
 
-# the known case read at 5 MHz instead is a 5 MHz test of a different signal;
-# this one is a 5 MHz tone with H3 at -52 dBc, 3.5 periods after settling
+# 5 MHz tone, H3 at -52 dBc
+# It has 3.5 periods after the skipped 30 %, so three whole periods are used.
 write_wave thd_5mhz.txt [sample $thd_count $thd_step {
     set w [expr {2.0 * $pi * 5e6 * $t}]
     set vod [expr {0.3 * sin($w) + 0.3 * 10.0 ** (-52.0 / 20.0) * sin(3.0 * $w)}]
     set cm 0.6
 }]
 
-# 400 ns at 10 MHz: 2.8 periods after settling, too few
+# Too few periods (2.8 in 400 ns)
 write_wave thd_few_periods.txt [sample 201 $thd_step $thd_known_body]
 
-# 8 ns step at 10 MHz: 12.5 samples per period, too few
+# Too few samples (12.5 per period)
 write_wave thd_few_samples.txt [sample 126 8e-9 $thd_known_body]
 
-# no signal at all
+# No signal
 write_wave thd_flat.txt [sample $thd_count $thd_step {
     set cm 0.6
 }]
 
-# sample 200 half a step late
+# Sample 200 half a step late
 set rows $thd_known
 lset rows 200 0 [expr {200.5 * $thd_step}]
 write_wave thd_nonuniform.txt $rows
 
-# step growing by 1e-4 over the window, every step strictly increasing
+# Time axis stretched by up to 1e-4
+# The times still increase strictly, so only the grid check can catch it.
 set rows {}
 for {set i 0} {$i < $thd_count} {incr i} {
     set t [expr {$i * $thd_step * (1.0 + 1e-4 * $i / ($thd_count - 1))}]
@@ -259,7 +274,10 @@ for {set i 0} {$i < $thd_count} {incr i} {
 }
 write_wave thd_step_drift.txt $rows
 
+# Garbled field
 write_wave thd_garbled.txt [garble $thd_known 300 2 6.0000000e-0l]
+
+# No v(outn) column
 set rows {}
 foreach row $thd_known {
     lappend rows [lrange $row 0 1]

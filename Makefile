@@ -35,8 +35,12 @@ mc:
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt_1v20_27c --samples 100
 	$(SIGNOFF) sim $(CONFIG) balance --corner tt_1v20_27c --samples 100
 
+# every configuration in signoff/, the included limits files aside
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: measure-test
-	$(SIGNOFF) run $(CONFIG)
+	@echo "open items (signoff/pending):"; sed 's/^/  /' signoff/pending
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 measure-test:
 	$(TCLSH) tests/measure_test.tcl

@@ -1,0 +1,26 @@
+# Operating point not found at the cold corners
+
+## What was seen
+With the sink cascode in stage 2, `op` failed at ss_1v08_m20c and ff_1v32_m20c. Newton from the
+start values, both gmin methods and source stepping all failed, and ngspice then fell back to its
+transient operating point without an error. In the ol bench, whose loop is closed only through
+1 kH inductors and 1 F capacitors, that fallback settled in a wrong state and the bench printed an
+open-loop gain of -57 dB.
+
+## Cause
+Every node that no nodeset names starts at 0 V, so the bias legs start with no current and the
+closed loop starts far from its linear state. A run with every node preset from the transient
+solution converged at once, and dropping any single group of presets still converged. With only
+the amplifier nodes preset it failed until the bias nodes (ibias, nb, ncas, pb, pcas) were preset
+too.
+
+## Fix
+- Every bench presets the bias nodes and the linear state (outputs at Vref, inputs at 0.7 V, x1,
+  pa and pcm one VSG below VDD). These are guesses only and the solution moves off them freely.
+- The sign-off setup turns the transient fallback off (`optran 1 1 1 0 0 0`), so a failed
+  operating point stops the run with an error instead of giving a silent figure.
+- `rshunt=1e9` in the simulator options lets source stepping finish. It moves the output CM by
+  less than 0.1 mV, measured at typical with and without it.
+
+After the fix, cl, ol, loop, latch, dc, balance, power and thd find their operating point at all
+five corners and in every mismatch sample of `signoff run signoff/tahr_fda.toml`.

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed by hand analysis before any design work, and a second set of cases was read
+from the plan and the specification afterwards. Each finding below gives the case that fails, how
+serious it is, what was changed and what covers it now. Figures are from the schematic, made by
+``signoff run signoff/tahr_fda.toml`` unless a note is named.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1 CM crossover and pa pole
+     - At ff_1v32_m20c a path-A ratio of 4.2 puts the CM crossover near 190 MHz while the pa node
+       carries nine gate loads, so its pole falls to 20 to 90 MHz and the CM margin to 15 to 45
+       degrees.
+     - serious
+     - Path A is a 1:1 copy of MPA carrying about half the load current, so pa sees three gate
+       loads. Path B stays a feedforward. The CM crossover is now 79 MHz at ff_1v32_m20c.
+     - loop bench, pm_cm row at every corner. Worst 85.5 degrees at ff_1v32_85c, 89.0 at
+       ff_1v32_m20c (notes/worst-case-runs.md).
+   * - R2 CM error budget
+     - Under mismatch at every corner, the mirror current errors at x1 that path A must absorb
+       add 3.3 to 3.9 mV sigma, which with the EA pair gives 13 to 16 mV at mean plus 3 sigma.
+     - serious
+     - Tail, EA tail, fixed-share and MPA mirrors are sized for about 0.7 percent each and the
+       reference leg runs its bottom device at the tail VDS. The budget names each term.
+     - dc bench, cm_error row with 100 samples at every corner. Worst 13.69 mV at ff_1v32_m20c.
+       The README budget table gives the hand sigma of each term, and the per-term simulation is
+       an open item (cm_error_terms in signoff/pending).
+   * - R3 Open-loop gain at ff_1v32_85c
+     - The detector and device ro were left out of A2, so fast and hot gives 48 to 51 dB against
+       50.
+     - serious
+     - Network doubled (Rf 4 kOhm, Rs + Rg 2 kOhm), 50 kOhm detector, pair at L = 1 um with
+       cascoded loads. Stage 1 reached only 27 dB, so the sinks got a cascode as well
+       (notes/open-loop-gain.md).
+     - ol bench, dc_gain row at every corner. 52.59 dB at ff_1v32_85c, worst 50.73 dB at
+       ss_1v08_85c.
+   * - R4 THD load
+     - At ss_1v08_m20c and 800 mVpp each output drives Rf into a virtual ground, about 110 uA
+       peak with the first network, which puts HD3 near -46 dBc.
+     - serious
+     - The doubled network halves the peak load current to about 55 uA.
+     - thd bench, thd row at every corner. -72.83 dBc at ss_1v08_m20c, worst -67.65 dBc at
+       ss_1v08_85c.
+   * - R5 Latch bench passes a latched circuit
+     - A window of 200 ns or less that prints its own length passes, and a CM-only test passes
+       outputs stuck at opposite rails or a drift that enters the band at the end.
+     - serious
+     - 1 us window. The figure is the time after which the CM stays within 15 mV of Vref and Vod
+       within 20 mV, and 1000 when that is not so over the last quarter of the window.
+     - tests/measure_test.tcl on generated waveforms (settled at a known time, never settled,
+       opposite rails, late drift, missing node). The planted fault ea_inputs_swapped fails
+       recover_from_gnd.
+   * - Minor, CMRR
+     - Three over a ratio mismatch of 0.3 percent is 60.0 dB, not 62.
+     - minor
+     - Rf and Rg are drawn at about 1,250 um2 each for 0.25 percent ratio mismatch.
+     - balance bench, cmrr stretch row with 100 samples at every corner. Worst 61.98 dB at
+       ss_1v08_85c.
+   * - Minor, bandwidth
+     - At 65 to 70 degrees the closed-loop bandwidth is 1.05 to 1.1 times the crossover, not 1.2.
+     - minor
+     - Crossover raised to about 100 MHz at typical. The nulling resistor's LHP zero also widens
+       the closed-loop response (notes/phase-margin.md).
+     - cl bench, bandwidth row at every corner. Worst 134.3 MHz at ss_1v08_85c.
+   * - Case 1, model nonlinearity
+     - The Verilog-A model carries gain, poles, offset and CM detector coefficients only. It has
+       no differential nonlinearity, so a THD sweep against amplitude on it would show no
+       distortion at any level.
+     - serious for the model release
+     - Not built yet. The model must carry a stage-1 current limit and a stage-2 gm and gds that
+       vary with the output, fitted from block DC sweeps, and its THD at 800 mVpp must agree with
+       the thd bench on the transistors before the sweep is run.
+     - Open items model and model_thd_nonlinearity in signoff/pending.
+
+Findings met while designing
+----------------------------
+
+These came up in simulation rather than in review. Each has a note with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Fix
+     - Covered by
+   * - The DM phase margin was 49.5 degrees at typical with Rz near 1/gm2.
+     - Rz raised to about 1.3 kOhm for a LHP zero near 140 MHz (notes/phase-margin.md).
+     - loop bench, pm_dm row. Worst 63.1 degrees at ff_1v32_m20c.
+   * - The operating point failed at the cold corners, and ngspice's silent transient fallback
+       gave a wrong open-loop figure.
+     - Bias and linear-state presets in every bench and the fallback turned off
+       (notes/operating-point.md).
+     - Every bench at every corner, since a failed operating point now stops the run.
+   * - The cascode-gate leg of the bias had a zero-current state.
+     - The leg is fed from an uncascoded nb copy (notes/bias-start-up.md).
+     - startup bench, project rows start_up_cm and start_up_vod at every corner. The dead state
+       never showed in simulation, so the fix rests on the reading.

@@ -107,7 +107,7 @@ from -20 to 85 C, and stops with an error outside them.
 | path | contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, with the reason for each size beside the device |
-| benches/ | ngspice decks cl, ol, loop, latch, dc, thd, power and balance, and the Tcl post scripts for latch and THD |
+| benches/ | ngspice decks cl, ol, loop, latch, dc, thd, power, balance and startup, and the Tcl post scripts for latch and THD |
 | signoff/ | the locked limits copy, the sign-off configuration and the pending list |
 | tests/ | tests of the post scripts, their generated cases and the planted faults |
 | notes/ | design failures met on the way, with cause and fix, and the worst-case corner runs |
@@ -128,6 +128,7 @@ sources drive through 50 Ohm a side at a 0.75 V common mode, and each output car
 | thd | thd_dbc | 10 MHz at 800 mVpp, DFT of whole settled periods |
 | power | power_mw | supply current averaged over 200 ns of a transient |
 | balance | dmcm_db, cmrr_db | AC at 10 MHz with DM and then CM drive, rppd mismatch included |
+| startup | cm_err_mv, vod_mv | 100 ns ramp of supply, bench current, Vref and sources, state over the last 500 ns of 2 us |
 
 Every bench presets the bias and the linear state, and the sign-off setup turns ngspice's
 transient fallback for the operating point off, so a failed operating point stops the run. See

@@ -6,7 +6,9 @@ a cascode on ncas. With ncas at ground that cascode is off, so the PMOS diode an
 nothing and ncas stays at ground. The reference leg's cascode is then off as well, which leaves a
 second solution with the whole bias dead and ibias pulled to VDD. The state was found by reading
 the netlist. An `op` of that variant at ss_1v08_m20c still reached the working state from zero
-start values, so an operating point alone does not show the hazard.
+start values, and the startup bench (100 ns supply ramp) brought that variant up at tt_1v20_27c,
+ss_1v08_m20c and ff_1v32_m20c through subthreshold current. The simulation never showed the dead
+state, so the fix rests on the reading alone.
 
 ## Fix
 The ncas leg takes its current from an uncascoded nb copy (16u/2u), which conducts as soon as the

@@ -16,12 +16,7 @@ xdut gp gn outp outn vref ibias vdd 0 tahr_fda
 clp outp 0 {cload}
 cln outn 0 {cload}
 
-* operating point guess
-* Newton from zero fails at the cold corners and the transient-op fallback is off,
-* so the bias and the linear state are given as a start.
-.nodeset v(outp)={vref} v(outn)={vref} v(xdut.inp)=0.7 v(xdut.inn)=0.7
-+ v(xdut.xcore.x1p)={vdd-0.55} v(xdut.xcore.x1n)={vdd-0.55} v(xdut.xcore.pa)={vdd-0.55} v(xdut.xcore.pcm)={vdd-0.55}
-+ v(ibias)=0.35 v(xdut.xcore.nb)=0.35 v(xdut.xcore.ncas)=0.75 v(xdut.xcore.pb)={vdd-0.55} v(xdut.xcore.pcas)={vdd-0.85}
+.include closed_loop_start.spice
 
 .control
 set num_threads=1

@@ -122,6 +122,11 @@ proc expect_failure {result pattern} {
     }
 }
 
+# Failure of a runner command, for the table-driven cases
+proc expect_failure_of {command pattern} {
+    expect_failure [{*}$command] $pattern
+}
+
 # Script runners
 proc latch {vdd gnd {vref 0.6}} {
     global latch_script
@@ -235,48 +240,21 @@ case latch_wrong_argument_count {
     expect_failure [run [list $latch_script 0.6 [case_file latch_vdd_tau20.txt]]] usage
 }
 
-case latch_missing_file {
-    expect_failure [latch latch_vdd_tau20.txt no_such_file.txt] "no such file"
-}
-
-case latch_missing_vdd_file {
-    expect_failure [latch no_such_file.txt latch_gnd_tau30.txt] "no such file"
-}
-
-case latch_garbled_line {
-    expect_failure [latch latch_garbled.txt latch_gnd_tau30.txt] "line 102: non-numeric"
-}
-
-case latch_nan_field {
-    expect_failure [latch latch_vdd_tau20.txt latch_nan.txt] "line 102: non-numeric"
-}
-
-case latch_missing_outn {
-    expect_failure [latch latch_no_outn.txt latch_gnd_tau30.txt] {missing column v\(outn\)}
-}
-
-case latch_field_count {
-    expect_failure [latch latch_field_count.txt latch_gnd_tau30.txt] "line 102: 2 fields"
-}
-
-case latch_time_backwards {
-    expect_failure [latch latch_time_backwards.txt latch_gnd_tau30.txt] "line 102: time"
-}
-
-case latch_too_short {
-    expect_failure [latch latch_short.txt latch_gnd_tau30.txt] "5 rows"
-}
-
-case latch_no_header {
-    expect_failure [latch latch_no_header.txt latch_gnd_tau30.txt] "missing header"
-}
-
-case latch_no_singlescale {
-    expect_failure [latch latch_no_singlescale.txt latch_gnd_tau30.txt] "appears twice"
-}
-
-case latch_empty_file {
-    expect_failure [latch latch_vdd_tau20.txt latch_empty.txt] "empty"
+# bad latch inputs: case, file from VDD, file from ground, expected message
+foreach {name vdd gnd pattern} {
+    latch_missing_file     latch_vdd_tau20.txt      no_such_file.txt      "no such file"
+    latch_missing_vdd_file no_such_file.txt         latch_gnd_tau30.txt   "no such file"
+    latch_garbled_line     latch_garbled.txt        latch_gnd_tau30.txt   "line 102: non-numeric"
+    latch_nan_field        latch_vdd_tau20.txt      latch_nan.txt         "line 102: non-numeric"
+    latch_missing_outn     latch_no_outn.txt        latch_gnd_tau30.txt   {missing column v\(outn\)}
+    latch_field_count      latch_field_count.txt    latch_gnd_tau30.txt   "line 102: 2 fields"
+    latch_time_backwards   latch_time_backwards.txt latch_gnd_tau30.txt   "line 102: time"
+    latch_too_short        latch_short.txt          latch_gnd_tau30.txt   "5 rows"
+    latch_no_header        latch_no_header.txt      latch_gnd_tau30.txt   "missing header"
+    latch_no_singlescale   latch_no_singlescale.txt latch_gnd_tau30.txt   "appears twice"
+    latch_empty_file       latch_vdd_tau20.txt      latch_empty.txt       "empty"
+} {
+    case $name [list expect_failure_of [list latch $vdd $gnd] $pattern]
 }
 
 # THD cases
@@ -338,36 +316,18 @@ case thd_printed_decimals {
     }
 }
 
-case thd_too_few_periods {
-    expect_failure [thd thd_few_periods.txt] "periods"
-}
-
-case thd_too_few_samples {
-    expect_failure [thd thd_few_samples.txt] "samples per period"
-}
-
-case thd_nonuniform_step {
-    expect_failure [thd thd_nonuniform.txt] "not uniform"
-}
-
-case thd_drifting_step {
-    expect_failure [thd thd_step_drift.txt] "not uniform"
-}
-
-case thd_no_signal {
-    expect_failure [thd thd_flat.txt] "no signal"
-}
-
-case thd_missing_file {
-    expect_failure [thd no_such_file.txt] "no such file"
-}
-
-case thd_garbled_field {
-    expect_failure [thd thd_garbled.txt] "line 302: non-numeric"
-}
-
-case thd_missing_outn {
-    expect_failure [thd thd_no_outn.txt] {missing column v\(outn\)}
+# bad THD inputs: case, file, expected message
+foreach {name file pattern} {
+    thd_too_few_periods thd_few_periods.txt "periods"
+    thd_too_few_samples thd_few_samples.txt "samples per period"
+    thd_nonuniform_step thd_nonuniform.txt  "not uniform"
+    thd_drifting_step   thd_step_drift.txt  "not uniform"
+    thd_no_signal       thd_flat.txt        "no signal"
+    thd_missing_file    no_such_file.txt    "no such file"
+    thd_garbled_field   thd_garbled.txt     "line 302: non-numeric"
+    thd_missing_outn    thd_no_outn.txt     {missing column v\(outn\)}
+} {
+    case $name [list expect_failure_of [list thd $file] $pattern]
 }
 
 case thd_bad_frequency {

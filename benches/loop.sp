@@ -23,12 +23,8 @@ vin outn outn_a dc 0 ac 0
 iip 0 outp dc 0 ac 0
 iin 0 outn dc 0 ac 0
 
-* operating point guess
-* Newton from zero fails at the cold corners and the transient-op fallback is off,
-* so the bias and the linear state are given as a start.
-.nodeset v(outp)={vref} v(outn)={vref} v(outp_a)={vref} v(outn_a)={vref} v(inp)=0.7 v(inn)=0.7
-+ v(xdut.x1p)={vdd-0.55} v(xdut.x1n)={vdd-0.55} v(xdut.pa)={vdd-0.55} v(xdut.pcm)={vdd-0.55}
-+ v(ibias)=0.35 v(xdut.nb)=0.35 v(xdut.ncas)=0.75 v(xdut.pb)={vdd-0.55} v(xdut.pcas)={vdd-0.85}
+.include core_start.spice
+.nodeset v(outp_a)={vref} v(outn_a)={vref}
 
 .control
 set num_threads=1

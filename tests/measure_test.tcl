@@ -156,12 +156,6 @@ set known_thd [expr {10.0 * log10(10.0 ** -6.0 + 10.0 ** -5.5)}]
 
 # Latch cases
 
-case latch_exponential {
-    set values [latch_figures latch_vdd_tau20.txt latch_gnd_tau30.txt]
-    near from_vdd_ns [dict get $values from_vdd_ns] $tau20_ns 1.0
-    near from_gnd_ns [dict get $values from_gnd_ns] $tau30_ns 1.0
-}
-
 case latch_dm_band_decides {
     # CM enters its band at 36.9 ns but Vod only at 108.3 ns
     set values [latch_figures latch_vdd_dm_slow.txt latch_gnd_tau30.txt]

@@ -11,14 +11,14 @@ T      ?= 27
 CORNER_BENCHES := cl ol loop latch thd power
 
 # the process corner that carries the resistor and capacitor corners with it
-corner_name_tt := tt_1v20_27c
-corner_name_ss := ss_1v08_85c
-corner_name_ff := ff_1v32_85c
+corner_name_tt := tt_27c
+corner_name_ss := ss_85c
+corner_name_ff := ff_85c
 
 .PHONY: typ corners mc check measure-test clean
 
 typ:
-	$(SIGNOFF) sim $(CONFIG) cl --corner tt_1v20_27c
+	$(SIGNOFF) sim $(CONFIG) cl --corner tt_27c
 
 corners:
 	@test -n "$(corner_name_$(CORNER))" || { echo "make corners: unknown corner '$(CORNER)', use tt, ss or ff" >&2; exit 2; }
@@ -32,8 +32,8 @@ corners:
 
 # fixed seeds, 100 samples at typical
 mc:
-	$(SIGNOFF) sim $(CONFIG) dc --corner tt_1v20_27c --samples 100
-	$(SIGNOFF) sim $(CONFIG) balance --corner tt_1v20_27c --samples 100
+	$(SIGNOFF) sim $(CONFIG) dc --corner tt_27c --samples 100
+	$(SIGNOFF) sim $(CONFIG) balance --corner tt_27c --samples 100
 
 # every configuration in signoff/, the included limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

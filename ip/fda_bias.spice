@@ -1,6 +1,6 @@
 * tahr-fda bias distribution
 
-.subckt fda_bias ibias nb ncas pb pcas vdd vss
+.subckt fda_bias ibias vref nb ncas ncs ntail pb pcas vdd vss
 
 * reference leg, low-voltage cascode
 * nb is taken through an RC so that stage-2 kickback stays off the reference
@@ -9,16 +9,18 @@ xmref     nref  nb   vss  vss sg13_lv_nmos w=16u l=2u ng=4     ; 20 uA, 4 um fin
 xrnb ibias nb vss rppd w=1u l=7.7u b=0                         ; 2 kOhm
 xcnb nb vss cap_cmim w=25.8u l=25.8u                            ; 1 pF
 
-* pb leg, copy of a stage-1 load under its cascode
-xmpb_n_cas pb  ncas npb vss sg13_lv_nmos w=8u l=0.5u ng=1
+* pb leg, copy of a fixed-share load under its cascode
+* The NMOS copy is held at the EA tail's VDS by a replica of an EA device on vref, so
+* the fixed share, the stage-1 tail and the EA tail all carry the same ratio error.
+xmpb_n_cas pb  vref npb vss sg13_lv_nmos w=11.4u l=0.4u ng=2   ; EA density at 20 uA
 xmpb_n     npb nb   vss vss sg13_lv_nmos w=16u l=2u ng=4       ; 20 uA
-xmpb_cas   pb  pcas ppb vdd sg13_lv_pmos w=20u l=0.3u ng=2
-xmpb       ppb pb   vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2     ; fixed-share unit, 2 uA/um
+xmpb_cas   pb  pcas ppb vdd sg13_lv_pmos w=10u l=0.3u ng=2     ; 2 uA/um like every load cascode
+xmpb       ppb pb   vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4     ; fixed-share unit, 1 uA/um
 
 * pcas leg
 xmpc_n_cas pcas ncas npc vss sg13_lv_nmos w=8u l=0.5u ng=1
 xmpc_n     npc  nb   vss vss sg13_lv_nmos w=16u l=2u ng=4      ; 20 uA
-xmpc       pcas pcas vdd vdd sg13_lv_pmos w=2u l=1u ng=1       ; low density, VSG one load VSD above a cascode
+xmpc       pcas pcas vdd vdd sg13_lv_pmos w=4u l=1u ng=1       ; VSG one load VSD of 0.2 V above a cascode's
 
 * ncas leg
 * Fed from an uncascoded nb copy, so that the cascode gates have no zero-current state.
@@ -26,5 +28,17 @@ xmst_n   pst  nb   vss vss sg13_lv_nmos w=16u l=2u ng=4        ; 20 uA
 xmst     pst  pst  vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 xmnc_p   ncas pst  vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2      ; 20 uA
 xmnc     ncas ncas vss vss sg13_lv_nmos w=1u l=2u ng=1         ; high VGS, one tail VDS above a cascode gate
+
+* ncs leg, stage-2 sink cascode gate
+xmcs_p   ncs  pst  vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2      ; 20 uA
+xmcs     ncs  ncs  vss vss sg13_lv_nmos w=1u l=1.5u ng=1       ; VGS near 0.6 V, one sink VDS above the cascode's
+
+* ntail leg, stage-1 tail cascode gate
+* nts sits one EA VGS below vref, so the tail mirror under its cascode runs at the EA tail's VDS.
+* The replica on vref takes what the nb copy sinks beyond the diode's 20 uA.
+xmnt_p   ntail pst   vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2    ; 20 uA
+xmnt     ntail ntail nts vss sg13_lv_nmos w=11.4u l=0.3u ng=2  ; tail cascode density at 20 uA
+xmnt_e   vdd   vref  nts vss sg13_lv_nmos w=11.4u l=0.4u ng=2  ; EA density at 20 uA
+xmnt_n   nts   nb    vss vss sg13_lv_nmos w=32u l=2u ng=8      ; 40 uA
 
 .ends fda_bias

@@ -15,7 +15,7 @@ corner_name_tt := tt_27c
 corner_name_ss := ss_85c
 corner_name_ff := ff_85c
 
-.PHONY: typ corners mc check measure-test clean
+.PHONY: typ corners mc cross check measure-test clean
 
 typ:
 	$(SIGNOFF) sim $(CONFIG) cl --corner tt_27c
@@ -34,6 +34,23 @@ corners:
 mc:
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt_27c --samples 100
 	$(SIGNOFF) sim $(CONFIG) balance --corner tt_27c --samples 100
+
+# the whole process, supply and temperature cross, outside CI
+CROSS_BENCHES := cl ol loop latch thd
+JOBS ?= $(shell nproc)
+
+cross:
+	@mkdir -p build/cross
+	@: > build/cross/cross.log
+	@for bench in $(CROSS_BENCHES); do \
+		$(SIGNOFF) sim benches/cross.toml $$bench -j $(JOBS) --samples 0 --out build/cross/$$bench \
+			--corner tt_27c,ss_85c,ff_85c --at vdd=1.08,1.20,1.32 --at temp=-20,27,85 \
+			>> build/cross/cross.log 2>&1 || { tail -n 20 build/cross/cross.log; exit 1; }; \
+		$(SIGNOFF) sim benches/cross.toml $$bench -j $(JOBS) --samples 0 --out build/cross/$$bench-passive \
+			--corner ss_passive_bcs,ff_passive_wcs --at vdd=1.08,1.32 --at temp=-20,85 \
+			>> build/cross/cross.log 2>&1 || { tail -n 20 build/cross/cross.log; exit 1; }; \
+	done
+	@grep -E '^(row|Not a sign-off)' build/cross/cross.log
 
 # every configuration in signoff/, the included limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

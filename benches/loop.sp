@@ -74,17 +74,37 @@ let mag_cm = mag(t_cm)
 let phase_dm = cph(t_dm) * 180 / pi
 let phase_cm = cph(t_cm) * 180 / pi
 
-* margins at the first unity crossing
-meas ac fc_dm when mag_dm=1 fall=1
-meas ac fc_cm when mag_cm=1 fall=1
-meas ac phase_at_fc_dm find phase_dm at=fc_dm
-meas ac phase_at_fc_cm find phase_cm at=fc_cm
-let pm_dm_deg = 180 + phase_at_fc_dm
-let pm_cm_deg = 180 + phase_at_fc_cm
-let fc_dm_mhz = fc_dm / 1e6
-let fc_cm_mhz = fc_cm / 1e6
+* sign at low frequency
+* T is -v(return)/v(test), so a negative loop sits near 0 degrees at 1 kHz and a positive one near 180.
+let lf_phase_dm_deg = phase_dm[0]
+let lf_phase_cm_deg = phase_cm[0]
 let t_dm_db = db(mag_dm[0])
 let t_cm_db = db(mag_cm[0])
-print t_dm_db t_cm_db fc_dm_mhz fc_cm_mhz pm_dm_deg pm_cm_deg
+
+* margins at the first unity crossing
+* A loop that is positive at 1 kHz or never crosses unity gets -180. The phase is wrapped into
+* -360..0 so that a lag past 180 reads as a negative margin.
+* fc is cleared before each meas and checked after it, because a failed meas keeps its old value.
+let fc_dm = 0
+let fc_cm = 0
+let pm_dm_deg = -180
+let pm_cm_deg = -180
+if abs(lf_phase_dm_deg) le 30 and mag_dm[0] gt 1 and vecmin(mag_dm) lt 1
+  meas ac fc_dm when mag_dm=1 fall=1
+  if fc_dm gt 0
+    meas ac phase_at_fc_dm find phase_dm at=fc_dm
+    let pm_dm_deg = phase_at_fc_dm + 180 - 360 * floor((phase_at_fc_dm + 360) / 360)
+  end
+end
+if abs(lf_phase_cm_deg) le 30 and mag_cm[0] gt 1 and vecmin(mag_cm) lt 1
+  meas ac fc_cm when mag_cm=1 fall=1
+  if fc_cm gt 0
+    meas ac phase_at_fc_cm find phase_cm at=fc_cm
+    let pm_cm_deg = phase_at_fc_cm + 180 - 360 * floor((phase_at_fc_cm + 360) / 360)
+  end
+end
+let fc_dm_mhz = fc_dm / 1e6
+let fc_cm_mhz = fc_cm / 1e6
+print t_dm_db t_cm_db lf_phase_dm_deg lf_phase_cm_deg fc_dm_mhz fc_cm_mhz pm_dm_deg pm_cm_deg
 .endc
 .end

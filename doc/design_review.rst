@@ -19,39 +19,39 @@ Findings
      - Fix or reason for none
      - Covered by
    * - R1 CM crossover and pa pole
-     - At ff_1v32_m20c a path-A ratio of 4.2 puts the CM crossover near 190 MHz while the pa node
+     - At ff_m20c at 1.32 V a path-A ratio of 4.2 puts the CM crossover near 190 MHz while the pa node
        carries nine gate loads, so its pole falls to 20 to 90 MHz and the CM margin to 15 to 45
        degrees.
      - serious
      - Path A is a 1:1 copy of MPA carrying about half the load current, so pa sees three gate
-       loads. Path B stays a feedforward. The CM crossover is now 79 MHz at ff_1v32_m20c.
-     - loop bench, pm_cm row at every corner. Worst 85.5 degrees at ff_1v32_85c, 89.0 at
-       ff_1v32_m20c (notes/worst-case-runs.md).
+       loads. Path B stays a feedforward. The CM crossover is now 79 MHz at ff_m20c at 1.32 V.
+     - loop bench, pm_cm row at every corner. Worst 85.5 degrees at ff_85c at 1.32 V, 89.0 at
+       ff_m20c at 1.32 V (notes/worst-case-runs.md).
    * - R2 CM error budget
      - Under mismatch at every corner, the mirror current errors at x1 that path A must absorb
        add 3.3 to 3.9 mV sigma, which with the EA pair gives 13 to 16 mV at mean plus 3 sigma.
      - serious
      - Tail, EA tail, fixed-share and MPA mirrors are sized for about 0.7 percent each and the
        reference leg runs its bottom device at the tail VDS. The budget names each term.
-     - dc bench, cm_error row with 100 samples at every corner. Worst 13.69 mV at ff_1v32_m20c.
+     - dc bench, cm_error row with 100 samples at every corner. Worst 13.69 mV at ff_m20c at 1.32 V.
        The README budget table gives the hand sigma of each term, and the per-term simulation is
        an open item (cm_error_terms in signoff/pending).
-   * - R3 Open-loop gain at ff_1v32_85c
+   * - R3 Open-loop gain at ff_85c at 1.32 V
      - The detector and device ro were left out of A2, so fast and hot gives 48 to 51 dB against
        50.
      - serious
      - Network doubled (Rf 4 kOhm, Rs + Rg 2 kOhm), 50 kOhm detector, pair at L = 1 um with
        cascoded loads. Stage 1 reached only 27 dB, so the sinks got a cascode as well
        (notes/open-loop-gain.md).
-     - ol bench, dc_gain row at every corner. 52.59 dB at ff_1v32_85c, worst 50.73 dB at
-       ss_1v08_85c.
+     - ol bench, dc_gain row at every corner. 52.59 dB at ff_85c at 1.32 V, worst 50.73 dB at
+       ss_85c at 1.08 V.
    * - R4 THD load
-     - At ss_1v08_m20c and 800 mVpp each output drives Rf into a virtual ground, about 110 uA
+     - At ss_m20c at 1.08 V and 800 mVpp each output drives Rf into a virtual ground, about 110 uA
        peak with the first network, which puts HD3 near -46 dBc.
      - serious
      - The doubled network halves the peak load current to about 55 uA.
-     - thd bench, thd row at every corner. -72.83 dBc at ss_1v08_m20c, worst -67.65 dBc at
-       ss_1v08_85c.
+     - thd bench, thd row at every corner. -72.83 dBc at ss_m20c at 1.08 V, worst -67.65 dBc at
+       ss_85c at 1.08 V.
    * - R5 Latch bench passes a latched circuit
      - A window of 200 ns or less that prints its own length passes, and a CM-only test passes
        outputs stuck at opposite rails or a drift that enters the band at the end.
@@ -66,13 +66,13 @@ Findings
      - minor
      - Rf and Rg are drawn at about 1,250 um2 each for 0.25 percent ratio mismatch.
      - balance bench, cmrr stretch row with 100 samples at every corner. Worst 61.98 dB at
-       ss_1v08_85c.
+       ss_85c at 1.08 V.
    * - Minor, bandwidth
      - At 65 to 70 degrees the closed-loop bandwidth is 1.05 to 1.1 times the crossover, not 1.2.
      - minor
      - Crossover raised to about 100 MHz at typical. The nulling resistor's LHP zero also widens
        the closed-loop response (notes/phase-margin.md).
-     - cl bench, bandwidth row at every corner. Worst 134.3 MHz at ss_1v08_85c.
+     - cl bench, bandwidth row at every corner. Worst 134.3 MHz at ss_85c at 1.08 V.
    * - Case 1, model nonlinearity
      - The Verilog-A model carries gain, poles, offset and CM detector coefficients only. It has
        no differential nonlinearity, so a THD sweep against amplitude on it would show no
@@ -97,7 +97,7 @@ These came up in simulation rather than in review. Each has a note with its caus
      - Covered by
    * - The DM phase margin was 49.5 degrees at typical with Rz near 1/gm2.
      - Rz raised to about 1.3 kOhm for a LHP zero near 140 MHz (notes/phase-margin.md).
-     - loop bench, pm_dm row. Worst 63.1 degrees at ff_1v32_m20c.
+     - loop bench, pm_dm row. Worst 63.1 degrees at ff_m20c at 1.32 V.
    * - The operating point failed at the cold corners, and ngspice's silent transient fallback
        gave a wrong open-loop figure.
      - Bias and linear-state presets in every bench and the fallback turned off

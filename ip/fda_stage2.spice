@@ -19,7 +19,7 @@ xmbn outn pcm vdd vdd sg13_lv_pmos w=36u l=0.3u ng=4
 * Miller compensation
 xccp x1p zp cap_cmim w=25.8u l=25.8u                       ; 1 pF, DM crossover gm1/(2 pi Cc)/3
 xccn x1n zn cap_cmim w=25.8u l=25.8u
-xrzp zp outp vss rppd w=2u l=16u b=0                       ; 2.1 kOhm, LHP zero near 75 MHz against the input-node pole of the 2 um pair
+xrzp zp outp vss rppd w=2u l=16u b=0                       ; 2.1 kOhm, LHP zero near 80 MHz against the input-node pole of the 2 um pair
 xrzn zn outn vss rppd w=2u l=16u b=0
 
 .ends fda_stage2

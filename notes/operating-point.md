@@ -1,7 +1,7 @@
 # Operating point not found at the cold corners
 
 ## What was seen
-With the sink cascode in stage 2, `op` failed at ss_1v08_m20c and ff_1v32_m20c. Newton from the
+With the sink cascode in stage 2, `op` failed at ss_m20c at 1.08 V and ff_m20c at 1.32 V. Newton from the
 start values, both gmin methods and source stepping all failed, and ngspice then fell back to its
 transient operating point without an error. In the ol bench, whose loop is closed only through
 1 kH inductors and 1 F capacitors, that fallback settled in a wrong state and the bench printed an

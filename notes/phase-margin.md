@@ -1,7 +1,7 @@
 # DM phase margin of 49 degrees at typical
 
 ## What was seen
-The first loop bench run at tt_1v20_27c gave pm_dm_deg = 49.5 with a DM crossover of 81 MHz,
+The first loop bench run at tt_27c at 1.2 V gave pm_dm_deg = 49.5 with a DM crossover of 81 MHz,
 against at least 55. The CM margin was 72.8 degrees.
 
 ## Cause
@@ -23,7 +23,7 @@ typical (loop bench, schematic) gave:
 | 10 um | 69.9 | 98 MHz |
 | 13 um | 70.9 | 114 MHz |
 
-10 um (about 1.3 kOhm) was taken. Its worst corner is ff_1v32_m20c at 63.1 degrees. The zero also
+10 um (about 1.3 kOhm) was taken. Its worst corner is ff_m20c at 1.32 V at 63.1 degrees. The zero also
 shows in the closed loop, so the -3 dB point moved from 151 to 215 MHz at typical with a slow
 roll-off and no peaking (1 MHz gain 5.95 dB, 4.76 dB at 100 MHz).
 

@@ -6,10 +6,10 @@ circuit (Rz 10 um, cascoded sinks).
 
 | bench | corner | printed | row |
 |---|---|---|---|
-| latch | ss_1v08_m20c | from_vdd_ns = 18.9, from_gnd_ns = 16.5 | at most 200 ns, met |
-| loop | ff_1v32_m20c | pm_dm_deg = 63.13, pm_cm_deg = 88.95, DM crossover 123.6 MHz, CM crossover 78.8 MHz | at least 55 and 50 degrees, met |
-| ol | ff_1v32_85c | gain_db = 52.59, stage1_db = 26.19 | at least 50 dB, met |
-| thd | ss_1v08_m20c | thd_dbc = -72.83 at vod_pp_mv = 807.8 | at most -50 dBc, met |
+| latch | ss_m20c at 1.08 V | from_vdd_ns = 18.9, from_gnd_ns = 16.5 | at most 200 ns, met |
+| loop | ff_m20c at 1.32 V | pm_dm_deg = 63.13, pm_cm_deg = 88.95, DM crossover 123.6 MHz, CM crossover 78.8 MHz | at least 55 and 50 degrees, met |
+| ol | ff_85c at 1.32 V | gain_db = 52.59, stage1_db = 26.19 | at least 50 dB, met |
+| thd | ss_m20c at 1.08 V | thd_dbc = -72.83 at vod_pp_mv = 807.8 | at most -50 dBc, met |
 
-Before the sink cascode, the ol bench gave 49.16 dB at ff_1v32_85c (see open-loop-gain.md). The
-latch run at ss_1v08_m20c on that earlier circuit gave 17.8 ns from VDD and 16.5 ns from ground.
+Before the sink cascode, the ol bench gave 49.16 dB at ff_85c at 1.32 V (see open-loop-gain.md). The
+latch run at ss_m20c at 1.08 V on that earlier circuit gave 17.8 ns from VDD and 16.5 ns from ground.

@@ -3,6 +3,12 @@
 CONFIG  := signoff/tahr_fda.toml
 SIGNOFF ?= signoff
 TCLSH   ?= tclsh
+MAGIC   ?= magic
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+
+CORE_CONFIG := signoff/tahr_fda_core.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # one process at a supply and temperature of its own
 CORNER ?= tt
@@ -15,7 +21,7 @@ corner_name_tt := tt_27c
 corner_name_ss := ss_85c
 corner_name_ff := ff_85c
 
-.PHONY: typ corners mc cross check measure-test clean
+.PHONY: typ corners mc cross layout lvs pex layout-png check measure-test clean
 
 typ:
 	$(SIGNOFF) sim $(CONFIG) cl --corner tt_27c
@@ -52,10 +58,29 @@ cross:
 	done
 	@grep -E '^(row|Not a sign-off)' build/cross/cross.log
 
+# the drawn core: GDS from the Magic script, then EXTBlock over every rppd
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/tahr_fda_core.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tahr_fda_core.tcl > build/layout/magic.log 2>&1
+	@test -s build/layout/tahr_fda_core.gds || { tail -n 5 build/layout/magic.log >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/tahr_fda_core.gds
+
+lvs: layout
+	$(SIGNOFF) run $(CORE_CONFIG) --only lvs
+
+# extraction, then every bench of the amplifier on the extracted core
+pex: layout
+	$(SIGNOFF) run $(CORE_CONFIG) --only pex,spec
+	$(SIGNOFF) run $(CONFIG) --only spec
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py
+
 # every configuration in signoff/, the included limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: measure-test
+check: measure-test layout
 	@echo "open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 

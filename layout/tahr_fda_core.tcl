@@ -1,0 +1,626 @@
+# tahr_fda_core, placed from the kit's device generators
+#
+# Floorplan, bottom to top: the nb filter, the stage-2 sinks, the tails, reference and bias
+# legs interdigitated, the NMOS cascodes, the input and EA pairs, the stage-1 loads with the
+# fixed-share unit and MPA, MPB, the PMOS cascodes, stage 2, and the passives (CM detector,
+# Rz and Cc). Every row is split by a wiring channel down the vertical axis, the p half of
+# stage 2 (devices, sinks, cascodes, Rz and Cc) to its left and the n half mirrored to its
+# right, so matched nets get mirrored wiring. Nets run on Metal3 tracks above and below each
+# row and on one Metal4 column each in the channel.
+# Rows are computed from the sizes in the table, so a change in ip/ needs only its line here.
+
+# device sizes, as in ip/ (w and l in um, w over all ng fingers)
+#   name        type  w     l     ng   drain  gate   source
+set mos_table {
+    xmref_cas   n     32    0.5   4    ibias  ncas   nref
+    xmref       n     16    2     4    nref   nb     vss
+    xmpb_n_cas  n     11.4  0.4   2    pb     vref   npb
+    xmpb_n      n     16    2     4    npb    nb     vss
+    xmpb_cas    p     10    0.3   2    pb     pcas   ppb
+    xmpb        p     20    0.5   4    ppb    pb     vdd
+    xmpc_n_cas  n     8     0.5   1    pcas   ncas   npc
+    xmpc_n      n     16    2     4    npc    nb     vss
+    xmpc        p     4     1     1    pcas   pcas   vdd
+    xmst_n      n     16    2     4    pst    nb     vss
+    xmst        p     10    0.5   2    pst    pst    vdd
+    xmnc_p      p     10    0.5   2    ncas   pst    vdd
+    xmnc        n     1     2     1    ncas   ncas   vss
+    xmcs_p      p     10    0.5   2    ncs    pst    vdd
+    xmcs        n     1     1.5   1    ncs    ncs    vss
+    xmnt_p      p     10    0.5   2    ntail  pst    vdd
+    xmnt        n     11.4  0.3   2    ntail  ntail  nts
+    xmnt_e      n     11.4  0.4   2    vdd    vref   nts
+    xmnt_n      n     32    2     8    nts    nb     vss
+    xm1p        n     80    2     16   x1p    inp    tail
+    xm1n        n     80    2     16   x1n    inn    tail
+    xmtail_c    n     150   0.3   30   tail   ntail  tailm
+    xmtail      n     208   2     52   tailm  nb     vss
+    xmfixp      p     60    0.5   12   lp     pb     vdd
+    xmfixn      p     60    0.5   12   ln     pb     vdd
+    xmpap       p     36    0.3   4    lp     pa     vdd
+    xmpan       p     36    0.3   4    ln     pa     vdd
+    xmcasp      p     65    0.3   13   x1p    pcas   lp
+    xmcasn      p     65    0.3   13   x1n    pcas   ln
+    xm2p        p     280   0.45  28   outp   x1p    vdd
+    xm2n        p     280   0.45  28   outn   x1n    vdd
+    xmsp        n     480   2     120  sp     nb     vss
+    xmsn        n     480   2     120  sn     nb     vss
+    xmscp       n     60    0.3   12   outp   ncs    sp
+    xmscn       n     60    0.3   12   outn   ncs    sn
+    xmbp        p     36    0.3   4    outp   pcm    vdd
+    xmbn        p     36    0.3   4    outn   pcm    vdd
+    xmecm       n     40    0.4   8    pa     cms    etail
+    xmerf       n     40    0.4   8    pcm    vref   etail
+    xmetail     n     112   2     28   etail  nb     vss
+    xmpa        p     36    0.3   4    ca     pa     vdd
+    xmpac       p     35    0.3   7    pa     pcas   ca
+    xmpb_cmfb   p     36    0.3   4    cb     pcm    vdd
+    xmpbc       p     35    0.3   7    pcm    pcas   cb
+}
+
+# resistors (rppd) and capacitors (cap_cmim), first terminal first
+#   name   kind  w     l      first  second
+set passive_table {
+    xrnb   r     1     7.7    ibias  nb
+    xcnb   c     25.8  25.8   nb     vss
+    xrp    r     0.5   98.2   senp   cms
+    xrn    r     0.5   98.2   senn   cms
+    xcp    c     8.2   8.2    senp   cms
+    xcn    c     8.2   8.2    senn   cms
+    xccp   c     25.8  25.8   x1p    zp
+    xccn   c     25.8  25.8   x1n    zn
+    xrzp   r     2     16     zp     outp
+    xrzn   r     2     16     zn     outn
+}
+
+set ports {inp inn outp outn senp senn vref ibias vdd vss}
+set probed {x1p x1n pa pcm cms nb ncas ncs ntail pb pcas}
+set out_dir build/layout
+set max_half 85.0
+
+# grid and clearances (um)
+set pitch 0.6
+set mos_gap 0.6
+set passive_gap 1.2
+set zone_gap 0.6
+
+foreach {name type w l ng drain gate source} $mos_table {
+    set mos($name) [dict create type $type finger_width [expr {double($w) / $ng}] l $l ng $ng \
+        drain $drain gate $gate source $source]
+}
+foreach {name kind w l first second} $passive_table {
+    set passive($name) [dict create kind $kind w $w l $l first $first second $second]
+}
+
+# pieces
+# A row is built from pieces: part of a transistor's fingers, a dummy, a resistor or a
+# capacitor. Each piece names the nets it takes from the tracks below and above it.
+
+proc mos_piece {name nf} {
+    global mos
+    set device $mos($name)
+    dict set device nf $nf
+    dict set device below [list [dict get $device gate]]
+    dict set device above [list [dict get $device drain] [dict get $device source]]
+    dict set device kind mos
+    return $device
+}
+
+proc dummy_piece {name nf} {
+    global mos
+    set device [mos_piece $name $nf]
+    set rail [expr {[dict get $device type] eq "n" ? "vss" : "vdd"}]
+    foreach key {drain gate source} {dict set device $key $rail}
+    dict set device below [list $rail]
+    dict set device above [list $rail]
+    return $device
+}
+
+# a resistor, or one of its segments in series (top and bottom nets given)
+proc res_piece {name bottom top {segments 1}} {
+    global passive
+    set device $passive($name)
+    dict set device l [expr {[dict get $device l] / $segments}]
+    dict set device bottom $bottom
+    dict set device top $top
+    dict set device below [list $bottom]
+    dict set device above [list $top]
+    return $device
+}
+
+proc dummy_res {name} {
+    return [res_piece $name vss vss 2]
+}
+
+proc cap_piece {name} {
+    global passive
+    set device $passive($name)
+    dict set device below [list [dict get $device first] [dict get $device second]]
+    dict set device above {}
+    return $device
+}
+
+proc whole {name} {
+    global mos used
+    set used($name) 1
+    return [mos_piece $name [dict get $mos($name) ng]]
+}
+
+# fingers of one transistor in pieces of unit fingers, the remainder last
+proc fingers {name unit} {
+    global mos used
+    set used($name) 1
+    set ng [dict get $mos($name) ng]
+    set pieces {}
+    for {set done 0} {$done < $ng} {incr done $unit} {
+        lappend pieces [mos_piece $name [expr {min($unit, $ng - $done)}]]
+    }
+    return $pieces
+}
+
+# spread several piece lists over one sequence, each evenly
+proc interleave {args} {
+    set keyed {}
+    set order 0
+    foreach pieces $args {
+        set count [llength $pieces]
+        set index 0
+        foreach piece $pieces {
+            lappend keyed [list [expr {($index + 0.5) / $count}] [incr order] $piece]
+            incr index
+        }
+    }
+    set sequence {}
+    foreach item [lsort -real -index 0 [lsort -integer -index 1 $keyed]] {
+        lappend sequence [lindex $item 2]
+    }
+    return $sequence
+}
+
+# ABBA ABBA for two matched devices
+proc centroid {first second unit} {
+    set a [fingers $first $unit]
+    set b [fingers $second $unit]
+    set sequence {}
+    for {set i 0} {$i < [llength $a]} {incr i} {
+        if {$i % 2 == 0} {
+            lappend sequence [lindex $a $i] [lindex $b $i]
+        } else {
+            lappend sequence [lindex $b $i] [lindex $a $i]
+        }
+    }
+    return $sequence
+}
+
+# Generator geometry: a finger pitch of l + 0.38, 0.15 of diffusion past the end contacts,
+# 0.31 of n-well on each side of a PMOS, 0.6 of Metal5 around a MIM. The placement checks
+# each width against the cell that the generator draws.
+proc piece_width {piece} {
+    switch [dict get $piece kind] {
+        mos {
+            set width [expr {0.3 + [dict get $piece nf] * ([dict get $piece l] + 0.38)}]
+            if {[dict get $piece type] eq "p"} {set width [expr {$width + 0.62}]}
+            return $width
+        }
+        r {return [dict get $piece w]}
+        c {return [expr {[dict get $piece w] + 1.2}]}
+    }
+}
+
+proc piece_height {piece} {
+    switch [dict get $piece kind] {
+        mos {return [expr {[dict get $piece finger_width] + 0.68}]}
+        r {return [expr {[dict get $piece l] + 0.86}]}
+        c {return [expr {[dict get $piece l] + 1.2}]}
+    }
+}
+
+proc list_width {pieces gap} {
+    set width 0.0
+    foreach piece $pieces {set width [expr {$width + [piece_width $piece] + $gap}]}
+    return $width
+}
+
+# A sequence centred on the axis, its first half to the left.
+proc centred {sequence} {
+    set half [expr {[llength $sequence] / 2}]
+    return [list [lreverse [lrange $sequence 0 [expr {$half - 1}]]] [lrange $sequence $half end]]
+}
+
+# rows
+# Each row is {kind left right}: left pieces go outward from the axis to the left, right
+# pieces outward to the right.
+
+set rows {}
+
+# nb filter
+lappend rows [list passive [list [res_piece xrnb ibias nb]] [list [cap_piece xcnb]]]
+
+# stage-2 sinks, p half left and n half right, wrapped over as many rows as they need
+set unit 10
+set sink_left [fingers xmsp $unit]
+set sink_right [fingers xmsn $unit]
+set per_row [expr {max(1, int($max_half / ([piece_width [lindex $sink_left 0]] + $mos_gap)))}]
+for {set start 0} {$start < [llength $sink_left]} {incr start $per_row} {
+    set last [expr {$start + $per_row - 1}]
+    set left [concat [lrange $sink_left $start $last] [list [dummy_piece xmsp 2]]]
+    set right [concat [lrange $sink_right $start $last] [list [dummy_piece xmsn 2]]]
+    lappend rows [list n $left $right]
+}
+
+# tails, reference and bias legs, in units of the reference's fingers
+set unit [dict get $mos(xmref) ng]
+set mirrors [interleave [fingers xmtail $unit] [fingers xmetail $unit] [fingers xmref $unit] \
+    [fingers xmpb_n $unit] [fingers xmpc_n $unit] [fingers xmst_n $unit] [fingers xmnt_n $unit]]
+set per_row [expr {max(2, 2 * int($max_half / ([piece_width [lindex $mirrors 0]] + $mos_gap)))}]
+for {set start 0} {$start < [llength $mirrors]} {incr start $per_row} {
+    set sequence [concat [list [dummy_piece xmref 1]] \
+        [lrange $mirrors $start [expr {$start + $per_row - 1}]] [list [dummy_piece xmref 1]]]
+    lappend rows [list n {*}[centred $sequence]]
+}
+
+# NMOS cascodes, the tail cascode split over both sides
+set half_tail [expr {([dict get $mos(xmtail_c) ng] + 1) / 2}]
+lappend rows [list n \
+    [concat [fingers xmscp 6] [lrange [fingers xmtail_c $half_tail] 0 0] \
+        [list [whole xmref_cas] [whole xmpb_n_cas] [whole xmnc] [whole xmnt]]] \
+    [concat [fingers xmscn 6] [lrange [fingers xmtail_c $half_tail] 1 end] \
+        [list [whole xmpc_n_cas] [whole xmcs] [whole xmnt_e]]]]
+
+# input pair and EA pair, common centroid with dummies
+set pair [concat [list [dummy_piece xm1p 2]] [centroid xm1p xm1n 4] [list [dummy_piece xm1p 2]]]
+set ea [concat [list [dummy_piece xmecm 2]] [centroid xmecm xmerf 2] [list [dummy_piece xmecm 2]]]
+lassign [centred $pair] left right
+lappend rows [list n $left [concat $right $ea]]
+
+# stage-1 loads beside the fixed-share unit and MPA, MPB
+set loads [interleave [fingers xmfixp 3] [fingers xmfixn 3] [fingers xmpap 2] [fingers xmpan 2] \
+    [fingers xmpb 2] [fingers xmpa 2] [fingers xmpb_cmfb 2]]
+set loads [concat [list [dummy_piece xmfixp 1]] $loads [list [dummy_piece xmfixp 1]]]
+lappend rows [list p {*}[centred $loads]]
+
+# PMOS cascodes and the bias PMOS
+lappend rows [list p \
+    [list [whole xmcasp] [whole xmpac] [whole xmpb_cas] [whole xmst] \
+        [whole xmnc_p]] \
+    [list [whole xmcasn] [whole xmpbc] [whole xmpc] [whole xmcs_p] \
+        [whole xmnt_p]]]
+
+# stage 2, the halves mirrored
+lappend rows [list p \
+    [concat [fingers xm2p 7] [list [whole xmbp] [dummy_piece xm2p 2]]] \
+    [concat [fingers xm2n 7] [list [whole xmbn] [dummy_piece xm2n 2]]]]
+
+# CM detector resistors in two segments each, ABBA with dummies, its capacitors, then Rz
+# and Cc of each half
+set detector [list [cap_piece xcp] [dummy_res xrp] \
+    [res_piece xrp senp rpm 2] [res_piece xrn senn rnm 2] \
+    [res_piece xrn cms rnm 2] [res_piece xrp cms rpm 2] \
+    [dummy_res xrp] [cap_piece xcn]]
+lassign [centred $detector] left right
+lappend rows [list passive \
+    [concat $left [list [res_piece xrzp zp outp] [cap_piece xccp]]] \
+    [concat $right [list [res_piece xrzn zn outn] [cap_piece xccn]]]]
+
+# transistors that no row names yet, in a row of their own kind
+foreach type {n p} {
+    set spare {}
+    foreach {name kind w l ng drain gate source} $mos_table {
+        if {$kind eq $type && ![info exists used($name)]} {lappend spare [whole $name]}
+    }
+    if {[llength $spare] > 0} {lappend rows [list $type {*}[centred $spare]]}
+}
+
+# channel
+# One Metal4 column a net, down the axis. Each p net of a matched pair lies the same
+# distance left of the axis as its n net lies right of it, and the pairs are kept apart
+# by the single nets, so that the halves see the same wiring.
+
+set pairs {x1p x1n outp outn zp zn inp inn sp sn lp ln senp senn rpm rnm ca cb}
+set singles {}
+foreach row $rows {
+    foreach piece [concat [lindex $row 1] [lindex $row 2]] {
+        foreach net [concat [dict get $piece below] [dict get $piece above]] {
+            if {$net ni $pairs && $net ni $singles} {lappend singles $net}
+        }
+    }
+}
+set slots_left {vss}
+set slots_right {vdd}
+set singles [lsearch -all -inline -not -regexp $singles {^(vss|vdd)$}]
+set index 0
+foreach {p_net n_net} $pairs {
+    lappend slots_left $p_net
+    lappend slots_right $n_net
+    if {$index < [llength $singles]} {lappend slots_left [lindex $singles $index]}
+    if {$index + 1 < [llength $singles]} {lappend slots_right [lindex $singles [expr {$index + 1}]]}
+    incr index 2
+}
+foreach net [lrange $singles $index end] {
+    if {[llength $slots_left] <= [llength $slots_right]} {lappend slots_left $net} else {lappend slots_right $net}
+}
+set channel_half [expr {max([llength $slots_left], [llength $slots_right]) * $pitch + 0.5}]
+set axis $channel_half
+foreach row $rows {
+    set gap [expr {[lindex $row 0] eq "passive" ? $passive_gap : $mos_gap}]
+    set axis [expr {max($axis, [list_width [lindex $row 1] $gap] + $channel_half + 1.0)}]
+}
+set nets [concat $slots_left $slots_right]
+set index 0
+foreach net $slots_left {
+    set column($net) [expr {$axis - ($index + 0.5) * $pitch}]
+    incr index
+}
+set index 0
+foreach net $slots_right {
+    set column($net) [expr {$axis + ($index + 0.5) * $pitch}]
+    incr index
+}
+foreach net $nets {
+    set column_low($net) 1e9
+    set column_high($net) -1e9
+}
+
+# drawing
+
+proc rect {layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+# Vias are 0.2 um squares. Odd metals run across and even metals up and down, and each
+# metal gets its 0.05 um end cap along its own direction.
+set metal_above {via1 m2 via2 m3 via3 m4 via4 m5}
+set metal_below {via1 m1 via2 m2 via3 m3 via4 m4}
+proc via {type x y} {
+    global metal_above metal_below
+    foreach layer [list [dict get $metal_below $type] [dict get $metal_above $type]] {
+        if {$layer eq "m1"} {
+            # Metal1 must enclose Via1 by 0.01 um, corners included
+            rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        } elseif {$layer in {m3 m5}} {
+            rect $layer [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+        } else {
+            rect $layer [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+        }
+    }
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# stacked vias, with pads large enough for the minimum area of the metals between
+proc stack {x y types} {
+    global metal_above metal_below
+    set touched {}
+    foreach type $types {
+        via $type $x $y
+        lappend touched [dict get $metal_below $type] [dict get $metal_above $type]
+    }
+    foreach layer [lsort -unique $touched] {
+        if {[llength [lsearch -all $touched $layer]] > 1} {
+            rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+}
+
+proc m2_stub {x y0 y1} {
+    rect m2 [expr {$x - 0.1}] [expr {min($y0, $y1)}] [expr {$x + 0.1}] [expr {max($y0, $y1)}]
+}
+
+# a drop onto a track: Metal2 from y_from to the track, Via2, and the track's reach noted
+proc to_track {net zone x y_from} {
+    global track reach
+    set y $track($zone,$net)
+    if {$zone eq "below"} {m2_stub $x $y_from [expr {$y - 0.15}]} else {m2_stub $x $y_from [expr {$y + 0.15}]}
+    via via2 $x $y
+    lappend reach($zone,$net) $x
+}
+
+set count 0
+proc place {piece x y} {
+    global count
+    incr count
+    box ${x}um ${y}um ${x}um ${y}um
+    set instance d$count
+    switch [dict get $piece kind] {
+        mos {
+            set generator [expr {[dict get $piece type] eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
+            # One gate contact row at the bottom, and sources and drains on Metal1 only,
+            # because Metal2 over them doubles the drain to source capacitance.
+            magic::gencell $generator $instance w [dict get $piece finger_width] l [dict get $piece l] \
+                nf [dict get $piece nf] topc 0 botc 1 conn_gates 1 viasrc 0 viadrn 0
+        }
+        r {
+            magic::gencell sg13g2::rppd $instance w [dict get $piece w] l [dict get $piece l] bar 0 guard 0
+        }
+        c {
+            magic::gencell sg13g2::cap_cmim $instance w [dict get $piece w] l [dict get $piece l]
+        }
+    }
+    select cell $instance
+    set bbox [box values]
+    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+    if {abs($width - [piece_width $piece]) > 0.006 || abs([lindex $bbox 0] - $x) > 0.006} {
+        puts stderr "tahr_fda_core.tcl: $instance is $width um wide at [lindex $bbox 0], not [piece_width $piece] at $x"
+        quit -noprompt
+    }
+    select clear
+}
+
+proc wire_piece {piece x y_device} {
+    switch [dict get $piece kind] {
+        mos {
+            set nf [dict get $piece nf]
+            set pitch [expr {[dict get $piece l] + 0.38}]
+            set centre [expr {$x + [piece_width $piece] / 2.0}]
+            set first [expr {$centre - $nf * $pitch / 2.0}]
+            set top [expr {$y_device + [dict get $piece finger_width] + 0.3}]
+            to_track [dict get $piece gate] below [expr {$first + ($nf / 2 + 0.5) * $pitch}] [expr {$y_device + 0.2}]
+            for {set k 0} {$k <= $nf} {incr k} {
+                set net [dict get $piece [expr {$k % 2 == 0 ? "drain" : "source"}]]
+                set x_column [expr {$first + $k * $pitch}]
+                rect m1 [expr {$x_column - 0.1}] [expr {$top - 0.2}] [expr {$x_column + 0.1}] [expr {$top + 0.5}]
+                via via1 $x_column [expr {$top + 0.35}]
+                to_track $net above $x_column [expr {$top + 0.35}]
+            }
+        }
+        r {
+            set centre [expr {$x + [dict get $piece w] / 2.0}]
+            to_track [dict get $piece bottom] below $centre [expr {$y_device + 0.2}]
+            to_track [dict get $piece top] above $centre [expr {$y_device + [dict get $piece l] + 0.7}]
+        }
+        c {
+            # bottom plate: a Metal5 tab below the plate, then vias down to Metal2
+            set xb [expr {$x + 1.0}]
+            rect m5 [expr {$xb - 0.3}] [expr {$y_device - 1.0}] [expr {$xb + 0.3}] [expr {$y_device + 0.1}]
+            stack $xb [expr {$y_device - 0.7}] {via4 via3 via2}
+            to_track [dict get $piece second] below $xb [expr {$y_device - 0.7}]
+            # top plate: a TopMetal1 tab past the bottom plate, TopVia1 onto a Metal5 island
+            set xt [expr {$x + [dict get $piece w] - 0.42}]
+            rect m6 [expr {$xt - 0.82}] [expr {$y_device - 2.6}] [expr {$xt + 0.82}] [expr {$y_device + 1.6}]
+            rect via5 [expr {$xt - 0.31}] [expr {$y_device - 2.21}] [expr {$xt + 0.31}] [expr {$y_device - 1.59}]
+            stack $xt [expr {$y_device - 1.9}] {via4 via3 via2}
+            to_track [dict get $piece first] below $xt [expr {$y_device - 1.9}]
+        }
+    }
+}
+
+cellname create tahr_fda_core
+load tahr_fda_core
+select top cell
+box 0 0 0 0
+
+set y 0.0
+foreach row $rows {
+    lassign $row kind left right
+    set gap [expr {$kind eq "passive" ? $passive_gap : $mos_gap}]
+    array unset track
+    array unset reach
+
+    # piece positions, outward from the channel
+    set placed {}
+    set x [expr {$axis + $channel_half + $gap}]
+    foreach piece $right {
+        lappend placed $piece $x
+        set x [expr {$x + [piece_width $piece] + $gap}]
+    }
+    set x_high [expr {$x - $gap}]
+    set x [expr {$axis - $channel_half - $gap}]
+    foreach piece $left {
+        set x [expr {$x - [piece_width $piece]}]
+        lappend placed $piece $x
+        set x [expr {$x - $gap}]
+    }
+    set x_low [expr {$x + $gap}]
+
+    # Track levels below and above the devices. A net's track runs from its column to its
+    # farthest piece, and nets whose runs do not overlap share a level, so the p and n
+    # nets of a pair lie on one level and mirror each other.
+    array unset span
+    foreach {piece x} $placed {
+        foreach zone {below above} {
+            foreach net [dict get $piece $zone] {
+                set x_end [expr {$x + [piece_width $piece]}]
+                if {![info exists span($zone,$net)]} {set span($zone,$net) [list $column($net) $column($net)]}
+                lassign $span($zone,$net) x0 x1
+                set span($zone,$net) [list [expr {min($x0, $x)}] [expr {max($x1, $x_end)}]]
+            }
+        }
+    }
+    foreach zone {below above} {
+        set $zone {}
+        set levels($zone) {}
+        foreach net [concat $pairs $nets] {
+            if {![info exists span($zone,$net)] || $net in [set $zone]} continue
+            lappend $zone $net
+            lassign $span($zone,$net) x0 x1
+            set level 0
+            while {$level < [llength $levels($zone)]} {
+                set free 1
+                foreach run [lindex $levels($zone) $level] {
+                    if {$x0 < [lindex $run 1] + 1.0 && [lindex $run 0] < $x1 + 1.0} {set free 0}
+                }
+                if {$free} break
+                incr level
+            }
+            if {$level == [llength $levels($zone)]} {lappend levels($zone) {}}
+            lset levels($zone) $level [concat [lindex $levels($zone) $level] [list [list $x0 $x1]]]
+            set level_of($zone,$net) $level
+        }
+    }
+
+    set tap_height [expr {$kind eq "p" ? 0.86 : 0.3}]
+    set y_zone [expr {$y + $tap_height + 1.0}]
+    foreach net $below {
+        set track(below,$net) [expr {$y_zone + $level_of(below,$net) * $pitch}]
+    }
+    set y_device [expr {$y_zone + [llength $levels(below)] * $pitch + $zone_gap}]
+    if {$kind eq "passive"} {set y_device [expr {$y_device + 2.6}]}
+    set height 0.0
+    foreach piece [concat $left $right] {set height [expr {max($height, [piece_height $piece])}]}
+    set y_zone [expr {$y_device + $height + $zone_gap}]
+    foreach net $above {
+        set track(above,$net) [expr {$y_zone + $level_of(above,$net) * $pitch}]
+    }
+    set y_top [expr {$y_zone + [llength $levels(above)] * $pitch + 0.4}]
+
+    foreach {piece x} $placed {
+        place $piece $x $y_device
+        wire_piece $piece $x $y_device
+    }
+
+    # tracks, from the channel to their last drop
+    foreach zone {below above} {
+        foreach net [set $zone] {
+            set y_net $track($zone,$net)
+            set ends [concat $reach($zone,$net) $column($net)]
+            set x_start [expr {[tcl::mathfunc::min {*}$ends] - 0.15}]
+            set x_end [expr {[tcl::mathfunc::max {*}$ends] + 0.15}]
+            rect m3 $x_start [expr {$y_net - 0.1}] $x_end [expr {$y_net + 0.1}]
+            via via3 $column($net) $y_net
+            set column_low($net) [expr {min($column_low($net), $y_net)}]
+            set column_high($net) [expr {max($column_high($net), $y_net)}]
+        }
+    }
+
+    # substrate or well ties along the row, and the well
+    if {$kind ne "passive"} {
+        set rail [expr {$kind eq "n" ? "vss" : "vdd"}]
+        set y_tap [expr {$y + 0.2}]
+        if {$kind eq "n"} {
+            rect psc $x_low $y_tap $x_high [expr {$y_tap + $tap_height}]
+            rect psd [expr {$x_low - 0.07}] [expr {$y_tap - 0.07}] [expr {$x_high + 0.07}] [expr {$y_tap + $tap_height + 0.07}]
+        } else {
+            rect nwell [expr {$x_low - 0.6}] [expr {$y_tap - 0.4}] [expr {$x_high + 0.6}] [expr {$y_top - 0.2}]
+            rect nsc $x_low $y_tap $x_high [expr {$y_tap + $tap_height}]
+            rect nsd [expr {$x_low - 0.07}] [expr {$y_tap - 0.07}] [expr {$x_high + 0.07}] [expr {$y_tap + $tap_height + 0.07}]
+        }
+        # Metal1 past the contact strip, since its cuts run to the strip's edge
+        rect m1 [expr {$x_low - 0.06}] [expr {$y_tap - 0.06}] [expr {$x_high + 0.06}] [expr {$y_tap + $tap_height + 0.06}]
+        set y_mid [expr {$y_tap + $tap_height / 2.0}]
+        stack $column($rail) $y_mid {via1 via2 via3}
+        set column_low($rail) [expr {min($column_low($rail), $y_mid)}]
+        set column_high($rail) [expr {max($column_high($rail), $y_mid)}]
+    }
+
+    set y [expr {$y_top + 1.0}]
+}
+
+# channel columns and labels
+foreach net $nets {
+    if {$column_high($net) < $column_low($net)} continue
+    set y_high [expr {max($column_high($net) + 0.15, $column_low($net) + 0.6)}]
+    rect m4 [expr {$column($net) - 0.1}] [expr {$column_low($net) - 0.15}] [expr {$column($net) + 0.1}] $y_high
+}
+set index 1
+foreach net [concat $ports $probed] {
+    box $column($net)um $column_low($net)um $column($net)um $column_low($net)um
+    label $net c m4
+    if {$net in $ports} {
+        port make $index
+        incr index
+    }
+}
+
+file mkdir $out_dir
+gds write $out_dir/tahr_fda_core.gds
+quit -noprompt

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed by hand analysis before any design work, and a second set of cases was read
-from the plan and the specification afterwards. Each finding below gives the case that fails, how
-serious it is, what was changed and what covers it now. Figures are from the schematic, made by
-``signoff run signoff/tahr_fda.toml`` unless a note is named.
+from the plan and the specification afterwards. The first circuit was then reviewed from its
+netlists, benches and short simulations. Each finding below gives the case that fails, how
+serious it is, what was changed and what covers it now. Figures in the first table are from the
+first circuit's schematic, made by ``signoff run signoff/tahr_fda.toml`` before the corners were
+renamed, unless a note is named.
 
 Findings
 --------
@@ -82,6 +84,80 @@ Findings
        vary with the output, fitted from block DC sweeps, and its THD at 800 mVpp must agree with
        the thd bench on the transistors before the sweep is run.
      - Open items model and model_thd_nonlinearity in signoff/pending.
+
+Review of the first circuit
+---------------------------
+
+Corners are named by process and temperature here, and every all-corner row runs at 1.08 V and
+1.32 V. "Before" is the first circuit's schematic. "After" is the repaired schematic with its
+estimated wire loads (``signoff sim`` at commit 3d389ba) and then the extracted core
+(``signoff run signoff/tahr_fda.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, with the figure before and after
+     - Covered by
+   * - F1 Loop bench passes a positive loop
+     - The EA swap gave pm_cm_deg 266 to 278 and crossed feedback resistors gave pm_dm_deg about
+       250, both passing.
+     - serious
+     - The loop bench checks the loop gain's phase at 1 kHz (within 30 degrees of 0 for the
+       bench's return ratio) and that the gain crosses unity, and prints -180 otherwise. The
+       margin is 180 plus the phase wrapped into -360..0, so a lag past 180 degrees reads as a
+       negative margin. Both faults now give -180 at all ten points, with the low-frequency
+       phase near 175 to 180 degrees.
+     - Faults ea_inputs_swapped_loop (spec:pm_cm) and feedback_crossed (spec:pm_dm); figures
+       lf_phase_dm_deg and lf_phase_cm_deg of the loop bench.
+   * - F2 Stage-1 headroom at ff_85c and 1.08 V
+     - 49.84 dB open-loop gain, with the load cascode at 0.13 V of VSD against 0.22 V.
+     - serious
+     - Pair 80u/2u, loads and cascodes at lower density, pcas re-split, stage-2 PMOS
+       280u/0.45u and Rz 2u/16u (notes/stage1-headroom.md). Lowest open-loop gain 49.84 dB
+       before, 52.25 dB after on the schematic, 52.24 dB extracted.
+     - dc_gain at every corner at both supplies.
+   * - F3 Corners did not cover the supply range
+     - ff at 1.08 V failed dc_gain and ff_m20c at 1.08 V gave a CM error of 15.13 mV.
+     - serious
+     - Every all-corner row runs at 1.08 V and 1.32 V.
+     - The locked rows themselves.
+   * - F4 Systematic output CM error
+     - Sample means of 5.4 to 6.7 mV at the cold fast corners, mean plus 3 sigma up to 15.1 mV.
+     - serious
+     - Every NMOS copy in the CM balance runs at the EA tail's VDS (cascoded stage-1 tail with
+       its gate from a vref replica, pb-leg cascode on vref, exact EA tail), and every PMOS load
+       under cascodes of one density (notes/cm-ratio-errors.md). On the schematic the sample
+       means are now -1.22 to +1.02 mV and the worst mean plus 3 sigma is 8.86 mV.
+     - cm_error at every corner at both supplies, and the per-term budget in the README.
+   * - Minor, stage-2 cascode bias
+     - The sink cascode gate came from a 30 kOhm rppd on VDD.
+     - minor
+     - A 20 uA copy from the bias block's pst leg into a 1u/1.5u diode (ncs), so every bias
+       follows the bench current.
+     - startup bench rows and every bench at every corner.
+   * - Minor, THD at a smaller swing
+     - A gain error could pass THD at a smaller swing.
+     - minor
+     - The project's row thd_swing holds the THD run's differential swing within 790 to
+       830 mVpp. A copy of the bench driven at 90 mV a side gave 710.6 mVpp and missed it.
+     - thd_swing at every corner at both supplies.
+   * - Minor, no bench uses tedge
+     - The specification's 100 ps source edges belong in a step bench.
+     - minor
+     - Not built yet. The step and settling bench comes with the datasheet.
+     - Open item datasheet in signoff/pending.
+   * - Minor, closed-loop flatness
+     - The response droops before its -3 dB point because of the Rz zero.
+     - minor
+     - Kept. The repaired circuit is 2.2 dB down at 80 MHz at ss_85c and 1.08 V (-1 dB at
+       36 MHz) with its -3 dB point at 132 MHz. Cc of 0.8 pF gave 1.0 dB at 80 MHz but only
+       51.8 degrees of DM margin at ff_m20c, so Cc stays 1 pF. The -0.1 dB and -1 dB bandwidths
+       go into the datasheet.
+     - Open item datasheet in signoff/pending.
 
 Findings met while designing
 ----------------------------

@@ -21,7 +21,7 @@ corner_name_tt := tt_27c
 corner_name_ss := ss_85c
 corner_name_ff := ff_85c
 
-.PHONY: typ corners mc cross layout lvs pex layout-png check measure-test clean
+.PHONY: typ corners mc terms cross layout lvs pex layout-png check measure-test clean
 
 typ:
 	$(SIGNOFF) sim $(CONFIG) cl --corner tt_27c
@@ -41,9 +41,14 @@ mc:
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt_27c --samples 100
 	$(SIGNOFF) sim $(CONFIG) balance --corner tt_27c --samples 100
 
+JOBS ?= $(shell nproc)
+
+# error budget, one device group at a time, on the schematic and outside CI
+terms:
+	$(SIGNOFF) sim benches/terms.toml terms --schematic --samples 100 --corner ff_m20c --at vdd=1.08 -j $(JOBS) --out build/terms
+
 # the whole process, supply and temperature cross, outside CI
 CROSS_BENCHES := cl ol loop latch thd
-JOBS ?= $(shell nproc)
 
 cross:
 	@mkdir -p build/cross

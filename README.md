@@ -20,57 +20,127 @@ outputs as a fast feedforward and adds pull-up when the outputs sit at ground.
                   vref (bench)-|  fda_cmfb (EA, MPA,    |<------| fda_cmdet|<- senp, senn
                                |  MPB)                  |       +----------+
                                +------------------------+
- ibias (bench, 20 uA) -> fda_bias -> nb, ncas, pb, pcas (to every block)
+ ibias (bench, 20 uA), vref -> fda_bias -> nb, ncas, ncs, ntail, pb, pcas (to every block)
 ```
+
+The CM error is small because every current that enters the balance at x1 is copied at one
+operating point. The stage-1 tail, the EA tail and the NMOS copy that sets the fixed share all run
+at the EA tail's VDS: the stage-1 tail is cascoded with its gate (ntail) made from a replica of an
+EA device on vref, and the fixed-share leg's cascode is such a replica itself. Every PMOS load, the
+fixed-share unit and MPA sit under cascodes of one current density, so they share one VSD. The
+reference's own VDS then only scales every copy alike. See notes/cm-ratio-errors.md.
 
 ## Results
 
-All figures are from the schematic (transistors with estimated wire loads, no layout yet), made by
-`signoff run signoff/tahr_fda.toml`. The worst corner is given for each row. Mismatch rows use 100
-fixed-seed samples at every corner.
+The extracted figures come from `signoff run signoff/tahr_fda.toml` at commit b34d104, which
+simulates the drawn core as its C-only extraction (build/signoff/tahr_fda/spec/table.md) with the
+feedback network as a schematic. The schematic figures come from `signoff sim` on the same blocks
+with estimated wire loads at commit 3d389ba, before the layout key was set. Each row gives its worst
+point over the five corners and both supply ends, and the margin of the extracted figure. Mismatch
+rows use 100 fixed-seed samples at every corner and supply.
 
-| figure | specification | worst | corner | status |
+| figure | specification | schematic | extracted | corner and supply | margin | status |
+|---|---|---|---|---|---|---|
+| closed-loop gain at 1 MHz, typical | 5.8 to 6.2 dB | 5.959 dB | 5.959 dB | tt_27c, 1.20 V | 0.16 dB | met |
+| closed-loop gain at 1 MHz | 5.8 to 6.2 dB | 5.911 dB | 5.911 dB | ff_85c, 1.08 V | 0.11 dB | met |
+| closed-loop -3 dB bandwidth | at least 80 MHz | 132.1 MHz | 132.3 MHz | ss_85c, 1.08 V | 52.3 MHz | met |
+| open-loop DC gain | at least 50 dB | 52.25 dB | 52.24 dB | ff_85c, 1.08 V | 2.24 dB | met |
+| DM phase margin | at least 55 deg | 61.05 deg | 60.11 deg | ff_m20c, 1.32 V | 5.1 deg | met |
+| CM phase margin | at least 50 deg | 87.85 deg | 83.56 deg | ff_85c, 1.08 V | 33.6 deg | met |
+| recovery from VDD | at most 200 ns | 22.8 ns | 25.1 ns | ss_85c, 1.32 V | 174.9 ns | met |
+| recovery from ground | at most 200 ns | 22.1 ns | 24.5 ns | ff_85c, 1.32 V | 175.5 ns | met |
+| output CM error, mean and 3 sigma | within 15 mV | 8.86 mV | 7.68 mV | ff_85c, 1.08 V | 7.3 mV | met |
+| input offset, mean and 3 sigma | within 9 mV | 2.61 mV | 2.28 mV | ss_85c, 1.32 V | 6.7 mV | met |
+| THD at 800 mVpp, 10 MHz | at most -50 dBc | -62.31 dBc | -62.13 dBc | ff_85c, 1.08 V | 12.1 dB | met |
+| THD run's output swing (own row) | 790 to 830 mVpp | 800.1 mV | 800.5 mV | ss_85c, 1.08 V | 10.5 mV | met |
+| supply power | at most 3.6 mW | 1.98 mW | 1.97 mW | tt_27c, 1.20 V | 1.63 mW | met |
+| start-up CM error (own row) | at most 15 mV | 1.07 mV | 1.02 mV | ff_85c | 14.0 mV | met |
+| start-up Vod (own row) | at most 20 mV | under 1 uV | under 1 uV | ff_85c | 20 mV | met |
+| model bandwidth against transistors | within 15 % | | | | | not built |
+| DM-to-CM at 10 MHz, every sample | at most -40 dB | -51.09 dB | -50.35 dB | ff_85c, 1.32 V | 10.3 dB | met (stretch) |
+| CMRR at 10 MHz, every sample | at least 60 dB | 61.67 dB | 61.08 dB | ss_85c, 1.32 V | 1.08 dB | met (stretch) |
+
+The sign-off command labels every row of this configuration "met on the schematic", also in
+values.csv, although each bench's cells.spice holds the core "extracted by Magic". We read the
+label as covering the feedback network, which stays a schematic cell in every bench. The mismatch
+rows also run on the extraction, with one mismatch draw a finger.
+
+The extra crossings of `make cross` (every process, supply and temperature, and the passives at
+the opposite end to the MOS devices) are recorded in notes/cross.md. Every row is met there, and
+the lowest margin is an open-loop gain of 51.55 dB with slow MOS and low-sheet passives.
+
+### Drawn core
+
+| figure | value | run |
+|---|---|---|
+| area | 51,490 um2 (about 230 by 224 um) | `signoff run signoff/tahr_fda_core.toml`, lvs |
+| wiring capacitance | 2,051 fF in all, most of it on vss (1,143 fF) and nb (702 fF) | same run, pex |
+| x1p, x1n | 92.1 and 97.5 fF | summed from the same extraction |
+| outp, outn | 72.0 and 71.9 fF | same |
+| pa, pcm, cms | 58.4, 88.6 and 48.0 fF | same |
+| idle supply current (own row, 1.4 to 2.0 mA) | 1.562 to 1.739 mA over tt_27c, ss_m20c and ff_85c | same run, core_idle bench |
+
+The core passes the kit's KLayout DRC deck (density and antenna rules not run) and LVS (54 devices
+and 10 ports). doc/tahr_fda_core.png shows it, written by `make layout-png`.
+
+## Error budgets
+
+Each term below is simulated alone by `make terms` (run at commit fce5f09 with the README of the next commit): mismatch on that device group only, every
+other device nominal, 100 fixed-seed samples at ff_m20c and 1.08 V on the schematic (the corner of
+the first circuit's worst CM error). The hand figures use the kit's Pelgrom coefficients (threshold
+3.9 mV um for NMOS and 2.2 mV um for PMOS, current factor 0.5 and 0.33 percent um) and gm/ID from
+the nominal operating point. These runs are not part of CI, because the extraction does not keep
+the instance names that the term table uses (signoff/pending).
+
+Output CM error. Every CM current error at x1 is absorbed by path A, so it moves Vocm by the
+error over G_A = gm_EA/2, about 0.76 mS here. The terms add as variances.
+
+| term | devices | hand sigma | simulated sigma | simulated mean |
 |---|---|---|---|---|
-| closed-loop gain at 1 MHz, typical | 5.8 to 6.2 dB | 5.948 dB | tt_1v20_27c | met |
-| closed-loop gain at 1 MHz | 5.8 to 6.2 dB | 5.913 dB | ff_1v32_85c | met |
-| closed-loop -3 dB bandwidth | at least 80 MHz | 134.3 MHz | ss_1v08_85c | met (schematic) |
-| open-loop DC gain | at least 50 dB | 50.73 dB | ss_1v08_85c | met (schematic) |
-| DM phase margin | at least 55 deg | 63.1 deg | ff_1v32_m20c | met (schematic) |
-| CM phase margin | at least 50 deg | 85.5 deg | ff_1v32_85c | met (schematic) |
-| recovery from VDD | at most 200 ns | 22.0 ns | ss_1v08_85c | met |
-| recovery from ground | at most 200 ns | 24.3 ns | ff_1v32_85c | met |
-| output CM error, mean + 3 sigma | within 15 mV | 13.69 mV | ff_1v32_m20c | met |
-| input offset, 3 sigma | within 9 mV | 2.63 mV | ff_1v32_85c | met |
-| THD at 800 mVpp, 10 MHz | at most -50 dBc | -67.7 dBc | ss_1v08_85c | met (schematic) |
-| supply power | at most 3.6 mW | 1.92 mW | tt_1v20_27c | met |
-| model bandwidth against transistors | within 15 % | | | not built |
-| DM-to-CM at 10 MHz, every sample | at most -40 dB | -49.9 dB | ff_1v32_m20c | met (stretch) |
-| CMRR at 10 MHz, every sample | at least 60 dB | 62.0 dB | ss_1v08_85c | met (stretch) |
+| EA pair | xmecm, xmerf, 40u/0.4u each | 1.38 mV | 1.30 mV | 0.20 mV |
+| EA tail | xmetail, 112u/2u | 0.38 mV | 0.40 mV | 0.37 mV |
+| stage-1 tail | xmtail, 208u/2u | 0.52 mV | 0.54 mV | 0.40 mV |
+| fixed share and pb leg | xmfixp/n 60u/0.5u, xmpb 20u/0.5u and its NMOS copy | 1.26 mV | 1.30 mV | 0.52 mV |
+| MPA against path A | xmpa, xmpac, xmpap/n, 36u/0.3u | 1.04 mV | 1.09 mV | 0.35 mV |
+| bias reference | xmref, xmref_cas | about 0, it scales every copy alike | 0.008 mV | 0.38 mV |
+| the rest, mostly the ntail leg | | | 0.21 mV | 0.37 mV |
+| all devices | | 2.23 mV | 2.35 mV | 0.37 mV |
 
-Rows that the specification holds to the extracted layout are met on the schematic only, because
-the core is not drawn yet. Every open item is listed in signoff/pending, which CI prints.
+The mean of every term is the nominal error (0.38 mV) plus a small second-order shift. The dc
+bench's cm_error row gives the same 2.35 mV sigma for all devices together.
 
-### Output CM error budget
+Input offset, referred through the noise gain of 3.
 
-Every CM current error at x1 must be absorbed by path A, so it moves the output CM by the error
-over G_A, about 1.4 mV for each percent. The terms below are hand estimates from device area. Only
-the total has been simulated (dc bench, 100 samples a corner), and the per-term sigmas are still an
-open item.
-
-| term | device | hand sigma | simulated |
+| term | devices | hand sigma | simulated sigma |
 |---|---|---|---|
-| EA pair offset | 40u/0.4u, 16 um2 | 1.4 mV | not run alone |
-| stage-1 tail mirror | 208u/2u against the 16u/2u reference | 1.0 mV | not run alone |
-| EA tail mirror | 116u/2u | 1.0 mV | not run alone |
-| fixed-share loads | 30u/0.5u on pb | 1.0 mV | not run alone |
-| MPA to path-A ratio | 18u/0.3u pairs | 1.0 mV | not run alone |
-| total | | 2.4 mV | 2.75 to 2.88 mV sigma, mean 1.3 to 5.4 mV |
+| input pair | xm1p, xm1n, 80u/2u each | 0.44 mV | 0.41 mV |
+| stage-1 loads and cascodes | xmfix, xmpa, xmcas | 0.56 mV | 0.56 mV |
+| stage 2 | every stage-2 device, divided by the stage-1 gain of about 27 | 0.015 mV | 0.016 mV |
+| feedback network | Rf and Rg | 0.028 mV | 0.030 mV |
+| all devices | | 0.72 mV | 0.75 mV |
+
+DM-to-CM conversion at 10 MHz, as the ratio |Vocm|/|Vod| in percent. The detector resistors set
+it, at about a quarter of their ratio error divided by |1 + j w R C|. The magnitude of a zero-mean
+error is not Gaussian, so the rms is the figure that adds up.
+
+| term | devices | hand rms | simulated rms | simulated sigma |
+|---|---|---|---|---|
+| detector resistors | xrp, xrn, 0.5u/98.2u each | 0.074 to 0.11 % | 0.113 % | 0.070 % |
+| detector capacitors | xcp, xcn | 0.011 % | 0.010 % | 0.006 % |
+| stage 2 | every stage-2 device | under 0.003 % | 0.0022 % | 0.0010 % |
+| stage 1 | every stage-1 device | under 0.001 % | 0.0006 % | 0.0003 % |
+| feedback network | Rf and Rg | under 0.001 % | 0.0002 % | 0.0001 % |
+| all devices | | about the resistors | 0.088 % (-65.3 dB mean) | 0.051 % |
+
+The lower hand figure for the detector resistors uses 1.5 percent over the square root of the
+area, the higher one the kit's own mismatch of the pair, which counts its 0.5 um width harder.
 
 ## Getting started
 
-The project needs the sign-off command `signoff`, ngspice, tclsh, GNU make, gawk and patch, and the
-IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
-While rows are pending the run ends SIGNOFF OPEN.
+The project needs the sign-off command `signoff`, ngspice, Magic, tclsh, GNU make, gawk, patch, a
+Python with the klayout module (PYTHON_EXE, else python3) and the IHP SG13G2 kit under PDK_ROOT.
+Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. While rows are pending the run
+ends SIGNOFF OPEN.
 
 On a fresh machine with the kit and `signoff` installed:
 
@@ -79,14 +149,21 @@ sudo apt-get install -y make tcl gawk patch
 make typ check
 ```
 
-`make check` is the test command. It runs the tests of the measurement scripts and then
-`signoff run` on every configuration in signoff/. CI calls it through .ci/run.
+`make check` is the test command. It runs the tests of the measurement scripts, builds the drawn
+core and then runs `signoff run` on every configuration in signoff/. CI calls it through .ci/run,
+and a whole run took about 18 minutes on 6 cores.
 
 | target | what it runs |
 |---|---|
 | make typ | closed loop at typical: gain, bandwidth and output CM |
 | make corners CORNER=ss VDD=1.08 T=-20 | cl, ol, loop, latch, thd and power at one process, supply and temperature |
 | make mc | dc and balance benches with 100 fixed-seed mismatch samples at typical |
+| make terms | the error budget terms above, on the schematic (about 65 s on 8 cores) |
+| make cross | cl, ol, loop, latch and thd over the whole cross of notes/cross.md (about 2 minutes on the schematic) |
+| make layout | build/layout/tahr_fda_core.gds from layout/tahr_fda_core.tcl, with EXTBlock added over the rppd |
+| make lvs | LVS of the drawn core against its schematic, by `signoff run signoff/tahr_fda_core.toml --only lvs` |
+| make pex | the C-only extraction with the core's own row, then every row of the amplifier on the extraction |
+| make layout-png | doc/tahr_fda_core.png |
 | make check | everything CI runs |
 
 `make corners` accepts the processes tt, ss and ff, a supply from 1.08 to 1.32 V and a temperature
@@ -98,20 +175,43 @@ from -20 to 85 C, and stops with an error outside them.
 |---|---|---|
 | gp, gn | input | signal inputs, through Rg into the amplifier |
 | outp, outn | output | differential outputs, 500 fF sampler load each |
-| vref | input | output CM reference, 0.6 V |
+| vref | input | output CM reference, 0.6 V, also the reference of the bias replicas |
 | ibias | input | 20 uA bias current drawn from VDD into this pin |
 | vdd, vss | supply | 1.08 to 1.32 V |
+
+## Layout
+
+layout/tahr_fda_core.tcl places the kit's Magic generators into one cell from a table of every
+device's size and nets, which must match ip/. Rows run from the nb filter and the stage-2 sinks at
+the bottom through the mirrors, the pairs, the loads and stage 2 to the passives at the top. A
+wiring channel runs down the vertical axis. The p half of stage 2 (devices, sinks, cascodes, Rz
+and Cc) lies to its left and the n half is mirrored to its right, so matched nets get mirrored
+wiring. Each net has its own Metal3 track beside each row and one Metal4 column in the channel,
+assigned in the script.
+
+| matched group | how it is drawn |
+|---|---|
+| input pair, EA pair | common centroid in one row (ABBA ABBA) with a two-finger dummy at each end |
+| tails, reference and bias legs | interleaved in four-finger units over two rows, not a two-dimensional centroid |
+| stage-2 sinks | four rows of their own, halves mirrored, not interleaved with the other mirrors |
+| loads, fixed-share unit, MPA, MPB | interleaved in one PMOS row, the cascodes whole in the next row, mirrored |
+| CM detector resistors | each drawn as two 49.1 um segments in series (ABBA), with a dummy segment at each end |
+| taps | a substrate tap strip along every NMOS row and a 1 um n-well tap along every PMOS row, no guard rings |
+
+The detector's split segments simulate a little high in the extraction, because each segment has
+its own heads.
 
 ## Files
 
 | path | contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, with the reason for each size beside the device |
-| benches/ | ngspice decks cl, ol, loop, latch, dc, thd, power, balance and startup, and the Tcl post scripts for latch and THD |
-| signoff/ | the locked limits copy, the sign-off configuration and the pending list |
+| layout/ | the Magic script of the core, the EXTBlock step and the PNG writer |
+| benches/ | ngspice decks cl, ol, loop, latch, dc, thd, power, balance, startup and core_idle, the Tcl post scripts for latch and THD, the term bench and the cross and term configurations |
+| signoff/ | the locked limits copy, the amplifier's configuration, the drawn core's configuration and the pending list |
 | tests/ | tests of the post scripts, their generated cases and the planted faults |
-| notes/ | design failures met on the way, with cause and fix, and the worst-case corner runs |
-| doc/design_review.rst | the review findings and what covers each |
+| notes/ | design failures met on the way, with cause and fix, and the cross runs |
+| doc/ | the review findings and what covers each, and the layout picture |
 
 ## Benches
 
@@ -122,22 +222,34 @@ sources drive through 50 Ohm a side at a 0.75 V common mode, and each output car
 |---|---|---|
 | cl | gain_db, bw_mhz | AC from the source, gain at 1 MHz and the -3 dB point |
 | ol | gain_db | loop opened at the amplifier inputs by 1 kH with the drive through 1 F, network in place |
-| loop | pm_dm_deg, pm_cm_deg | voltage and current injection at both outputs, antisymmetric for DM and symmetric for CM |
+| loop | pm_dm_deg, pm_cm_deg | voltage and current injection at both outputs, antisymmetric for DM and symmetric for CM; a margin only for a loop whose phase at 1 kHz is within 30 degrees of 0 and whose gain crosses unity, -180 otherwise |
 | latch | from_vdd_ns, from_gnd_ns | outputs started at a rail, 1 us window, CM within 15 mV and Vod within 20 mV to the end |
 | dc | vocm_err_mv, vos_mv | operating point, offset over the noise gain of 3 |
-| thd | thd_dbc | 10 MHz at 800 mVpp, DFT of whole settled periods |
+| thd | thd_dbc, vod_pp_mv | 10 MHz at 800 mVpp, DFT of whole settled periods |
 | power | power_mw | supply current averaged over 200 ns of a transient |
 | balance | dmcm_db, cmrr_db | AC at 10 MHz with DM and then CM drive, rppd mismatch included |
 | startup | cm_err_mv, vod_mv | 100 ns ramp of supply, bench current, Vref and sources, state over the last 500 ns of 2 us |
+| core_idle | idle_ma | the drawn core alone in closed loop on its own rppd network, supply current from a transient |
+| terms | one figure a budget term | the dc and balance decks with mismatch on one device group at a time (make terms) |
 
 Every bench presets the bias and the linear state, and the sign-off setup turns ngspice's
 transient fallback for the operating point off, so a failed operating point stops the run. See
 notes/operating-point.md.
 
+## Planted faults
+
+| fault | slip | caught by |
+|---|---|---|
+| ea_inputs_swapped | EA inputs swapped in the block and the layout | recover_from_gnd (1000 ns) |
+| ea_inputs_swapped_loop | the same patch | pm_cm (-180 deg) |
+| feedback_crossed | Rf to the output that follows its input | pm_dm (-180 deg) |
+| cc_four_times | each Miller capacitor as four 1 pF units, in the block and the layout | bandwidth (11.6 MHz) |
+| layout_cc_swapped | Miller capacitors wired to the other half's x1 in the layout only | lvs of the drawn core |
+
 ## Later releases
 
-The second release closes corners and mismatch and draws the core. The third brings the Verilog-A
-model and the datasheet. The model must carry the differential nonlinearity as well as gain, poles,
-offset and the CM detector coefficients: a stage-1 current limit and a stage-2 gm and gds that
-vary with the output, fitted from block DC sweeps. Its THD is compared with the thd bench on the
-transistors at 800 mVpp before any THD-versus-amplitude sweep is run on it.
+The third release brings the Verilog-A model and the datasheet. The model must carry the
+differential nonlinearity as well as gain, poles, offset and the CM detector coefficients: a
+stage-1 current limit and a stage-2 gm and gds that vary with the output, fitted from block DC
+sweeps. Its THD is compared with the thd bench on the transistors at 800 mVpp before any
+THD-versus-amplitude sweep is run on it.

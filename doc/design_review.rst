@@ -131,7 +131,8 @@ estimated wire loads (``signoff sim`` at commit 3d389ba) and then the extracted 
      - Every NMOS copy in the CM balance runs at the EA tail's VDS (cascoded stage-1 tail with
        its gate from a vref replica, pb-leg cascode on vref, exact EA tail), and every PMOS load
        under cascodes of one density (notes/cm-ratio-errors.md). On the schematic the sample
-       means are now -1.22 to +1.02 mV and the worst mean plus 3 sigma is 8.86 mV.
+       means are now -1.22 to +1.02 mV and the worst mean plus 3 sigma is 8.86 mV, and 7.68 mV on
+       the extraction.
      - cm_error at every corner at both supplies, and the per-term budget in the README.
    * - Minor, stage-2 cascode bias
      - The sink cascode gate came from a 30 kOhm rppd on VDD.
@@ -153,7 +154,7 @@ estimated wire loads (``signoff sim`` at commit 3d389ba) and then the extracted 
    * - Minor, closed-loop flatness
      - The response droops before its -3 dB point because of the Rz zero.
      - minor
-     - Kept. The repaired circuit is 2.2 dB down at 80 MHz at ss_85c and 1.08 V (-1 dB at
+     - Kept. The repaired schematic is 2.2 dB down at 80 MHz at ss_85c and 1.08 V (-1 dB at
        36 MHz) with its -3 dB point at 132 MHz. Cc of 0.8 pF gave 1.0 dB at 80 MHz but only
        51.8 degrees of DM margin at ff_m20c, so Cc stays 1 pF. The -0.1 dB and -1 dB bandwidths
        go into the datasheet.

@@ -85,7 +85,7 @@ and 10 ports). doc/tahr_fda_core.png shows it, written by `make layout-png`.
 
 ## Error budgets
 
-Each term below is simulated alone by `make terms` (run at commit fce5f09 with the README of the next commit): mismatch on that device group only, every
+Each term below is simulated alone by `make terms` (on the circuit of commit b34d104): mismatch on that device group only, every
 other device nominal, 100 fixed-seed samples at ff_m20c and 1.08 V on the schematic (the corner of
 the first circuit's worst CM error). The hand figures use the kit's Pelgrom coefficients (threshold
 3.9 mV um for NMOS and 2.2 mV um for PMOS, current factor 0.5 and 0.33 percent um) and gm/ID from
@@ -159,7 +159,7 @@ and a whole run took about 18 minutes on 6 cores.
 | make corners CORNER=ss VDD=1.08 T=-20 | cl, ol, loop, latch, thd and power at one process, supply and temperature |
 | make mc | dc and balance benches with 100 fixed-seed mismatch samples at typical |
 | make terms | the error budget terms above, on the schematic (about 65 s on 8 cores) |
-| make cross | cl, ol, loop, latch and thd over the whole cross of notes/cross.md (about 2 minutes on the schematic) |
+| make cross | cl, ol, loop, latch and thd over the whole cross of notes/cross.md (about 11 minutes on 8 cores on the extracted core) |
 | make layout | build/layout/tahr_fda_core.gds from layout/tahr_fda_core.tcl, with EXTBlock added over the rppd |
 | make lvs | LVS of the drawn core against its schematic, by `signoff run signoff/tahr_fda_core.toml --only lvs` |
 | make pex | the C-only extraction with the core's own row, then every row of the amplifier on the extraction |

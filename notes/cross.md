@@ -29,3 +29,23 @@ passives (51.55 dB), because the low-sheet network loads stage 2 harder. It is a
 specification's 50 dB but below the 52 dB that the locked corners keep on the schematic.
 
 ## Extracted core
+
+Run once the core was drawn and listed with its layout key (commit c0d6289), so every bench
+simulates the C-only extraction of the core with the feedback network as a schematic. It took
+11 minutes on 8 cores.
+
+| row | limit | worst of 27 | point | worst of 8 passive crossings | point |
+|---|---|---|---|---|---|
+| gain | 5.8 to 6.2 dB | 5.911 dB | ff, 85 C, 1.08 V | 5.904 dB | ss with bcs, 85 C, 1.08 V |
+| bandwidth | at least 80 MHz | 132.3 MHz | ss, 85 C, 1.08 V | 127.8 MHz | ss with bcs, 85 C, 1.08 V |
+| dc_gain | at least 50 dB | 52.24 dB | ff, 85 C, 1.08 V | 51.53 dB | ss with bcs, 85 C, 1.08 V |
+| pm_dm | at least 55 deg | 60.1 deg | ff, -20 C, 1.20 V | 63.0 deg | ss with bcs, -20 C, 1.08 V |
+| pm_cm | at least 50 deg | 83.6 deg | ff, 85 C, 1.08 V | 83.2 deg | ss with bcs, 85 C, 1.08 V |
+| recover_from_vdd | at most 200 ns | 25.1 ns | ss, 85 C, 1.32 V | 25.9 ns | ff with wcs, 85 C, 1.32 V |
+| recover_from_gnd | at most 200 ns | 24.5 ns | ff, 85 C, 1.32 V | 19.8 ns | ss with bcs, 85 C, 1.32 V |
+| thd | at most -50 dBc | -62.1 dBc | ff, 85 C, 1.08 V | -62.4 dBc | ss with bcs, 85 C, 1.08 V |
+| thd_swing | 790 to 830 mVpp | 800.5 mV | ss, 85 C, 1.08 V | 802.3 mV | ss with bcs, 85 C, 1.08 V |
+
+Every row is met at all 35 points on the extraction as well. The wiring costs about 1 degree of
+DM margin and 4 degrees of CM margin, while the bandwidth moves by 0.2 MHz and the open-loop
+gain by 0.01 dB.

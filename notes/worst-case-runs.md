@@ -1,8 +1,9 @@
 # Worst-case corner runs
 
 Each bench was run once at the corner that the design review named as its worst case, with
-`signoff sim signoff/tahr_fda.toml BENCH --corner CORNER` on the schematic of the current
-circuit (Rz 10 um, cascoded sinks).
+`signoff sim signoff/tahr_fda.toml BENCH --corner CORNER` on the schematic of the first circuit
+(Rz 10 um, cascoded sinks), before the repairs of notes/stage1-headroom.md and
+notes/cm-ratio-errors.md. notes/cross.md has the runs of the repaired circuit.
 
 | bench | corner | printed | row |
 |---|---|---|---|

@@ -23,10 +23,10 @@ corner_name_ff := ff_85c
 
 .PHONY: typ corners mc terms cross layout lvs pex layout-png check measure-test clean
 
-typ:
+typ: layout
 	$(SIGNOFF) sim $(CONFIG) cl --corner tt_27c
 
-corners:
+corners: layout
 	@test -n "$(corner_name_$(CORNER))" || { echo "make corners: unknown corner '$(CORNER)', use tt, ss or ff" >&2; exit 2; }
 	@awk -v v="$(VDD)" 'BEGIN { if (v !~ /^[0-9]*\.?[0-9]+$$/ || v < 1.08 || v > 1.32) exit 1 }' || \
 		{ echo "make corners: VDD=$(VDD) is outside the supply range of 1.08 to 1.32 V" >&2; exit 2; }
@@ -37,7 +37,7 @@ corners:
 	done
 
 # fixed seeds, 100 samples at typical
-mc:
+mc: layout
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt_27c --samples 100
 	$(SIGNOFF) sim $(CONFIG) balance --corner tt_27c --samples 100
 
@@ -50,7 +50,7 @@ terms:
 # the whole process, supply and temperature cross, outside CI
 CROSS_BENCHES := cl ol loop latch thd
 
-cross:
+cross: layout
 	@mkdir -p build/cross
 	@: > build/cross/cross.log
 	@for bench in $(CROSS_BENCHES); do \

@@ -1,5 +1,6 @@
 * tahr-fda core idle supply current
 .include ../ip/tahr_fda_core.spice
+.include ../ip/tahr_fda_fb.spice
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 20u
@@ -11,11 +12,8 @@ vsn sn 0 {vicm}
 rsp sp gp {rsrc}
 rsn sn gn {rsrc}
 
-* gain-of-2 network on rppd, sized as the product's own
-xrgp gp inp 0 rppd w=13u l=97.4u b=0
-xrgn gn inn 0 rppd w=13u l=97.4u b=0
-xrfp inp outn 0 rppd w=9u l=138.4u b=0
-xrfn inn outp 0 rppd w=9u l=138.4u b=0
+* the product's gain-of-2 network
+xfb gp gn inp inn outp outn 0 tahr_fda_fb
 
 xdut inp inn outp outn outp outn vref ibias vdd 0 tahr_fda_core
 clp outp 0 {cload}

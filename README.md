@@ -229,7 +229,7 @@ sources drive through 50 Ohm a side at a 0.75 V common mode, and each output car
 | power | power_mw | supply current averaged over 200 ns of a transient |
 | balance | dmcm_db, cmrr_db | AC at 10 MHz with DM and then CM drive, rppd mismatch included |
 | startup | cm_err_mv, vod_mv | 100 ns ramp of supply, bench current, Vref and sources, state over the last 500 ns of 2 us |
-| core_idle | idle_ma | the drawn core alone in closed loop on its own rppd network, supply current from a transient |
+| core_idle | idle_ma | the drawn core alone in closed loop on the product's feedback network, supply current from a transient |
 | terms | one figure a budget term | the dc and balance decks with mismatch on one device group at a time (make terms) |
 
 Every bench presets the bias and the linear state, and the sign-off setup turns ngspice's

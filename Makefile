@@ -21,7 +21,7 @@ corner_name_tt := tt_27c
 corner_name_ss := ss_85c
 corner_name_ff := ff_85c
 
-.PHONY: typ corners mc terms cross layout lvs pex layout-png check measure-test clean
+.PHONY: typ corners mc terms cross layout lvs pex layout-png fit model thd-sweep datasheet check measure-test clean
 
 typ: layout
 	$(SIGNOFF) sim $(CONFIG) cl --corner tt_27c
@@ -62,6 +62,27 @@ cross: layout
 			>> build/cross/cross.log 2>&1 || { tail -n 20 build/cross/cross.log; exit 1; }; \
 	done
 	@grep -E '^(row|Not a sign-off)' build/cross/cross.log
+
+# the model's parameters from the block runs at every corner, then committed by make model
+ALL_CORNERS := tt_27c,ss_85c,ss_m20c,ff_m20c,ff_85c
+
+fit: layout
+	rm -rf build/model/params
+	$(SIGNOFF) sim $(CONFIG) fit --corner $(ALL_CORNERS) -j $(JOBS) --out build/model/fit
+
+model: fit
+	mkdir -p model/params
+	cp build/model/params/*.inc model/params/
+
+# THD against amplitude on the model, with four transistor points at ss_m20c, outside CI
+thd-sweep: layout
+	$(SIGNOFF) sim benches/thd_sweep.toml thdsweep --corner $(ALL_CORNERS) --at vdd=1.08 -j $(JOBS) \
+		--out build/thd_sweep/run > build/thd_sweep.log 2>&1 || { tail -n 20 build/thd_sweep.log; exit 1; }
+	$(TCLSH) benches/thd_sweep.tcl build/thd_sweep/run > build/thd_sweep/thd_sweep.csv
+
+# doc/datasheet.md and its plots from the last sign-off runs, make terms, model/params and make thd-sweep
+datasheet:
+	$(TCLSH) doc/datasheet.tcl
 
 # the drawn core: GDS from the Magic script, then EXTBlock over every rppd
 layout:

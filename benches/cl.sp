@@ -18,10 +18,12 @@ cln outn 0 {cload}
 
 .include closed_loop_start.spice
 
+.csparam vref_value = {vref}
+
 .control
 set num_threads=1
 op
-let vocm_mv = ((v(outp) + v(outn)) / 2 - {vref}) * 1000
+let vocm_mv = ((v(outp) + v(outn)) / 2 - vref_value) * 1000
 print vocm_mv
 ac dec 50 100k 2g
 let dout = v(outp) - v(outn)

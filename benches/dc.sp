@@ -18,12 +18,14 @@ cln outn 0 {cload}
 
 .include closed_loop_start.spice
 
+.csparam vref_value = {vref}
+
 .control
 set num_threads=1
 op
 
 * offset referred to the input through the noise gain of 3
-let vocm_err_mv = ((v(outp) + v(outn)) / 2 - {vref}) * 1000
+let vocm_err_mv = ((v(outp) + v(outn)) / 2 - vref_value) * 1000
 let vos_mv = (v(outp) - v(outn)) / 3 * 1000
 print vocm_err_mv vos_mv
 .endc

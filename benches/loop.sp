@@ -74,6 +74,12 @@ let mag_cm = mag(t_cm)
 let phase_dm = cph(t_dm) * 180 / pi
 let phase_cm = cph(t_cm) * 180 / pi
 
+* curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_dm.txt db(mag_dm) phase_dm
+wrdata loop_cm.txt db(mag_cm) phase_cm
+
 * sign at low frequency
 * T is -v(return)/v(test), so a negative loop sits near 0 degrees at 1 kHz and a positive one near 180.
 let lf_phase_dm_deg = phase_dm[0]

@@ -18,6 +18,8 @@ cln outn 0 {cload}
 
 .include closed_loop_start.spice
 
+.csparam vdd_value = {vdd}
+
 .control
 set num_threads=1
 
@@ -25,7 +27,7 @@ set num_threads=1
 tran 0.5n 300n
 meas tran supply_current avg i(vdd) from=100n to=300n
 let supply_ma = -supply_current * 1e3
-let power_mw = supply_ma * {vdd}
+let power_mw = supply_ma * vdd_value
 echo supply_ma = $&supply_ma
 echo power_mw = $&power_mw
 .endc

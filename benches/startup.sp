@@ -16,12 +16,14 @@ xdut gp gn outp outn vref ibias vdd 0 tahr_fda
 clp outp 0 {cload}
 cln outn 0 {cload}
 
+.csparam vref_value = {vref}
+
 .control
 set num_threads=1
 tran 0.5n 2u
 
 * state over the last quarter of the window
-let cm_error = abs((v(outp) + v(outn)) / 2 - {vref}) * 1000
+let cm_error = abs((v(outp) + v(outn)) / 2 - vref_value) * 1000
 let vod = abs(v(outp) - v(outn)) * 1000
 meas tran cm_err_mv max cm_error from=1.5u to=2u
 meas tran vod_mv max vod from=1.5u to=2u

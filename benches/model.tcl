@@ -1,0 +1,67 @@
+#!/usr/bin/env tclsh
+# Closed-loop bandwidth of the Verilog-A model against the extracted transistors
+
+source [file join [file dirname [info script]] .. model spice.tcl]
+
+set params [file join $root model params $corner.inc]
+if {![file exists $params]} {
+    fail "no fitted parameters for $corner ($params); run make model"
+}
+if {[catch {exec openvaf [file join $root model tahr_fda.va] -o tahr_fda.osdi 2>@1} message]} {
+    fail "openvaf: $message"
+}
+
+# the cl bench's closed loop twice, once on the transistors and once on the model
+set deck "* closed loop on the extracted transistors and on the model
+$header_line
+$netlist_line
+.include $params
+.include [file join $root ip tahr_fda.spice]
+
+vdd vdd 0 $vdd
+vref vref 0 $vref
+vsp sp 0 dc $vicm ac 0.5
+vsn sn 0 dc $vicm ac 0.5 180
+
+ibias vdd ibias 20u
+rsp sp gp $rsrc
+rsn sn gn $rsrc
+xdut gp gn outp outn vref ibias vdd 0 tahr_fda
+clp outp 0 $cload
+cln outn 0 $cload
+
+ibias_model vdd ibias_model 20u
+rsp_model sp gp_model $rsrc
+rsn_model sn gn_model $rsrc
+xfb_model gp_model gn_model inp_model inn_model outp_model outn_model 0 tahr_fda_fb
+nmodel inp_model inn_model outp_model outn_model outp_model outn_model vref ibias_model vdd 0 [model_card]
+clp_model outp_model 0 $cload
+cln_model outn_model 0 $cload
+
+.include [file join $root benches closed_loop_start.spice]
+
+.control
+pre_osdi tahr_fda.osdi
+set num_threads=1
+op
+print v(outp) v(outp_model)
+ac dec 50 100k 2g
+let dout = v(outp) - v(outn)
+let dout_model = v(outp_model) - v(outn_model)
+meas ac gain_db find vdb(dout) at=1e6
+meas ac gain_model_db find vdb(dout_model) at=1e6
+let edge = gain_db - 3
+let edge_model = gain_model_db - 3
+meas ac bw when vdb(dout)=edge fall=1
+meas ac bw_model when vdb(dout_model)=edge_model fall=1
+print gain_db gain_model_db bw bw_model
+.endc
+.end
+"
+set values [printed [simulate model $deck] {gain_db gain_model_db bw bw_model}]
+set transistors [dict get $values bw]
+set model [dict get $values bw_model]
+puts [format "transistor_bw_mhz = %.2f" [expr {$transistors / 1e6}]]
+puts [format "model_bw_mhz = %.2f" [expr {$model / 1e6}]]
+puts [format "model_gain_db = %.3f" [dict get $values gain_model_db]]
+puts [format "bw_error_pct = %.2f" [expr {100.0 * abs($model - $transistors) / $transistors}]]

@@ -1,0 +1,13 @@
+# Differential step response at every corner and supply
+
+load "doc/plots/common.gp"
+
+set xrange [tmin + 0:tmax + 0]
+set xlabel "time (ns)"
+set ylabel "Vod (mV)"
+set key bottom right
+
+plot for [k = 1:words(files)] word(files, k) skip 1 using ($1 * 1e9):($2 * 1e3) with lines lw 1.2 \
+        lc rgb corner_colour(k) dt supply_dash(k) notitle, \
+    for [c = 1:words(corners)] keyentry with lines lw 1.2 lc rgb colour(c) title word(corners, c), \
+    for [d = 1:words(supplies)] keyentry with lines lc rgb "#404040" dt d title word(supplies, d) . " V"

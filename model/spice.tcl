@@ -1,0 +1,79 @@
+# Shared by the model's fit and benches: run settings, ngspice runs and their output
+
+set tool [file rootname [file tail $argv0]]
+
+proc fail {message} {
+    global tool
+    puts stderr "$tool: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {[catch {open $path} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# signoff's settings for this run, and the project root before moving into the run folder
+foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VREF
+        SIGNOFF_VICM SIGNOFF_RSRC SIGNOFF_CLOAD SIGNOFF_TEDGE} {
+    if {![info exists env($name)]} {
+        fail "$name is not set; run this through signoff"
+    }
+}
+set run_dir $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
+set vdd $env(SIGNOFF_VDD)
+set vref $env(SIGNOFF_VREF)
+set vicm $env(SIGNOFF_VICM)
+set rsrc $env(SIGNOFF_RSRC)
+set cload $env(SIGNOFF_CLOAD)
+set tedge $env(SIGNOFF_TEDGE)
+set header_line ".include $env(SIGNOFF_HEADER)"
+set netlist_line ".include $env(SIGNOFF_NETLIST)"
+set root [pwd]
+cd $run_dir
+
+# Runs one deck in the present folder; any ngspice error voids the run.
+proc simulate {name deck} {
+    write_text $name.sp $deck
+    set log [file join [pwd] $name.log]
+    if {[catch {exec ngspice -b $name.sp > $log 2>@1} message]} {
+        fail "$name: ngspice failed ($message), see $log"
+    }
+    set text [read_text $log]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|timestep too small|singular matrix|simulation interrupted} $line]} {
+            fail "$name: $line (in $log)"
+        }
+    }
+    return $text
+}
+
+# ngspice "name = value" lines from a log
+proc printed {text names} {
+    set values {}
+    foreach name $names {
+        set pattern "(?n)^\\s*[string map {( \\( ) \\) . \\. [ \\[ ] \\]} $name]\\s*=\\s*(\\S+)"
+        if {![regexp $pattern $text -> value] || ![string is double -strict $value]} {
+            fail "no value for $name"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# the model card fitted nearest to this supply
+proc model_card {} {
+    global vdd
+    return [expr {$vdd < 1.2 ? "tahr_fda_1v08" : "tahr_fda_1v32"}]
+}

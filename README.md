@@ -137,15 +137,16 @@ area, the higher one the kit's own mismatch of the pair, which counts its 0.5 um
 
 ## Getting started
 
-The project needs the sign-off command `signoff`, ngspice, Magic, tclsh, GNU make, gawk, patch, a
-Python with the klayout module (PYTHON_EXE, else python3) and the IHP SG13G2 kit under PDK_ROOT.
+The project needs the sign-off command `signoff`, ngspice, OpenVAF, Magic, tclsh with tcllib, GNU
+make, gawk, patch, a Python with the klayout module (PYTHON_EXE, else python3) and the IHP SG13G2
+kit under PDK_ROOT. `make datasheet` also needs gnuplot, which CI does not run.
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. While rows are pending the run
 ends SIGNOFF OPEN.
 
 On a fresh machine with the kit and `signoff` installed:
 
 ```
-sudo apt-get install -y make tcl gawk patch
+sudo apt-get install -y make tcl tcllib gawk patch gnuplot-nox
 make typ check
 ```
 
@@ -164,6 +165,10 @@ and a whole run of .ci/run on a clean clone took 13 minutes on 8 cores.
 | make lvs | LVS of the drawn core against its schematic, by `signoff run signoff/tahr_fda_core.toml --only lvs` |
 | make pex | the C-only extraction with the core's own row, then every row of the amplifier on the extraction |
 | make layout-png | doc/tahr_fda_core.png |
+| make fit | the model's parameters from the block runs at every corner, into build/model/params |
+| make model | make fit, then the parameters copied to model/params, where the model bench and CI read them |
+| make thd-sweep | THD at 10 MHz on the model from 200 to 1600 mVpp at 1.08 V and every corner, with four transistor points at ss_m20c, into build/thd_sweep/thd_sweep.csv (about 9 minutes on 3 jobs) |
+| make datasheet | doc/datasheet.md and its plots, from the last sign-off runs, make terms, model/params and make thd-sweep |
 | make check | everything CI runs |
 
 `make corners` accepts the processes tt, ss and ff, a supply from 1.08 to 1.32 V and a temperature

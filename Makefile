@@ -106,7 +106,8 @@ layout-png: layout
 # every configuration in signoff/, the included limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: measure-test layout
+# The rebuilt check runs ahead of the benches, so the fit is made first.
+check: measure-test layout fit
 	@echo "open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 

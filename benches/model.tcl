@@ -3,21 +3,13 @@
 
 source [file join [file dirname [info script]] .. model spice.tcl]
 
-set params [file join $root model params $corner.inc]
-if {![file exists $params]} {
-    fail "no fitted parameters for $corner ($params); run make model"
-}
-if {[catch {exec openvaf [file join $root model tahr_fda.va] -o tahr_fda.osdi 2>@1} message]} {
-    fail "openvaf: $message"
+set params [model_setup]
+if {$params eq ""} {
+    fail "no fitted parameters for $corner in model/params; run make model"
 }
 
 # the cl bench's closed loop twice, once on the transistors and once on the model
-set deck "* closed loop on the extracted transistors and on the model
-$header_line
-$netlist_line
-.include $params
-.include [file join $root ip tahr_fda.spice]
-
+set deck "[deck_head {closed loop on the extracted transistors and on the model} $params]
 vdd vdd 0 $vdd
 vref vref 0 $vref
 vsp sp 0 dc $vicm ac 0.5

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # THD at 10 MHz of the Verilog-A model beside the extracted transistors
-#   tclsh benches/model_thd.tcl            800 mVpp, model and transistors
+#   tclsh benches/model_thd.tcl            post of the thd bench: its transistor figures, then the
+#                                          model at the same 800 mVpp drive
 #   tclsh benches/model_thd.tcl sweep      model from 200 to 1600 mVpp, and four transistor
 #                                          points at ss_m20c
 
@@ -16,17 +17,17 @@ proc source_amplitude {vod_mv} {
     return [expr {0.102 * $vod_mv / 800.0}]
 }
 
-set params [file join $root model params $corner.inc]
-if {![file exists $params]} {
-    fail "no fitted parameters for $corner ($params); run make model"
-}
-if {[catch {exec openvaf [file join $root model tahr_fda.va] -o tahr_fda.osdi 2>@1} message]} {
-    fail "openvaf: $message"
+proc thd_of {file} {
+    global root frequency
+    if {[catch {exec tclsh [file join $root benches thd_post.tcl] $frequency $file} output]} {
+        fail $output
+    }
+    return [printed $output {thd_dbc vod_pp_mv}]
 }
 
 # One transient in a folder of its own, so that thd_post reads v(outp) and v(outn) of one circuit.
 proc thd_run {name amplitude on_model} {
-    global root params header_line netlist_line vdd vref vicm rsrc cload frequency run_dir
+    global root params vdd vref vicm rsrc cload frequency run_dir
     file mkdir [file join $run_dir $name]
     if {$on_model} {
         set amplifier "ibias vdd ibias 20u
@@ -38,12 +39,7 @@ nmodel inp inn outp outn outp outn vref ibias vdd 0 [model_card]"
 xdut gp gn outp outn vref ibias vdd 0 tahr_fda"
         set start ".include [file join $root benches closed_loop_start.spice]"
     }
-    set deck "* harmonic distortion at 10 MHz
-$header_line
-$netlist_line
-.include $params
-.include [file join $root ip tahr_fda.spice]
-
+    set deck "[deck_head {harmonic distortion at 10 MHz} $params]
 vdd vdd 0 $vdd
 vref vref 0 $vref
 vsp sp 0 dc $vicm sin($vicm $amplitude $frequency 0 0 0)
@@ -72,32 +68,70 @@ wrdata thd.txt v(outp) v(outn)
     cd [file join $run_dir $name]
     simulate $name $deck
     cd $here
-    if {[catch {exec tclsh [file join $root benches thd_post.tcl] $frequency [file join $run_dir $name thd.txt]} output]} {
-        fail "$name: $output"
-    }
-    return [printed $output {thd_dbc vod_pp_mv}]
+    return [thd_of [file join $run_dir $name thd.txt]]
 }
 
-if {$argv eq "sweep"} {
-    foreach vod_mv $sweep_mv {
-        set result [thd_run model_$vod_mv [source_amplitude $vod_mv] 1]
-        puts [format "model_thd_%d_dbc = %.2f" $vod_mv [dict get $result thd_dbc]]
-        puts [format "model_vod_%d_mv = %.1f" $vod_mv [dict get $result vod_pp_mv]]
+# A post of a deck bench finds no header file at SIGNOFF_HEADER, so the header is taken from the
+# top of the deck that signoff ran: its comment, .lib, .include, .option, .temp and .param lines.
+if {![file exists $env(SIGNOFF_HEADER)]} {
+    set header ""
+    foreach line [split [read_text [file join $run_dir run.sp]] \n] {
+        if {![regexp {^(\*|\.lib |\.include /|\.option |\.temp |\.param )} $line]} {
+            break
+        }
+        append header $line \n
     }
-    if {$corner eq $transistor_sweep_corner} {
-        foreach vod_mv $transistor_sweep_mv {
-            set result [thd_run transistor_$vod_mv [source_amplitude $vod_mv] 0]
-            puts [format "transistor_thd_%d_dbc = %.2f" $vod_mv [dict get $result thd_dbc]]
-            puts [format "transistor_vod_%d_mv = %.1f" $vod_mv [dict get $result vod_pp_mv]]
+    if {![string match "*.temp *" $header]} {
+        fail "no header at the top of [file join $run_dir run.sp]"
+    }
+    write_text [file join $run_dir header.spice] $header
+    set header_line ".include [file join $run_dir header.spice]"
+}
+
+set params [model_setup]
+
+# The fit covers the corners of the sign-off at their own temperatures; elsewhere (the cross
+# runs) only the transistors' figures are printed.
+set fitted 0
+if {$params ne ""} {
+    if {![regexp {, (-?[0-9.]+) C;} [lindex [split [read_text $params] \n] 0] -> fit_temp]} {
+        fail "$params: its first line names no temperature"
+    }
+    set fitted [expr {$fit_temp == $env(SIGNOFF_TEMP)}]
+}
+
+switch -- $argv {
+    "" {
+        set transistors [thd_of [file join $run_dir thd.txt]]
+        puts [format "thd_dbc = %.2f" [dict get $transistors thd_dbc]]
+        puts [format "vod_pp_mv = %.1f" [dict get $transistors vod_pp_mv]]
+        if {!$fitted} {
+            puts stderr "model_thd: no model parameters for $corner at $env(SIGNOFF_TEMP) C, so the model is not run"
+            exit 0
+        }
+        set model [thd_run model [source_amplitude 800] 1]
+        puts [format "model_thd_dbc = %.2f" [dict get $model thd_dbc]]
+        puts [format "model_vod_pp_mv = %.1f" [dict get $model vod_pp_mv]]
+        puts [format "thd_diff_db = %.2f" [expr {abs([dict get $model thd_dbc] - [dict get $transistors thd_dbc])}]]
+    }
+    sweep {
+        if {!$fitted} {
+            fail "no model parameters for $corner at $env(SIGNOFF_TEMP) C"
+        }
+        foreach vod_mv $sweep_mv {
+            set result [thd_run model_$vod_mv [source_amplitude $vod_mv] 1]
+            puts [format "model_thd_%d_dbc = %.2f" $vod_mv [dict get $result thd_dbc]]
+            puts [format "model_vod_%d_mv = %.1f" $vod_mv [dict get $result vod_pp_mv]]
+        }
+        if {$corner eq $transistor_sweep_corner} {
+            foreach vod_mv $transistor_sweep_mv {
+                set result [thd_run transistor_$vod_mv [source_amplitude $vod_mv] 0]
+                puts [format "transistor_thd_%d_dbc = %.2f" $vod_mv [dict get $result thd_dbc]]
+                puts [format "transistor_vod_%d_mv = %.1f" $vod_mv [dict get $result vod_pp_mv]]
+            }
         }
     }
-} elseif {$argv eq ""} {
-    set model [thd_run model [source_amplitude 800] 1]
-    set transistors [thd_run transistor [source_amplitude 800] 0]
-    puts [format "model_thd_dbc = %.2f" [dict get $model thd_dbc]]
-    puts [format "model_vod_pp_mv = %.1f" [dict get $model vod_pp_mv]]
-    puts [format "transistor_thd_dbc = %.2f" [dict get $transistors thd_dbc]]
-    puts [format "thd_diff_db = %.2f" [expr {abs([dict get $model thd_dbc] - [dict get $transistors thd_dbc])}]]
-} else {
-    fail "usage: tclsh benches/model_thd.tcl \[sweep\]"
+    default {
+        fail "usage: tclsh benches/model_thd.tcl \[sweep\]"
+    }
 }

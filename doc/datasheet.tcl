@@ -494,20 +494,30 @@ proc parse_where {where context} {
     return [dict create corner $corner vdd $vdd swept $swept statistic $statistic count $count sample $sample]
 }
 
-proc load_values {path} {
+# CSV rows after a fixed header, each as {context fields}
+proc csv_rows {path header} {
     set lines [split [string trimright [read_text $path] \n] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        fail "$path: line 1: expected the header row,where,value,unit,netlist"
+    if {[lindex $lines 0] ne $header} {
+        fail "$path: line 1: expected the header $header"
     }
-    set values [dict create]
+    set width [llength [split $header ,]]
+    set rows {}
     set line_number 1
     foreach line [lrange $lines 1 end] {
         incr line_number
-        set context "$path:$line_number"
         set fields [csv::split $line]
-        if {[llength $fields] != 5} {
-            fail "$context: [llength $fields] fields, expected 5"
+        if {[llength $fields] != $width} {
+            fail "$path:$line_number: [llength $fields] fields, expected $width"
         }
+        lappend rows [list "$path:$line_number" $fields]
+    }
+    return $rows
+}
+
+proc load_values {path} {
+    set values [dict create]
+    foreach {entry} [csv_rows $path row,where,value,unit,netlist] {
+        lassign $entry context fields
         lassign $fields row where value unit netlist
         set point [parse_where $where $context]
         dict set point value [number $value $context]
@@ -1377,19 +1387,9 @@ proc comparison_table {bench row figures headings} {
 
 proc load_sweep {} {
     set path [option sweep]
-    set lines [split [string trimright [read_text $path] \n] \n]
-    if {[lindex $lines 0] ne "source,corner,vdd,vod_pp_mv,thd_dbc"} {
-        fail "$path: line 1: expected the header source,corner,vdd,vod_pp_mv,thd_dbc"
-    }
     set curves [dict create]
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        set context "$path:$line_number"
-        set fields [csv::split $line]
-        if {[llength $fields] != 5} {
-            fail "$context: [llength $fields] fields, expected 5"
-        }
+    foreach {entry} [csv_rows $path source,corner,vdd,vod_pp_mv,thd_dbc] {
+        lassign $entry context fields
         lassign $fields source corner vdd swing thd
         if {$source ni {model transistor}} {
             fail "$context: source \"$source\", expected model or transistor"
@@ -1854,7 +1854,7 @@ proc expand {words} {
                         {"model bandwidth (MHz)" "transistor bandwidth (MHz)" "difference (%)"}]
                 }
                 modelthd {
-                    return [comparison_table modelthd model_thd_diff {model_thd_dbc transistor_thd_dbc thd_diff_db} \
+                    return [comparison_table thd model_thd_diff {model_thd_dbc thd_dbc thd_diff_db} \
                         {"model THD (dBc)" "transistor THD (dBc)" "difference (dB)"}]
                 }
             }

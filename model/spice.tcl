@@ -77,3 +77,28 @@ proc model_card {} {
     global vdd
     return [expr {$vdd < 1.2 ? "tahr_fda_1v08" : "tahr_fda_1v32"}]
 }
+
+# The committed parameters of this corner, or "" where there are none, and the model compiled
+# into the run folder.
+proc model_setup {} {
+    global root corner run_dir
+    set params [file join $root model params $corner.inc]
+    if {![file exists $params]} {
+        return ""
+    }
+    if {[catch {exec openvaf [file join $root model tahr_fda.va] -o [file join $run_dir tahr_fda.osdi] 2>@1} message]} {
+        fail "openvaf: $message"
+    }
+    return $params
+}
+
+# title, models, cells, the corner's parameters and the amplifier with its network
+proc deck_head {title params} {
+    global header_line netlist_line root
+    return "* $title
+$header_line
+$netlist_line
+.include $params
+.include [file join $root ip tahr_fda.spice]
+"
+}

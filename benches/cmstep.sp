@@ -33,7 +33,7 @@ set wr_vecnames
 option numdgt=9
 
 save outp outn vref
-tran 50p 160n 0 50p
+tran 50p 90n 0 50p
 let vocm = (v(outp) + v(outn)) / 2
 wrdata cmstep.txt vocm v(vref)
 

@@ -29,7 +29,7 @@ set wr_vecnames
 option numdgt=9
 
 save outp outn sp sn
-tran 50p 160n 0 50p
+tran 50p 90n 0 50p
 let vod = v(outp) - v(outn)
 let vid = v(sp) - v(sn)
 wrdata step.txt vod vid

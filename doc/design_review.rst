@@ -36,8 +36,8 @@ Findings
      - Tail, EA tail, fixed-share and MPA mirrors are sized for about 0.7 percent each and the
        reference leg runs its bottom device at the tail VDS. The budget names each term.
      - dc bench, cm_error row with 100 samples at every corner. Worst 13.69 mV at ff_m20c at 1.32 V.
-       The README budget table gives the hand sigma of each term, and the per-term simulation is
-       an open item (cm_error_terms in signoff/pending).
+       The README budget table gives the hand and simulated sigma of each term (make terms, on the
+       schematic and outside CI, open item budget_terms_in_ci in signoff/pending).
    * - R3 Open-loop gain at ff_85c at 1.32 V
      - The detector and device ro were left out of A2, so fast and hot gives 48 to 51 dB against
        50.
@@ -80,10 +80,13 @@ Findings
        no differential nonlinearity, so a THD sweep against amplitude on it would show no
        distortion at any level.
      - serious for the model release
-     - Not built yet. The model must carry a stage-1 current limit and a stage-2 gm and gds that
-       vary with the output, fitted from block DC sweeps, and its THD at 800 mVpp must agree with
-       the thd bench on the transistors before the sweep is run.
-     - Open items model and model_thd_nonlinearity in signoff/pending.
+     - The model carries the pair as tanh(x + h3 x^3) with the tail current as its limit, and a
+       stage-2 drive, gm and gds that vary with the x1 and output excursions, all fitted from
+       differential DC sweeps of the blocks (notes/model-fit.md). At 800 mVpp and 10 MHz its THD
+       is within 4.1 dB of the transistors at every corner and supply, and the sweep against
+       amplitude was run after that (make thd-sweep).
+     - The thd bench's post runs the model beside the transistors, row model_thd_diff (at most
+       6 dB) at every corner at both supplies.
 
 Review of the first circuit
 ---------------------------
@@ -149,16 +152,19 @@ estimated wire loads (``signoff sim`` at commit 3d389ba) and then the extracted 
    * - Minor, no bench uses tedge
      - The specification's 100 ps source edges belong in a step bench.
      - minor
-     - Not built yet. The step and settling bench comes with the datasheet.
-     - Open item datasheet in signoff/pending.
+     - The step bench drives a 400 mV output step with {tedge} edges and gives the 0.1 %
+       settling time and the overshoot, and the cmstep bench steps Vref with the same edges.
+     - Stretch rows step_settle, step_overshoot, cm_step_settle and cm_step_overshoot at every
+       corner at both supplies.
    * - Minor, closed-loop flatness
      - The response droops before its -3 dB point because of the Rz zero.
      - minor
      - Kept. The repaired schematic is 2.2 dB down at 80 MHz at ss_85c and 1.08 V (-1 dB at
        36 MHz) with its -3 dB point at 132 MHz. Cc of 0.8 pF gave 1.0 dB at 80 MHz but only
        51.8 degrees of DM margin at ff_m20c, so Cc stays 1 pF. The -0.1 dB and -1 dB bandwidths
-       go into the datasheet.
-     - Open item datasheet in signoff/pending.
+       are in the datasheet.
+     - The response bench, stretch rows response_bw01, response_bw1 and response_bw3 at every
+       corner at both supplies.
 
 Findings met while designing
 ----------------------------

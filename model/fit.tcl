@@ -190,31 +190,17 @@ proc wiring {} {
     return $caps
 }
 
-# Ground capacitance of a DM node from the wiring: a coupling to its own twin counts twice,
-# and the couplings that the model carries as branches are left out.
-proc node_wiring {caps net twin skip} {
+# wiring capacitance from one net of the extraction to every other
+proc net_wiring {caps net} {
     set total 0.0
     dict for {pair value} $caps {
-        if {[lsearch -exact $pair $net] < 0} {
-            continue
-        }
-        set other [lindex $pair [expr {[lindex $pair 0] eq $net ? 1 : 0}]]
-        if {$other eq $twin} {
-            set total [expr {$total + 2 * $value}]
-        } elseif {[lsearch -exact $skip $other] < 0} {
+        if {[lsearch -exact $pair $net] >= 0} {
             set total [expr {$total + $value}]
         }
     }
     return $total
 }
 
-proc coupling {caps a b} {
-    set pair [lsort [list $a $b]]
-    if {[dict exists $caps $pair]} {
-        return [dict get $caps $pair]
-    }
-    return 0.0
-}
 
 # One AC run a drive: each source in turn at 1 V, its currents written to a file of their own
 proc ac_drives {drives} {
@@ -582,7 +568,7 @@ wrdata bias_pin.txt v(ibias)
     set ratio [c_div [list [expr {-$gm1}] [expr {$omega_high * ($cm1 + $cgd1)}]] $x1_node]
     set gate_drain [c_mul [list 0.0 [expr {$omega_high * $cgd1}]] [c_sub {1.0 0.0} $ratio]]
     set cin [expr {(-[lindex [at_frequency $ports $frequency_high i(vdp)] 1] - [lindex $gate_drain 1]) / $omega_high}]
-    set cea [expr {$cea + [node_wiring $caps cms {} {}]}]
+    set cea [expr {$cea + [net_wiring $caps cms]}]
 
     set vos [expr {round(-$vod_op / 3.0 * 1e7) * 1e-7}]
     set vsg2 [expr {$vsup - $x1q}]

@@ -37,7 +37,7 @@ module tahr_fda_va(inp, inn, outp, outn, senp, senn, vref, ibias, vdd, vss);
     parameter real gds2 = 100e-6 from (0:inf);
     parameter real b1 = 0;                         // gds's output terms, 1/V and 1/V^2
     parameter real b2 = 0;
-    parameter real ulim = 0.2 from (0:inf);        // soft limits of the second-order terms
+    parameter real ulim = 0.2 from (0:inf);        // soft limits of the higher-order terms
     parameter real olim = 0.6 from (0:inf);
     parameter real voq = 0.6 from (0:inf);         // output at the operating point
     parameter real i2q = 0;                        // output current at that point, into the feedback network

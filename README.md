@@ -34,7 +34,8 @@ reference's own VDS then only scales every copy alike. See notes/cm-ratio-errors
 
 The extracted figures come from `signoff run signoff/tahr_fda.toml` at commit b34d104, which
 simulates the drawn core as its C-only extraction (build/signoff/tahr_fda/spec/table.md) with the
-feedback network as a schematic. The schematic figures come from `signoff sim` on the same blocks
+feedback network as a schematic. The model's rows and the extracted figures beside them come from
+the same run at commit 4f621d5, where every other row gave the figures below again. The schematic figures come from `signoff sim` on the same blocks
 with estimated wire loads at commit 3d389ba, before the layout key was set. Each row gives its worst
 point over the five corners and both supply ends, and the margin of the extracted figure. Mismatch
 rows use 100 fixed-seed samples at every corner and supply.
@@ -56,9 +57,18 @@ rows use 100 fixed-seed samples at every corner and supply.
 | supply power | at most 3.6 mW | 1.98 mW | 1.97 mW | tt_27c, 1.20 V | 1.63 mW | met |
 | start-up CM error (own row) | at most 15 mV | 1.07 mV | 1.02 mV | ff_85c | 14.0 mV | met |
 | start-up Vod (own row) | at most 20 mV | under 1 uV | under 1 uV | ff_85c | 20 mV | met |
-| model bandwidth against transistors | within 15 % | | | | | not built |
+| model bandwidth against the extracted transistors | at most 15 % | | 3.85 % (model 224.4 MHz, transistors 216.0 MHz) | ss_m20c, 1.32 V | 11.15 % | met |
+| model THD against the transistors, 800 mVpp (own row) | at most 6 dB | | 4.06 dB (model -87.17, transistors -83.11 dBc) | ss_m20c, 1.32 V | 1.94 dB | met |
+| model fit, worst stage-2 current error (own row) | at most 6 % | 4.46 % | | ss_85c | 1.54 % | met |
 | DM-to-CM at 10 MHz, every sample | at most -40 dB | -51.09 dB | -50.35 dB | ff_85c, 1.32 V | 10.3 dB | met (stretch) |
 | CMRR at 10 MHz, every sample | at least 60 dB | 61.67 dB | 61.08 dB | ss_85c, 1.32 V | 1.08 dB | met (stretch) |
+
+The model rows compare the model with the extracted core at each point, and the fit row is the
+model against its schematic blocks. The THD sweep on the model (`make thd-sweep`) shows where the
+model holds: at ss_m20c and 1.08 V it is within 1.5 dB of the transistors at 400 and 800 mVpp, but
+7.5 dB under them at 1200 mVpp and 29 dB under them at 1600 mVpp, where the transistors distort
+far more steeply (-58.0 and -37.8 dBc). The model's output terms are fitted over 0.3 V a side and
+it has no capacitance that varies with voltage. doc/datasheet.md carries the curves.
 
 The sign-off command labels every row of this configuration "met on the schematic", also in
 values.csv, although each bench's cells.spice holds the core "extracted by Magic". We read the

@@ -32,10 +32,17 @@ reference's own VDS then only scales every copy alike. See notes/cm-ratio-errors
 
 ## Results
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its minimum, typical and
+maximum over the corners, the datasheet's own figures (flatness, step, noise, input CM range, CM
+step), the budgets, the model's parameters and the plots. `make datasheet` writes it from the last
+sign-off runs.
+
 The extracted figures come from `signoff run signoff/tahr_fda.toml` at commit b34d104, which
 simulates the drawn core as its C-only extraction (build/signoff/tahr_fda/spec/table.md) with the
 feedback network as a schematic. The model's rows and the extracted figures beside them come from
-the same run at commit 4f621d5, where every other row gave the figures below again. The schematic figures come from `signoff sim` on the same blocks
+the same run at commit 9826a91. That run gave every other row's figure below again, except the
+recovery times, which moved by 0.2 ns at most when the latch bench's time step was capped at
+2 ns (24.9 and 24.7 ns). The schematic figures come from `signoff sim` on the same blocks
 with estimated wire loads at commit 3d389ba, before the layout key was set. Each row gives its worst
 point over the five corners and both supply ends, and the margin of the extracted figure. Mismatch
 rows use 100 fixed-seed samples at every corner and supply.

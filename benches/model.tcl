@@ -15,20 +15,9 @@ vref vref 0 $vref
 vsp sp 0 dc $vicm ac 0.5
 vsn sn 0 dc $vicm ac 0.5 180
 
-ibias vdd ibias 20u
-rsp sp gp $rsrc
-rsn sn gn $rsrc
-xdut gp gn outp outn vref ibias vdd 0 tahr_fda
-clp outp 0 $cload
-cln outn 0 $cload
+[closed_loop {} 0]
 
-ibias_model vdd ibias_model 20u
-rsp_model sp gp_model $rsrc
-rsn_model sn gn_model $rsrc
-xfb_model gp_model gn_model inp_model inn_model outp_model outn_model 0 tahr_fda_fb
-nmodel inp_model inn_model outp_model outn_model outp_model outn_model vref ibias_model vdd 0 [model_card]
-clp_model outp_model 0 $cload
-cln_model outn_model 0 $cload
+[closed_loop _model 1]
 
 .include [file join $root benches closed_loop_start.spice]
 

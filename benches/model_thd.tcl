@@ -27,16 +27,11 @@ proc thd_of {file} {
 
 # One transient in a folder of its own, so that thd_post reads v(outp) and v(outn) of one circuit.
 proc thd_run {name amplitude on_model} {
-    global root params vdd vref vicm rsrc cload frequency run_dir
+    global root params vdd vref vicm frequency run_dir
     file mkdir [file join $run_dir $name]
     if {$on_model} {
-        set amplifier "ibias vdd ibias 20u
-xfb gp gn inp inn outp outn 0 tahr_fda_fb
-nmodel inp inn outp outn outp outn vref ibias vdd 0 [model_card]"
         set start ".nodeset v(outp)=$vref v(outn)=$vref v(inp)=0.7 v(inn)=0.7"
     } else {
-        set amplifier "ibias vdd ibias 20u
-xdut gp gn outp outn vref ibias vdd 0 tahr_fda"
         set start ".include [file join $root benches closed_loop_start.spice]"
     }
     set deck "[deck_head {harmonic distortion at 10 MHz} $params]
@@ -44,11 +39,7 @@ vdd vdd 0 $vdd
 vref vref 0 $vref
 vsp sp 0 dc $vicm sin($vicm $amplitude $frequency 0 0 0)
 vsn sn 0 dc $vicm sin($vicm $amplitude $frequency 0 0 180)
-rsp sp gp $rsrc
-rsn sn gn $rsrc
-$amplifier
-clp outp 0 $cload
-cln outn 0 $cload
+[closed_loop {} $on_model]
 
 $start
 

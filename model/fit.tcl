@@ -261,10 +261,7 @@ cln outn 0 $cload
 + v(xdut.xcore.pa)=[expr {$vsup - 0.55}] v(xdut.xcore.pcm)=[expr {$vsup - 0.55}]
 + v(ibias)=0.35 v(xdut.xcore.nb)=0.35 v(xdut.xcore.ncas)=0.75
 + v(xdut.xcore.pb)=[expr {$vsup - 0.55}] v(xdut.xcore.pcas)=[expr {$vsup - 0.85}]
-.subckt tahr_fda gp gn outp outn vref ibias vdd vss
-xcore inp inn outp outn outp outn vref ibias vdd vss tahr_fda_core
-xfb   gp gn inp inn outp outn vss tahr_fda_fb
-.ends tahr_fda
+.include [file join $root ip tahr_fda.spice]
 .control
 set num_threads=1
 option numdgt=10

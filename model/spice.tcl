@@ -25,7 +25,7 @@ proc write_text {path text} {
 
 # signoff's settings for this run, and the project root before moving into the run folder
 foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VREF
-        SIGNOFF_VICM SIGNOFF_RSRC SIGNOFF_CLOAD SIGNOFF_TEDGE} {
+        SIGNOFF_VICM SIGNOFF_RSRC SIGNOFF_CLOAD} {
     if {![info exists env($name)]} {
         fail "$name is not set; run this through signoff"
     }
@@ -37,7 +37,6 @@ set vref $env(SIGNOFF_VREF)
 set vicm $env(SIGNOFF_VICM)
 set rsrc $env(SIGNOFF_RSRC)
 set cload $env(SIGNOFF_CLOAD)
-set tedge $env(SIGNOFF_TEDGE)
 set header_line ".include $env(SIGNOFF_HEADER)"
 set netlist_line ".include $env(SIGNOFF_NETLIST)"
 set root [pwd]
@@ -101,4 +100,23 @@ $netlist_line
 .include $params
 .include [file join $root ip tahr_fda.spice]
 "
+}
+
+# The cl bench's amplifier, source resistors and loads, on the transistors or on the model. The
+# suffix names a second copy in one deck; both share the sources sp and sn.
+proc closed_loop {suffix on_model} {
+    global rsrc cload
+    set s $suffix
+    if {$on_model} {
+        set amplifier "xfb$s gp$s gn$s inp$s inn$s outp$s outn$s 0 tahr_fda_fb
+nmodel$s inp$s inn$s outp$s outn$s outp$s outn$s vref ibias$s vdd 0 [model_card]"
+    } else {
+        set amplifier "xdut$s gp$s gn$s outp$s outn$s vref ibias$s vdd 0 tahr_fda"
+    }
+    return "ibias$s vdd ibias$s 20u
+rsp$s sp gp$s $rsrc
+rsn$s sn gn$s $rsrc
+$amplifier
+clp$s outp$s 0 $cload
+cln$s outn$s 0 $cload"
 }

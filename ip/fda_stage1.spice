@@ -2,13 +2,24 @@
 
 .subckt fda_stage1 inp inn x1p x1n pa nb ntail pb pcas vdd vss
 
-* input pair
-xm1p x1p  inp tail vss sg13_lv_nmos w=80u l=2u ng=16    ; 130 uA, L = 2 um for the stage-1 gain at 1.08 V
-xm1n x1n  inn tail vss sg13_lv_nmos w=80u l=2u ng=16
+* input pair, cascoded
+* A short pair keeps the summing-node pole far above the crossover (about 90 fF of gate
+* against 1 pF for an 80u/2u pair), and its cascode gives back the stage-1 gain.
+xm1p  d1p inp  tail vss sg13_lv_nmos w=40u l=0.4u ng=8    ; 125 uA, 16 um2 for 1.4 mV sigma
+xm1n  d1n inn  tail vss sg13_lv_nmos w=40u l=0.4u ng=8
+xm1cp x1p nc1  d1p  vss sg13_lv_nmos w=40u l=0.3u ng=8    ; weak inversion, saturated near 0.12 V
+xm1cn x1n nc1  d1n  vss sg13_lv_nmos w=40u l=0.3u ng=8
+
+* cascode gate, one replica VGS and one I R above the tail
+* The gate follows the tail, so the pair keeps its VDS over the corners and the input CM.
+* At 1.08 V there are only 0.28 V between the tail and x1 for the pair and its cascode.
+xmrep_p nc1 pb   vdd  vdd sg13_lv_pmos w=4u l=0.5u ng=1   ; 4 uA, a fifth of a pb unit
+xmrep   nc1 nc1  nrep vss sg13_lv_nmos w=1.2u l=0.3u ng=1 ; cascode density
+xrrep   nrep tail vss rppd w=0.5u l=75u b=0                ; 39 kOhm, pair VDS about 0.15 V
 
 * tail, cascoded down to the EA tail's VDS
 xmtail_c tail  ntail tailm vss sg13_lv_nmos w=150u l=0.3u ng=30   ; weak inversion, saturated at 0.07 V
-xmtail   tailm nb    vss   vss sg13_lv_nmos w=208u l=2u ng=52     ; 260 uA, twice the fixed share plus the EA tail
+xmtail   tailm nb    vss   vss sg13_lv_nmos w=212u l=2u ng=53     ; 265 uA, twice the fixed share plus the EA tail, plus one finger for the replica
 
 * loads, fixed share on pb and path A on pa, one cascode per side
 xmfixp lp pb vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12    ; 60 uA, three pb units

@@ -31,22 +31,26 @@ set mos_table {
     xmnt        n     11.4  0.3   2    ntail  ntail  nts
     xmnt_e      n     11.4  0.4   2    vdd    vref   nts
     xmnt_n      n     32    2     8    nts    nb     vss
-    xm1p        n     80    2     16   x1p    inp    tail
-    xm1n        n     80    2     16   x1n    inn    tail
+    xm1p        n     40    0.4   8    d1p    inp    tail
+    xm1n        n     40    0.4   8    d1n    inn    tail
+    xm1cp       n     40    0.3   8    x1p    nc1    d1p
+    xm1cn       n     40    0.3   8    x1n    nc1    d1n
+    xmrep_p     p     4     0.5   1    nc1    pb     vdd
+    xmrep       n     1.2   0.3   1    nc1    nc1    nrep
     xmtail_c    n     150   0.3   30   tail   ntail  tailm
-    xmtail      n     208   2     52   tailm  nb     vss
+    xmtail      n     212   2     53   tailm  nb     vss
     xmfixp      p     60    0.5   12   lp     pb     vdd
     xmfixn      p     60    0.5   12   ln     pb     vdd
     xmpap       p     36    0.3   4    lp     pa     vdd
     xmpan       p     36    0.3   4    ln     pa     vdd
     xmcasp      p     65    0.3   13   x1p    pcas   lp
     xmcasn      p     65    0.3   13   x1n    pcas   ln
-    xm2p        p     280   0.45  28   outp   x1p    vdd
-    xm2n        p     280   0.45  28   outn   x1n    vdd
-    xmsp        n     480   2     120  sp     nb     vss
-    xmsn        n     480   2     120  sn     nb     vss
-    xmscp       n     60    0.3   12   outp   ncs    sp
-    xmscn       n     60    0.3   12   outn   ncs    sn
+    xm2p        p     290   0.35  29   outp   x1p    vdd
+    xm2n        p     290   0.35  29   outn   x1n    vdd
+    xmsp        n     640   2     160  sp     nb     vss
+    xmsn        n     640   2     160  sn     nb     vss
+    xmscp       n     80    0.3   16   outp   ncs    sp
+    xmscn       n     80    0.3   16   outn   ncs    sn
     xmbp        p     36    0.3   4    outp   pcm    vdd
     xmbn        p     36    0.3   4    outn   pcm    vdd
     xmecm       n     40    0.4   8    pa     cms    etail
@@ -62,15 +66,16 @@ set mos_table {
 #   name   kind  w     l      first  second
 set passive_table {
     xrnb   r     1     7.7    ibias  nb
+    xrrep  r     0.5   75     nrep   tail
     xcnb   c     25.8  25.8   nb     vss
     xrp    r     0.5   98.2   senp   cms
     xrn    r     0.5   98.2   senn   cms
-    xcp    c     8.2   8.2    senp   cms
-    xcn    c     8.2   8.2    senn   cms
-    xccp   c     25.8  25.8   x1p    zp
-    xccn   c     25.8  25.8   x1n    zn
-    xrzp   r     2     16     zp     outp
-    xrzn   r     2     16     zn     outn
+    xcp    c     10    10     senp   cms
+    xcn    c     10    10     senn   cms
+    xccp   c     20    20     x1p    zp
+    xccn   c     20    20     x1n    zn
+    xrzp   r     2     3      zp     outp
+    xrzn   r     2     3      zn     outn
 }
 
 set ports {inp inn outp outn senp senn vref ibias vdd vss}
@@ -234,7 +239,8 @@ proc centred {sequence} {
 set rows {}
 
 # nb filter
-lappend rows [list passive [list [res_piece xrnb ibias nb]] [list [cap_piece xcnb]]]
+lappend rows [list passive [list [res_piece xrnb ibias nb] [res_piece xrrep nrep rrep1 3] \
+    [res_piece xrrep rrep1 rrep2 3] [res_piece xrrep rrep2 tail 3]] [list [cap_piece xcnb]]]
 
 # stage-2 sinks, p half left and n half right, wrapped over as many rows as they need
 set unit 10
@@ -262,9 +268,9 @@ for {set start 0} {$start < [llength $mirrors]} {incr start $per_row} {
 # NMOS cascodes, the tail cascode split over both sides
 set half_tail [expr {([dict get $mos(xmtail_c) ng] + 1) / 2}]
 lappend rows [list n \
-    [concat [fingers xmscp 6] [lrange [fingers xmtail_c $half_tail] 0 0] \
+    [concat [fingers xmscp 8] [list [whole xm1cp]] [lrange [fingers xmtail_c $half_tail] 0 0] \
         [list [whole xmref_cas] [whole xmpb_n_cas] [whole xmnc] [whole xmnt]]] \
-    [concat [fingers xmscn 6] [lrange [fingers xmtail_c $half_tail] 1 end] \
+    [concat [fingers xmscn 8] [list [whole xm1cn]] [lrange [fingers xmtail_c $half_tail] 1 end] \
         [list [whole xmpc_n_cas] [whole xmcs] [whole xmnt_e]]]]
 
 # input pair and EA pair, common centroid with dummies
@@ -316,7 +322,7 @@ foreach type {n p} {
 # distance left of the axis as its n net lies right of it, and the pairs are kept apart
 # by the single nets, so that the halves see the same wiring.
 
-set pairs {x1p x1n outp outn zp zn inp inn sp sn lp ln senp senn rpm rnm ca cb}
+set pairs {x1p x1n outp outn zp zn inp inn d1p d1n sp sn lp ln senp senn rpm rnm ca cb}
 set singles {}
 foreach row $rows {
     foreach piece [concat [lindex $row 1] [lindex $row 2]] {

@@ -21,7 +21,7 @@ corner_name_tt := tt_27c
 corner_name_ss := ss_85c
 corner_name_ff := ff_85c
 
-.PHONY: typ corners mc terms cross layout lvs pex layout-png fit model thd-sweep datasheet check measure-test clean
+.PHONY: typ corners mc terms cross layout lvs pex layout-png fit model thd-sweep nominal datasheet check measure-test clean
 
 typ: layout
 	$(SIGNOFF) sim $(CONFIG) cl --corner tt_27c
@@ -80,7 +80,30 @@ thd-sweep: layout
 		--out build/thd_sweep/run > build/thd_sweep.log 2>&1 || { tail -n 20 build/thd_sweep.log; exit 1; }
 	$(TCLSH) benches/thd_sweep.tcl build/thd_sweep/run > build/thd_sweep/thd_sweep.csv
 
-# doc/datasheet.md and its plots from the last sign-off runs, make terms, model/params and make thd-sweep
+# every bench behind the datasheet's rows at tt_27c and 1.20 V, the datasheet's typical column
+# The input hashes are taken before and after the benches and kept only when they agree, so that
+# the datasheet can tie the run to a commit. The fit is left out because it writes build/model/params.
+NOMINAL_BENCHES := cl ol loop latch dc balance thd power model startup response step srccm noise icmr cmstep
+NOMINAL_INPUTS  := benches ip layout model signoff
+
+nominal: layout
+	rm -rf build/nominal
+	mkdir -p build/nominal
+	git ls-files -co --exclude-standard -z -- $(NOMINAL_INPUTS) | xargs -0 sha256sum > build/nominal/inputs.before
+	@for bench in $(NOMINAL_BENCHES); do \
+		echo "nominal: $$bench"; \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt_27c --at vdd=1.20 -j $(JOBS) --out build/nominal/$$bench \
+			> build/nominal/$$bench.log 2>&1 || { tail -n 20 build/nominal/$$bench.log; exit 1; }; \
+	done
+	git ls-files -co --exclude-standard -z -- $(NOMINAL_INPUTS) | xargs -0 sha256sum > build/nominal/inputs.after
+	@cmp -s build/nominal/inputs.before build/nominal/inputs.after || \
+		{ echo "make nominal: inputs changed during the run:" >&2; \
+		  diff build/nominal/inputs.before build/nominal/inputs.after >&2; exit 1; }
+	mv build/nominal/inputs.before build/nominal/inputs.sha256
+	rm build/nominal/inputs.after
+
+# doc/datasheet.md and its plots from the last sign-off runs, make nominal, make terms, model/params
+# and make thd-sweep
 datasheet:
 	$(TCLSH) doc/datasheet.tcl
 

@@ -17,7 +17,8 @@ set groups {
 set terms {
     vocm  ea_pair   {xcore.xcmfb.xmecm xcore.xcmfb.xmerf}
     vocm  ea_tail   {xcore.xcmfb.xmetail}
-    vocm  tail      {xcore.xstage1.xmtail}
+    vocm  tail      {xcore.xstage1.xmtail
+                     xcore.xstage1.xmrep_p xcore.xstage1.xmrep xcore.xstage1.xrrep}
     vocm  fixed     {xcore.xstage1.xmfixp xcore.xstage1.xmfixn
                      xcore.xbias.xmpb xcore.xbias.xmpb_cas xcore.xbias.xmpb_n xcore.xbias.xmpb_n_cas}
     vocm  mpa       {xcore.xcmfb.xmpa xcore.xcmfb.xmpac xcore.xstage1.xmpap xcore.xstage1.xmpan}
@@ -26,7 +27,7 @@ set terms {
     vocm  all       {*}
     vocm  nominal   {}
 
-    vos   pair      {xcore.xstage1.xm1p xcore.xstage1.xm1n}
+    vos   pair      {xcore.xstage1.xm1p xcore.xstage1.xm1n xcore.xstage1.xm1cp xcore.xstage1.xm1cn}
     vos   loads     {xcore.xstage1.xmfixp xcore.xstage1.xmfixn xcore.xstage1.xmpap xcore.xstage1.xmpan
                      xcore.xstage1.xmcasp xcore.xstage1.xmcasn}
     vos   stage2    {xcore.xstage2.*}

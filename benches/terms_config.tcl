@@ -4,7 +4,7 @@ set terms {
     vocm mv 5 cm_term "Output CM error sigma" "the cm_error row" {
         ea_pair  "the EA pair (xcmfb xmecm, xmerf)"
         ea_tail  "the EA tail (xcmfb xmetail)"
-        tail     "the stage-1 tail (xstage1 xmtail)"
+        tail     "the stage-1 tail and the cascode replica leg (xstage1 xmtail, xmrep_p, xmrep, xrrep)"
         fixed    "the fixed-share loads and the pb leg"
         mpa      "MPA and the path-A loads"
         bias_ref "the bias reference (xbias xmref, xmref_cas)"
@@ -12,10 +12,10 @@ set terms {
         all      "every device"
     }
     vos mv 3 offset_term "Input offset sigma" "the input_offset row" {
-        pair     "the input pair (xstage1 xm1p, xm1n)"
+        pair     "the input pair and its cascodes (xstage1 xm1p, xm1n, xm1cp, xm1cn)"
         loads    "the stage-1 loads and cascodes"
         stage2   "every stage-2 device"
-        network  "the feedback network resistors"
+        network  "the feedback network (Rf, Rg and Cf)"
         rest     "every device that no other offset term names"
         all      "every device"
     }
@@ -24,7 +24,7 @@ set terms {
         det_cap  "the detector caps (xcmdet xcp, xcn)"
         stage2   "every stage-2 device"
         stage1   "every stage-1 device"
-        network  "the feedback network resistors"
+        network  "the feedback network (Rf, Rg and Cf)"
         all      "every device"
     }
 }

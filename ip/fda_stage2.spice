@@ -3,12 +3,12 @@
 .subckt fda_stage2 x1p x1n outp outn pcm nb ncs vdd vss
 
 * common source
-xm2p outp x1p vdd vdd sg13_lv_pmos w=290u l=0.35u ng=29   ; 660 uA, short so that x1 carries less gate, VSG near 0.42 V at ff_85c
-xm2n outn x1n vdd vdd sg13_lv_pmos w=290u l=0.35u ng=29
+xm2p outp x1p vdd vdd sg13_lv_pmos w=250u l=0.35u ng=25   ; 570 uA, short so that x1 carries less gate, VSG near 0.42 V at ff_85c
+xm2n outn x1n vdd vdd sg13_lv_pmos w=250u l=0.35u ng=25
 
 * cascoded sinks
-xmsp sp nb vss vss sg13_lv_nmos w=640u l=2u ng=160        ; 800 uA, an exact nb mirror
-xmsn sn nb vss vss sg13_lv_nmos w=640u l=2u ng=160
+xmsp sp nb vss vss sg13_lv_nmos w=560u l=2u ng=140        ; 670 uA, an exact nb mirror, held under the core's 2 mA
+xmsn sn nb vss vss sg13_lv_nmos w=560u l=2u ng=140
 xmscp outp ncs sp vss sg13_lv_nmos w=80u l=0.3u ng=16     ; sink held cascoded down to an output of about 0.36 V
 xmscn outn ncs sn vss sg13_lv_nmos w=80u l=0.3u ng=16
 

@@ -8,8 +8,8 @@ xrfp inp outn vss rppd w=9u l=138.4u b=0   ; 4 kOhm, 1,250 um2
 xrfn inn outp vss rppd w=9u l=138.4u b=0
 
 * Cf leads the summing-node pole (pair gate and resistor capacitance) in the loop.
-* Rf Cf stays at 0.24 ns, so its pole in the signal gain sits near 660 MHz.
-xcfp inp outn cap_cmim w=6.3u l=6.3u       ; 60 fF
-xcfn inn outp cap_cmim w=6.3u l=6.3u
+* Rf Cf stays at 0.3 ns, so its pole in the signal gain sits near 540 MHz.
+xcfp inp outn cap_cmim w=7u l=7u           ; 74 fF
+xcfn inn outp cap_cmim w=7u l=7u
 
 .ends tahr_fda_fb

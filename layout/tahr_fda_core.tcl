@@ -45,10 +45,10 @@ set mos_table {
     xmpan       p     36    0.3   4    ln     pa     vdd
     xmcasp      p     65    0.3   13   x1p    pcas   lp
     xmcasn      p     65    0.3   13   x1n    pcas   ln
-    xm2p        p     290   0.35  29   outp   x1p    vdd
-    xm2n        p     290   0.35  29   outn   x1n    vdd
-    xmsp        n     640   2     160  sp     nb     vss
-    xmsn        n     640   2     160  sn     nb     vss
+    xm2p        p     250   0.35  25   outp   x1p    vdd
+    xm2n        p     250   0.35  25   outn   x1n    vdd
+    xmsp        n     560   2     140  sp     nb     vss
+    xmsn        n     560   2     140  sn     nb     vss
     xmscp       n     80    0.3   16   outp   ncs    sp
     xmscn       n     80    0.3   16   outn   ncs    sn
     xmbp        p     36    0.3   4    outp   pcm    vdd

@@ -7,15 +7,18 @@
 * against 1 pF for an 80u/2u pair), and its cascode gives back the stage-1 gain.
 xm1p  d1p inp  tail vss sg13_lv_nmos w=40u l=0.4u ng=8    ; 125 uA, 16 um2 for 1.4 mV sigma
 xm1n  d1n inn  tail vss sg13_lv_nmos w=40u l=0.4u ng=8
-xm1cp x1p nc1  d1p  vss sg13_lv_nmos w=40u l=0.3u ng=8    ; weak inversion, saturated near 0.12 V
+xm1cp x1p nc1  d1p  vss sg13_lv_nmos w=40u l=0.3u ng=8    ; weak inversion, 0.09 V left at ff_85c and 1.08 V
 xm1cn x1n nc1  d1n  vss sg13_lv_nmos w=40u l=0.3u ng=8
 
 * cascode gate, one replica VGS and one I R above the tail
 * The gate follows the tail, so the pair keeps its VDS over the corners and the input CM.
-* At 1.08 V there are only 0.28 V between the tail and x1 for the pair and its cascode.
+* At 1.08 V there are only 0.28 V between the tail and x1 for the pair and its cascode. The pair
+* gets the larger share, because a short pair near its saturation edge turns input CM into DM
+* through its mismatch (notes/pair-vds-cmrr.md).
 xmrep_p nc1 pb   vdd  vdd sg13_lv_pmos w=4u l=0.5u ng=1   ; 4 uA, a fifth of a pb unit
 xmrep   nc1 nc1  nrep vss sg13_lv_nmos w=1.2u l=0.3u ng=1 ; cascode density
-xrrep   nrep tail vss rppd w=0.5u l=75u b=0                ; 39 kOhm, pair VDS about 0.15 V
+xrrep   nrep tail vss rppd w=0.5u l=97.5u b=0              ; 51 kOhm, pair VDS about 0.19 V
+xcbyp   nc1 tail cap_cmim w=18u l=18u                      ; 0.5 pF, so that nc1 follows the tail past 10 MHz
 
 * tail, cascoded down to the EA tail's VDS
 xmtail_c tail  ntail tailm vss sg13_lv_nmos w=150u l=0.3u ng=30   ; weak inversion, saturated at 0.07 V

@@ -66,8 +66,9 @@ set mos_table {
 #   name   kind  w     l      first  second
 set passive_table {
     xrnb   r     1     7.7    ibias  nb
-    xrrep  r     0.5   75     nrep   tail
+    xrrep  r     0.5   97.5   nrep   tail
     xcnb   c     25.8  25.8   nb     vss
+    xcbyp  c     18    18     nc1    tail
     xrp    r     0.5   98.2   senp   cms
     xrn    r     0.5   98.2   senn   cms
     xcp    c     10    10     senp   cms
@@ -238,9 +239,9 @@ proc centred {sequence} {
 
 set rows {}
 
-# nb filter
+# nb filter and the cascode-gate leg
 lappend rows [list passive [list [res_piece xrnb ibias nb] [res_piece xrrep nrep rrep1 3] \
-    [res_piece xrrep rrep1 rrep2 3] [res_piece xrrep rrep2 tail 3]] [list [cap_piece xcnb]]]
+    [res_piece xrrep rrep1 rrep2 3] [res_piece xrrep rrep2 tail 3]] [list [cap_piece xcnb] [cap_piece xcbyp]]]
 
 # stage-2 sinks, p half left and n half right, wrapped over as many rows as they need
 set unit 10

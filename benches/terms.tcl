@@ -317,7 +317,28 @@ proc run_term {deck paths} {
         fail "ngspice failed on $deck_file, see $log"
     }
     set text [read_file $log]
-    if {[regexp -line -nocase {^.*(error|aborted|failed).*$} $text problem]} {
+
+    # ngspice falls back from dynamic to true gmin stepping (or source stepping) on its own, so
+    # a failed dynamic stepping is dropped when the next stepping in the log completed. The
+    # warning can follow a model's debug text on the same line.
+    set checked {}
+    set fallback ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase {Warning: Dynamic gmin stepping failed\s*$} $line]} {
+            if {$fallback ne ""} {
+                lappend checked $fallback
+            }
+            set fallback $line
+            continue
+        }
+        if {$fallback ne "" && [regexp -nocase {stepping completed} $line]} {
+            set fallback ""
+        }
+        lappend checked $line
+    }
+    lappend checked $fallback
+    set checked [join $checked \n]
+    if {[regexp -line -nocase {^.*(error|aborted|failed).*$} $checked problem]} {
         fail "[string trim $problem] in $log"
     }
     set values [dict create]

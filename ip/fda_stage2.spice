@@ -21,7 +21,7 @@ xmbn outn pcm vdd vdd sg13_lv_pmos w=36u l=0.3u ng=4
 * pole-zero doublet in the closed loop.
 xccp x1p zp cap_cmim w=20u l=20u                           ; 0.6 pF, DM crossover near 120 MHz
 xccn x1n zn cap_cmim w=20u l=20u
-xrzp zp outp vss rppd w=2u l=3u b=0                        ; 400 Ohm against 1/gm2 of about 130 Ohm
+xrzp zp outp vss rppd w=2u l=3u b=0                        ; 400 Ohm against 1/gm2 of about 150 Ohm
 xrzn zn outn vss rppd w=2u l=3u b=0
 
 .ends fda_stage2

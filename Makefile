@@ -48,18 +48,31 @@ terms:
 	$(SIGNOFF) sim benches/terms.toml terms --schematic --samples 100 --corner ff_m20c --at vdd=1.08 -j $(JOBS) --out build/terms
 
 # the whole process, supply and temperature cross, outside CI
-CROSS_BENCHES := cl ol loop latch thd
+CROSS_BENCHES := cl ol loop latch thd response step srccm
+
+# signoff sim exits 1 on a missed row, which the cross is there to show. The model rows can only be
+# measured where model/params has the corner's own temperature, so those two are let go unmeasured
+# and listed. Any other unmeasured row, or a run that stopped, stops the target.
+CROSS_UNMODELLED := model_thd|model_thd_diff
 
 cross: layout
 	@mkdir -p build/cross
 	@: > build/cross/cross.log
 	@for bench in $(CROSS_BENCHES); do \
-		$(SIGNOFF) sim benches/cross.toml $$bench -j $(JOBS) --samples 0 --out build/cross/$$bench \
-			--corner tt_27c,ss_85c,ff_85c --at vdd=1.08,1.20,1.32 --at temp=-20,27,85 \
-			>> build/cross/cross.log 2>&1 || { tail -n 20 build/cross/cross.log; exit 1; }; \
-		$(SIGNOFF) sim benches/cross.toml $$bench -j $(JOBS) --samples 0 --out build/cross/$$bench-passive \
-			--corner ss_passive_bcs,ff_passive_wcs --at vdd=1.08,1.32 --at temp=-20,85 \
-			>> build/cross/cross.log 2>&1 || { tail -n 20 build/cross/cross.log; exit 1; }; \
+		for part in main passive; do \
+			if [ $$part = main ]; then \
+				out=build/cross/$$bench; points="--corner tt_27c,ss_85c,ff_85c --at vdd=1.08,1.20,1.32 --at temp=-20,27,85"; \
+			else \
+				out=build/cross/$$bench-passive; points="--corner ss_passive_bcs,ff_passive_wcs --at vdd=1.08,1.32 --at temp=-20,85"; \
+			fi; \
+			$(SIGNOFF) sim benches/cross.toml $$bench -j $(JOBS) --samples 0 --out $$out $$points > $$out.log 2>&1; \
+			status=$$?; \
+			cat $$out.log >> build/cross/cross.log; \
+			if [ $$status -gt 1 ] || ! grep -q '^Not a sign-off' $$out.log \
+					|| grep '^row [^,]*, not measured' $$out.log | grep -qvE '^row ($(CROSS_UNMODELLED)), '; then \
+				tail -n 20 $$out.log; exit 1; \
+			fi; \
+		done; \
 	done
 	@grep -E '^(row|Not a sign-off)' build/cross/cross.log
 
@@ -83,6 +96,8 @@ thd-sweep: layout
 # every bench behind the datasheet's rows at tt_27c and 1.20 V, the datasheet's typical column
 # The input hashes are taken before and after the benches and kept only when they agree, so that
 # the datasheet can tie the run to a commit. The fit is left out because it writes build/model/params.
+# signoff sim also exits 1 when a row misses its limit, and the datasheet shows such a figure, so only
+# a run that failed (its rows not measured) or stopped stops the target.
 NOMINAL_BENCHES := cl ol loop latch dc balance thd power model startup response step srccm noise icmr cmstep
 NOMINAL_INPUTS  := benches ip layout model signoff
 
@@ -93,7 +108,13 @@ nominal: layout
 	@for bench in $(NOMINAL_BENCHES); do \
 		echo "nominal: $$bench"; \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt_27c --at vdd=1.20 -j $(JOBS) --out build/nominal/$$bench \
-			> build/nominal/$$bench.log 2>&1 || { tail -n 20 build/nominal/$$bench.log; exit 1; }; \
+			> build/nominal/$$bench.log 2>&1; \
+		status=$$?; \
+		if [ $$status -gt 1 ] || ! grep -q '^Not a sign-off' build/nominal/$$bench.log \
+				|| grep -q '^row [^,]*, not measured' build/nominal/$$bench.log; then \
+			tail -n 20 build/nominal/$$bench.log; exit 1; \
+		fi; \
+		grep '^row [^,]*, missed' build/nominal/$$bench.log || true; \
 	done
 	git ls-files -co --exclude-standard -z -- $(NOMINAL_INPUTS) | xargs -0 sha256sum > build/nominal/inputs.after
 	@cmp -s build/nominal/inputs.before build/nominal/inputs.after || \

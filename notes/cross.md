@@ -1,51 +1,80 @@
 # Process, supply and temperature cross
 
-`make cross` runs cl, ol, loop, latch and thd at every process (tt, ss, ff), supply (1.08, 1.20,
-1.32 V) and temperature (-20, 27, 85 C), 27 points, with each process carrying its own resistor and
-capacitor corner (tt typical, ss wcs, ff bcs). It also runs two crossings with the passives at the
-opposite end to the MOS devices (ss with bcs, ff with wcs) at both supply ends and both temperature
-ends, 8 points. It is not part of CI. The tables give the worst figure of each row and its point,
-as printed by `signoff sim` in build/cross/cross.log.
+`make cross` runs cl, ol, loop, latch, thd, response, step and srccm at every process (tt, ss, ff),
+supply (1.08, 1.20, 1.32 V) and temperature (-20, 27, 85 C), 27 points, with each process carrying
+its own resistor and capacitor corner (tt typical, ss wcs, ff bcs). It also runs two crossings with
+the passives at the opposite end to the MOS devices (ss with bcs, ff with wcs) at both supply ends
+and both temperature ends, 8 points. It is not part of CI. The tables give the worst figure of each
+row and its point, as printed by `signoff sim` in build/cross/cross.log.
 
-## Schematic
+## Extracted core at commit 8ef2254
 
-Run on the repaired schematic (pair 80u/2u, tail cascode at the EA tail's VDS, Rz 2u/16u, sink
-cascode gate from the bias block), with the estimated wire loads.
-
-| row | limit | worst of 27 | point | worst of 8 passive crossings | point |
-|---|---|---|---|---|---|
-| gain | 5.8 to 6.2 dB | 5.911 dB | ff, 85 C, 1.08 V | 5.904 dB | ss with bcs, 85 C, 1.08 V |
-| bandwidth | at least 80 MHz | 132.1 MHz | ss, 85 C, 1.08 V | 128.1 MHz | ss with bcs, 85 C, 1.08 V |
-| dc_gain | at least 50 dB | 52.25 dB | ff, 85 C, 1.08 V | 51.55 dB | ss with bcs, 85 C, 1.08 V |
-| pm_dm | at least 55 deg | 61.0 deg | ff, -20 C, 1.20 V | 64.0 deg | ss with bcs, -20 C, 1.08 V |
-| pm_cm | at least 50 deg | 87.8 deg | ff, 85 C, 1.08 V | 87.8 deg | ss with bcs, 85 C, 1.08 V |
-| recover_from_vdd | at most 200 ns | 22.8 ns | ss, 85 C, 1.32 V | 23.5 ns | ff with wcs, 85 C, 1.32 V |
-| recover_from_gnd | at most 200 ns | 22.1 ns | ff, 85 C, 1.32 V | 16.1 ns | ff with wcs, 85 C, 1.08 V |
-| thd | at most -50 dBc | -62.3 dBc | ff, 85 C, 1.08 V | -62.5 dBc | ss with bcs, 85 C, 1.08 V |
-| thd_swing | 790 to 830 mVpp | 800.1 mV | ss, 85 C, 1.08 V | 801.9 mV | ss with bcs, 85 C, 1.08 V |
-
-Every row is met at all 35 points. The lowest margin is the open-loop gain with slow MOS and low
-passives (51.55 dB), because the low-sheet network loads stage 2 harder. It is above the
-specification's 50 dB but below the 52 dB that the locked corners keep on the schematic.
-
-## Extracted core
-
-Run once the core was drawn and listed with its layout key (commit c0d6289), so every bench
-simulates the C-only extraction of the core with the feedback network as a schematic. It took
-11 minutes on 8 cores.
+The run is `make cross` at commit 8ef2254, whose circuit is that of b079562: the short cascoded
+input pair (40u/0.4u) with its pair VDS near 0.19 V, Rz 2u/3u, Cc 0.6 pF, Cf 74 fF across each Rf
+and stage 2 at 250u/0.35u, about 570 uA, on 560u/2u sinks. Every bench prints "Not a sign-off.
+Schematic of tahr_fda_fb", and every cells.spice in build/cross holds the core "extracted by
+Magic", so the cross simulates the C-only extraction of the core with the feedback network as a
+schematic. The rows still read "met on the schematic", as in the sign-off run. The whole cross
+took 13 minutes on 8 cores.
 
 | row | limit | worst of 27 | point | worst of 8 passive crossings | point |
 |---|---|---|---|---|---|
-| gain | 5.8 to 6.2 dB | 5.911 dB | ff, 85 C, 1.08 V | 5.904 dB | ss with bcs, 85 C, 1.08 V |
-| bandwidth | at least 80 MHz | 132.3 MHz | ss, 85 C, 1.08 V | 127.8 MHz | ss with bcs, 85 C, 1.08 V |
-| dc_gain | at least 50 dB | 52.24 dB | ff, 85 C, 1.08 V | 51.53 dB | ss with bcs, 85 C, 1.08 V |
-| pm_dm | at least 55 deg | 60.1 deg | ff, -20 C, 1.20 V | 63.0 deg | ss with bcs, -20 C, 1.08 V |
-| pm_cm | at least 50 deg | 83.6 deg | ff, 85 C, 1.08 V | 83.2 deg | ss with bcs, 85 C, 1.08 V |
-| recover_from_vdd | at most 200 ns | 25.1 ns | ss, 85 C, 1.32 V | 25.9 ns | ff with wcs, 85 C, 1.32 V |
-| recover_from_gnd | at most 200 ns | 24.5 ns | ff, 85 C, 1.32 V | 19.8 ns | ss with bcs, 85 C, 1.32 V |
-| thd | at most -50 dBc | -62.1 dBc | ff, 85 C, 1.08 V | -62.4 dBc | ss with bcs, 85 C, 1.08 V |
-| thd_swing | 790 to 830 mVpp | 800.5 mV | ss, 85 C, 1.08 V | 802.3 mV | ss with bcs, 85 C, 1.08 V |
+| gain | 5.8 to 6.2 dB | 5.958 dB | ff, 85 C, 1.08 V | 5.957 dB | ss with bcs, 85 C, 1.08 V |
+| bandwidth | at least 80 MHz | 130.7 MHz | ss, 85 C, 1.08 V | 139.2 MHz | ff with wcs, 85 C, 1.08 V |
+| dc_gain | at least 50 dB | 57.44 dB | ss, 85 C, 1.08 V | 57.48 dB | ff with wcs, 85 C, 1.08 V |
+| pm_dm | at least 55 deg | 64.3 deg | ff, -20 C, 1.32 V | 65.3 deg | ss with bcs, -20 C, 1.32 V |
+| pm_cm | at least 50 deg | 58.9 deg | ff, 85 C, 1.32 V | 58.7 deg | ss with bcs, 85 C, 1.32 V |
+| recover_from_vdd | at most 200 ns | 28.0 ns | ss, 85 C, 1.32 V | 28.5 ns | ff with wcs, 85 C, 1.32 V |
+| recover_from_gnd | at most 200 ns | 24.3 ns | ss, -20 C, 1.08 V | 23.7 ns | ff with wcs, -20 C, 1.08 V |
+| thd | at most -50 dBc | -65.9 dBc | tt, 85 C, 1.08 V | -65.8 dBc | ss with bcs, 85 C, 1.08 V |
+| thd_swing | 790 to 830 mVpp | 815.7 mV | ss, -20 C, 1.32 V | 815.9 mV | ff with wcs, -20 C, 1.32 V |
+| response_bw1 | at least 65 MHz | 73.2 MHz | ss, 85 C, 1.08 V | 78.9 MHz | ff with wcs, 85 C, 1.08 V |
+| response_peak | at most 0.5 dB | 0 dB | every point | 0 dB | every point |
+| step_settle | at most 15 ns | 7.56 ns | tt, 85 C, 1.20 V | 7.29 ns | ss with bcs, 85 C, 1.08 V |
+| step_overshoot | at most 10 % | 3.51 % | ff, -20 C, 1.32 V | 2.80 % | ss with bcs, -20 C, 1.32 V |
+| recover_source_up | at most 200 ns | 33.7 ns | ss, -20 C, 1.08 V | 25.3 ns | ss with bcs, -20 C, 1.08 V |
+| recover_source_dip | at most 200 ns | 33.7 ns | ss, -20 C, 1.08 V | 25.2 ns | ss with bcs, -20 C, 1.08 V |
 
-Every row is met at all 35 points on the extraction as well. The wiring costs about 1 degree of
-DM margin and 4 degrees of CM margin, while the bandwidth moves by 0.2 MHz and the open-loop
-gain by 0.01 dB.
+Every binding row is met at all 35 points. The gain_typical row gives the same figures as gain,
+because the cross's corners replace its tt_27c. The closed-loop gain never rises above its 1 MHz
+value, so the peaking is 0 dB at every point. At ff and 85 C the srccm bench reads 0 ns, because
+the outputs are already in their bands when the source CM returns.
+
+The lowest margin is the open-loop gain at ss, 85 C and 1.08 V (57.44 dB against 50 dB), where
+the pair cascode has the least headroom, followed by the -1 dB bandwidth at the same point
+(73.2 MHz against 65 MHz). The flatness rows are set by the slow hot end, and the DM margin and
+the overshoot by ff at -20 C.
+
+### Stretch rows
+
+| row | limit | worst of 27 | point | worst of 8 passive crossings | point |
+|---|---|---|---|---|---|
+| response_bw1_stretch | at least 80 MHz | 73.2 MHz, missed at 3 points | ss, 85 C, 1.08 V | 78.9 MHz, missed at 1 point | ff with wcs, 85 C, 1.08 V |
+| response_bw01 | at least 30 MHz | 23.0 MHz, missed at 6 points | ss, 85 C, 1.08 V | 25.0 MHz, missed at 2 points | ff with wcs, 85 C, 1.08 V |
+| response_bw3 | at least 110 MHz | 130.7 MHz | ss, 85 C, 1.08 V | 139.2 MHz | ff with wcs, 85 C, 1.08 V |
+| step_settle_stretch | at most 10 ns | 7.56 ns | tt, 85 C, 1.20 V | 7.29 ns | ss with bcs, 85 C, 1.08 V |
+
+Two stretch rows are missed, as in the sign-off run (notes/flat-band-stretch.md). The -1 dB
+bandwidth falls under 80 MHz at ss and 85 C at all three supplies (73.2 to 75.5 MHz) and with ff
+and wcs at 85 C and 1.08 V (78.9 MHz). The -0.1 dB bandwidth falls under 30 MHz at ss and 85 C
+(23.0 to 23.7 MHz) and ss and 27 C (27.1 to 27.5 MHz) at all three supplies, and with ff and wcs
+at 85 C (25.0 and 25.7 MHz).
+
+### Model rows
+
+The thd bench runs the model after the transistors only where model/params holds the corner at
+its own temperature, so model_thd and model_thd_diff are not measured at 18 of the 27 points and
+at none of the passive crossings. The recipe lets those two rows go unmeasured and stops on any
+other. Where the model ran (tt at 27 C, ss and ff at 85 C, every supply), the worst model THD is
+-65.9 dBc (ss, 85 C, 1.08 V) and the worst difference from the transistors is 3.85 dB (tt, 27 C,
+1.20 V), where the model takes its 1.32 V card.
+
+### Against the locked corners
+
+Ten points of the cross are the sign-off corners at the supply ends (tt at 27 C, ss and ff at
+-20 and 85 C, 1.08 and 1.32 V). They carry the worst figure of the 27 for every row except two.
+The THD is worst at tt, 85 C and 1.08 V (-65.9 dBc against -66.0 dBc at ss_85c, 1.08 V), and the
+settling is longest at tt, 85 C and 1.20 V (7.56 ns against 7.13 ns at ff_m20c, 1.08 V). Both
+differences are small, and both figures are far from their limits. The passive crossings are
+slightly worse than the 27 points for gain, pm_cm, recover_from_vdd, thd and thd_swing, and better for
+every other row, among them the flatness, settling and source-CM recovery.

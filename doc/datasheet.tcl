@@ -26,6 +26,7 @@ set options [dict create \
     --terms        build/terms \
     --params       model/params \
     --sweep        build/thd_sweep/thd_sweep.csv \
+    --nominal      build/nominal \
     --layout-png   doc/tahr_fda_core.png \
     --work         build/datasheet/plots]
 
@@ -441,8 +442,12 @@ proc run_commit {run command} {
     if {![dict exists $report inputs] || [dict size [dict get $report inputs]] == 0} {
         fail "$run/report.json records no inputs, so the run cannot be tied to a commit"
     }
+    return [inputs_commit $run [dict get $report inputs] $command]
+}
+
+proc inputs_commit {run inputs command} {
     set checked 0
-    dict for {recorded hash} [dict get $report inputs] {
+    dict for {recorded hash} $inputs {
         set path [file normalize $recorded]
         set path [string range $path [string length $::root]+1 end]
         if {[string match build/* $path]} {
@@ -457,7 +462,7 @@ proc run_commit {run command} {
         incr checked
     }
     if {$checked == 0} {
-        fail "$run/report.json records no committed input"
+        fail "$run records no committed input"
     }
     return $::head
 }
@@ -724,6 +729,43 @@ proc agrees {a b} {
     return [expr {abs($a - $b) <= 1e-6 * max(abs($a), abs($b), 1e-12)}]
 }
 
+# ---- the nominal run (make nominal) ------------------------------------------
+
+# Every bench of the datasheet at tt_27c and its own 1.20 V, one folder each, with the
+# hashes of its inputs taken before and after the benches
+proc load_nominal {} {
+    set base [option nominal]
+    set inputs [dict create]
+    foreach line [split [string trim [read_text [file join $base inputs.sha256]]] \n] {
+        if {![regexp {^([0-9a-f]{64})  (.+)$} $line -> hash path]} {
+            fail "$base/inputs.sha256: unreadable line \"$line\""
+        }
+        dict set inputs $path $hash
+    }
+    set commit [inputs_commit $base $inputs "make nominal"]
+
+    set values [dict create]
+    set folders [lsort [glob -nocomplain -type d -directory $base *]]
+    if {$folders eq {}} {
+        fail "$base: no bench folders; run make nominal"
+    }
+    foreach folder $folders {
+        set path [file join $folder spec values.csv]
+        dict for {row points} [load_values $path] {
+            foreach point $points {
+                if {[dict get $point corner] ne $::typical_corner || [dict get $point vdd] != $::nominal_vdd} {
+                    fail "$path: row $row ran at [point_text $point], not at $::typical_corner and [supply_text $::nominal_vdd]"
+                }
+            }
+            dict set values $row $points
+        }
+        if {[check_netlists $folder] ne $::extracted_cells} {
+            fail "$folder simulated other cells from their extraction than [option run]"
+        }
+    }
+    return [dict create values $values commit $commit]
+}
+
 # ---- template ---------------------------------------------------------------
 
 # Lines starting with "% " define rows, conditions and parameters and are not written out.
@@ -864,30 +906,32 @@ proc summary {name} {
         }
     }
 
-    # typical corner, at each supply that it ran at
-    set typical {}
-    foreach vdd [lsort -real -unique [lmap point $points {
-            expr {[dict get $point corner] eq $::typical_corner ? [dict get $point vdd] : [continue]}}]] {
-        set here [lmap point $points {
-            expr {[dict get $point corner] eq $::typical_corner && [dict get $point vdd] == $vdd
-                ? [dict get $point value] : [continue]}}]
-        if {[dict get $spec statistic] eq "3sigma"} {
-            set text "[significant [tcl::mathfunc::min {*}$here]] to [significant [tcl::mathfunc::max {*}$here]]"
-        } elseif {[llength $here] > 1} {
-            set text "mean [significant [mean $here]]"
-        } else {
-            set text [significant [lindex $here 0]]
-        }
-        lappend typical "$text at [supply_text $vdd]"
+    # typical from the nominal run (the fit's from this run), tt_27c at the supply ends beside it
+    set nominal {}
+    if {[dict get $::template groups $name source] eq "fit"} {
+        set nominal $points
+    } elseif {[dict exists $::nominal values $name]} {
+        set nominal [dict get $::nominal values $name]
     }
-    if {$typical eq {}} {
-        fail "row $name has no value at $::typical_corner"
+    set typical [typical_at $name $spec $nominal $::nominal_vdd]
+    if {$typical eq ""} {
+        fail "[option nominal] has no value for row $name at $::typical_corner and [supply_text $::nominal_vdd]; run make nominal"
+    }
+    set ends {}
+    foreach vdd $::end_supplies {
+        lappend ends [typical_at $name $spec $points $vdd]
+    }
+    if {[join $ends ""] eq ""} {
+        set ends [list "no sweep"]
+    } elseif {[lsearch $ends ""] >= 0} {
+        fail "row $name has no value at $::typical_corner and one of the supply ends"
     }
 
     set status [row_status $name [dict get $spec stretch]]
     dict set summary min [significant [tcl::mathfunc::min {*}$all]]
     dict set summary max [significant [tcl::mathfunc::max {*}$all]]
-    dict set summary typical [join $typical ", "]
+    dict set summary typical $typical
+    dict set summary ends [join $ends " / "]
     dict set summary unit $unit
     dict set summary limit [limit_text $spec]
     dict set summary status $status
@@ -899,6 +943,26 @@ proc summary {name} {
         dict set summary margin [significant $margin 3]
     }
     return $summary
+}
+
+# One cell at tt_27c and one supply: the value, the mean of every sample, or mean ± 3 sigma
+proc typical_at {name spec points vdd} {
+    set here [lmap point $points {
+        expr {[dict get $point corner] eq $::typical_corner && [dict get $point vdd] == $vdd ? [dict get $point value] : [continue]}}]
+    if {$here eq {}} {
+        return ""
+    }
+    if {[dict get $spec statistic] eq "3sigma"} {
+        if {[llength $here] != 2} {
+            fail "row $name: [llength $here] bounds at $::typical_corner and [supply_text $vdd], expected 2"
+        }
+        lassign [lsort -real $here] low high
+        return "[significant [expr {($low + $high) / 2}]] ± [significant [expr {($high - $low) / 2}] 3]"
+    }
+    if {[llength $here] > 1} {
+        return "mean [significant [mean $here]]"
+    }
+    return [significant [lindex $here 0]]
 }
 
 proc row_status {name stretch} {
@@ -952,14 +1016,15 @@ proc row_source {name} {
 }
 
 proc rows_table {group} {
+    set ends [join [lmap vdd $::end_supplies {format %.2f $vdd}] " / "]
     set lines [list \
-        "| figure | limit | min | typical | max | unit | worst at | margin | source | status |" \
-        "|---|---|---|---|---|---|---|---|---|---|"]
+        "| figure | limit | min | typical | max | unit | $::typical_corner at $ends V | worst at | margin | source | status |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach name [group_rows $group] {
         set row [summary $name]
         lappend lines "| [row_label $name] | [dict get $row limit] | [dict get $row min] | [dict get $row typical]\
-            | [dict get $row max] | [dict get $row unit] | [dict get $row worst] | [dict get $row margin]\
-            | [row_source $name] | [dict get $row status] |"
+            | [dict get $row max] | [dict get $row unit] | [dict get $row ends] | [dict get $row worst]\
+            | [dict get $row margin] | [row_source $name] | [dict get $row status] |"
     }
     return [join $lines \n]
 }
@@ -1051,14 +1116,14 @@ proc supply_ends {} {
     if {[llength $ends] < 2} {
         fail "[option config]: no row runs at both supply ends"
     }
-    return "[join [lmap vdd [lrange $ends 0 end-1] {format %.2f $vdd}] {, }] and [supply_text [lindex $ends end]]"
+    return $ends
 }
 
 # ---- the label that signoff puts on these rows ------------------------------
 
 # The core must have been simulated from its extraction and every other cell as its schematic.
-proc check_netlists {} {
-    set netlists [file join [option run] netlists]
+proc check_netlists {run} {
+    set netlists [file join $run netlists]
     set extracted {}
     foreach cell [dict get $::library cells] {
         set layout [cell_key $cell layout]
@@ -1776,6 +1841,12 @@ proc expand {words} {
         run {
             return "`signoff run [option config]` at commit $::run_commit"
         }
+        nominal_run {
+            set schematics [lmap cell [dict get $::library cells] {expr {$cell in $::extracted_cells ? [continue] : $cell}}]
+            return "`make nominal` at commit [dict get $::nominal commit] ([option nominal]), which ran every bench of\
+                the datasheet at $::typical_corner and [supply_text $::nominal_vdd] on the extraction of\
+                [join $::extracted_cells {, }] and the schematic of [join $schematics {, }]"
+        }
         verdict {
             set verdict [dict get $::report verdict]
             set pending {}
@@ -1811,7 +1882,8 @@ proc expand {words} {
             return [dict get $::source_text [lindex $arguments 0]]
         }
         supply_ends {
-            return [supply_ends]
+            set ends [lmap vdd $::end_supplies {format %.2f $vdd}]
+            return "[join [lrange $ends 0 end-1] {, }] and [lindex $ends end] V"
         }
         label_note {
             return [label_note]
@@ -1939,6 +2011,7 @@ foreach name $corner_order {
 if {$typical_corner eq ""} {
     fail "[option config]: no corner at process tt"
 }
+set nominal_vdd [dict get $corners $typical_corner vdd]
 
 # rows, each with its defaults
 set specs [dict create]
@@ -1969,11 +2042,9 @@ dict for {name spec} $specs {
     }
 }
 foreach name [dict get $template rows] {
-    set spec [spec_row $name]
-    if {[dict get $template groups $name group] eq "datasheet" && ![dict get $spec stretch]} {
-        fail "row $name is not a stretch row, and the template calls the datasheet rows stretch rows"
-    }
+    spec_row $name
 }
+set end_supplies [supply_ends]
 
 set report [load_report [option run]]
 if {[dict get $report verdict] ni {PASS OPEN}} {
@@ -1982,7 +2053,8 @@ if {[dict get $report verdict] ni {PASS OPEN}} {
 set run_commit [run_commit [option run] "signoff run [option config]"]
 set core_commit [run_commit [option core-run] "signoff run [option core-config]"]
 set values [load_values [file join [option run] spec values.csv]]
-set extracted_cells [check_netlists]
+set extracted_cells [check_netlists [option run]]
+set nominal [load_nominal]
 
 set terms_config [load_config [option terms-config]]
 set terms [load_terms]

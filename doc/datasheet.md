@@ -32,21 +32,28 @@ and the stage-1 tail cascode gate ntail. The pb and ntail legs contain replicas 
 amplifier device on vref. In this way the stage-1 tail, the fixed load share and the EA tail are
 all copied at the EA tail's VDS and carry one common ratio error, which cancels in the CM balance.
 
-**First stage (fda_stage1).** An NMOS pair (80u/2u on each side) runs on an NMOS tail cascoded down
-to the EA tail's VDS. The long pair keeps the stage-1 gain at 1.08 V. Each side's PMOS load is
-split into a fixed share on pb and a path-A share on pa, both under one PMOS cascode on pcas, so
-that every load runs at one VSD. The path-A devices are 1:1 copies of MPA in the error amplifier.
+**First stage (fda_stage1).** A short NMOS pair (40u/0.4u on each side) with an NMOS cascode on
+each drain runs on an NMOS tail, which is cascoded down to the EA tail's VDS. The short pair puts
+only about 90 fF of gate on each summing node, which keeps that pole far above the crossover, and
+the cascode gives back the stage-1 gain. The cascode gate is a replica VGS and a 51 kOhm drop above
+the tail, so it follows the tail and the pair keeps a VDS of about 0.19 V over the corners and the
+input CM. A 0.5 pF cmim from the cascode gate to the tail keeps that tracking up past 10 MHz. Note
+that at 1.08 V only 0.28 V remain between the tail and x1 for the pair and its cascode. The pair
+gets the larger share, because a short pair near its saturation edge turns input CM into DM and
+costs CMRR. Each side's PMOS load is split into a fixed share on pb and a path-A share on pa, both
+under one PMOS cascode on pcas, so that every load runs at one VSD. The path-A devices are 1:1
+copies of MPA in the error amplifier.
 
-**Second stage (fda_stage2).** Each side has a PMOS common-source device (280u/0.45u) and a
-cascoded NMOS sink mirrored from nb. A path-B PMOS on pcm, a 1:1 copy of MPB, injects the fast CM
-correction straight into each output. The Miller capacitor (1 pF cmim) is in series with a 2.1 kOhm
-rppd, which places a left-half-plane zero near 80 MHz against the pole at the stage-1 output. That
-zero makes the response droop ahead of its -3 dB point, which is why the -0.1 dB and -1 dB
-bandwidths are given below.
+**Second stage (fda_stage2).** Each side has a PMOS common-source device (250u/0.35u) and a
+cascoded 670 uA NMOS sink mirrored from nb. A path-B PMOS on pcm, a 1:1 copy of MPB, injects the
+fast CM correction straight into each output. The Miller capacitor (0.6 pF cmim) sets the DM
+crossover near 120 MHz. Its series rppd of 400 Ohm lies only a little above 1/gm2 (about 150 Ohm),
+so the zero sits above the crossover and leaves no pole-zero doublet in the closed loop. The
+-0.1 dB and -1 dB bandwidth and peaking rows below hold the flatness of the band.
 
 **CM detector (fda_cmdet).** Two 50 kOhm rppd resistors average the sensed outputs onto cms. Each
-is bypassed by 100 fF of cmim, which puts the detector's zero near 30 MHz. The match of the two
-resistors sets the DM-to-CM conversion.
+is bypassed by 150 fF of cmim, which puts the detector's zero near 21 MHz and limits the overshoot
+of the output CM after a step. The match of the two resistors sets the DM-to-CM conversion.
 
 **CMFB error amplifier (fda_cmfb).** An NMOS pair in weak inversion compares cms with vref, and its
 cascoded PMOS diode loads are MPA (on pa) and MPB (on pcm). When the output CM rises, the cms
@@ -54,6 +61,10 @@ device takes more current and turns the path-A loads further on. That lifts x1p 
 stage 2 down. At the same time MPB carries less, so path B sources less into the outputs. Path A
 gives the CM loop its DC gain and keeps the amplifier out of the latched state that the resistive
 feedback invites. Path B is a fast feedforward and adds pull-up when the outputs sit at ground.
+
+**Feedback network (tahr_fda_fb).** Rg (1.95 kOhm) and Rf (4 kOhm) are wide rppd resistors, sized
+for the ratio match that the CMRR needs. A 74 fF cmim across each Rf leads the summing-node pole in
+the loop. Rf and Cf put a pole in the signal gain near 540 MHz.
 
 ## Pins
 
@@ -98,67 +109,79 @@ and supply.
 
 ## Specified performance
 
-The figures of this section and the next come from `signoff run signoff/tahr_fda.toml` at commit 9826a91, which ended SIGNOFF PASS. The run's report
-records a hash of every input file, and the commit named is the one whose committed files have
-exactly those hashes.
+The figures of this section and the next come from two runs. Min, max, margin and status come from
+`signoff run signoff/tahr_fda.toml` at commit 8ef2254, which ended SIGNOFF PASS. Typical comes from `make nominal` at commit 8ef2254 (build/nominal), which ran every bench of the datasheet at tt_27c and 1.20 V on the extraction of tahr_fda_core and the schematic of tahr_fda_fb. Both runs record a hash of every
+input file, and the commit named is the one whose committed files have exactly those hashes.
 
-Min and max run over every corner and supply. Typical is the tt_27c value at each supply that the
-row ran at. For a mismatch row judged on every sample, min and max run over every sample and
-typical is the mean of the tt_27c samples. For a row judged at mean ± 3 sigma, each cell gives both
-bounds. The margin is taken at the worst point, on the side nearer the limit.
+Min and max run over every corner and supply of the sign-off run, and the margin is taken at the
+worst point, on the side nearer the limit. Typical is the value of the nominal run. The column
+beside it gives the sign-off run's tt_27c values at both supply ends, which show how much the
+supply moves each row. A row without a supply sweep ran at its corner's own supply only and reads
+"no sweep" there. For a mismatch row judged on every sample, min and max run over every sample and
+typical is the mean of the tt_27c samples. For a row judged at mean ± 3 sigma, min and max are the
+outer bounds, and typical gives the mean of the tt_27c samples ± 3 sigma.
 
-| figure | limit | min | typical | max | unit | worst at | margin | source | status |
-|---|---|---|---|---|---|---|---|---|---|
-| Closed-loop gain at 1 MHz, typical corner | 5.8 to 6.2 | 5.958 | 5.958 at 1.20 V | 5.958 | dB | tt_27c, 1.20 V | 0.158 | extracted core, schematic feedback network | met |
-| Closed-loop gain at 1 MHz | 5.8 to 6.2 | 5.911 | 5.946 at 1.08 V, 5.967 at 1.32 V | 5.992 | dB | ff_85c, 1.08 V | 0.111 | extracted core, schematic feedback network | met |
-| Closed-loop -3 dB bandwidth | at least 80 | 132.3 | 174.0 at 1.08 V, 185.1 at 1.32 V | 216.0 | MHz | ss_85c, 1.08 V | 52.3 | extracted core, schematic feedback network | met |
-| Open-loop DC gain | at least 50 | 52.24 | 53.65 at 1.08 V, 57.05 at 1.32 V | 58.36 | dB | ff_85c, 1.08 V | 2.24 | extracted core, schematic feedback network | met |
-| DM phase margin | at least 55 | 60.11 | 67.26 at 1.08 V, 67.35 at 1.32 V | 74.09 | deg | ff_m20c, 1.32 V | 5.11 | extracted core, schematic feedback network | met |
-| CM phase margin | at least 50 | 83.56 | 94.16 at 1.08 V, 95.36 at 1.32 V | 103.1 | deg | ff_85c, 1.08 V | 33.6 | extracted core, schematic feedback network | met |
-| Recovery with both outputs started at VDD | at most 200 | 14.39 | 17.59 at 1.08 V, 20.50 at 1.32 V | 24.90 | ns | ss_85c, 1.32 V | 175 | extracted core, schematic feedback network | met |
-| Recovery with both outputs started at ground | at most 200 | 11.78 | 15.38 at 1.08 V, 13.21 at 1.32 V | 24.70 | ns | ff_85c, 1.32 V | 175 | extracted core, schematic feedback network | met |
-| Output CM error under mismatch | -15 to 15, mean ± 3 sigma | -7.681 | -6.205 to 6.313 at 1.08 V, -5.894 to 6.509 at 1.32 V | 7.079 | mV | ff_85c, 1.08 V | 7.32 | extracted core, schematic feedback network | met |
-| Input offset under mismatch, untrimmed | -9 to 9, mean ± 3 sigma | -2.280 | -2.136 to 1.921 at 1.08 V, -2.145 to 1.929 at 1.32 V | 2.045 | mV | ss_85c, 1.32 V | 6.72 | extracted core, schematic feedback network | met |
-| THD at 800 mVpp and 10 MHz | at most -50 | -83.11 | -67.78 at 1.08 V, -79.17 at 1.32 V | -62.13 | dBc | ff_85c, 1.08 V | 12.1 | extracted core, schematic feedback network | met |
-| Supply power | at most 3.6 | 1.969 | 1.969 at 1.20 V | 1.969 | mW | tt_27c, 1.20 V | 1.63 | extracted core, schematic feedback network | met |
-| Model closed-loop bandwidth against the transistors | at most 15 | 0.3300 | 1.680 at 1.08 V, 3.090 at 1.32 V | 3.850 | % | ss_m20c, 1.32 V | 11.2 | model against the extracted core | met |
-| DM-to-CM conversion at 10 MHz under mismatch | at most -40, every sample | -86.61 | mean -63.96 at 1.08 V, mean -63.95 at 1.32 V | -50.35 | dB | ff_85c, 1.32 V, sample 57 | 10.3 | extracted core, schematic feedback network | met (stretch) |
-| CMRR at 10 MHz under mismatch | at least 60, every sample | 61.08 | mean 67.21 at 1.08 V, mean 67.17 at 1.32 V | 75.94 | dB | ss_85c, 1.32 V, sample 84 | 1.08 | extracted core, schematic feedback network | met (stretch) |
+| figure | limit | min | typical | max | unit | tt_27c at 1.08 / 1.32 V | worst at | margin | source | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Closed-loop gain at 1 MHz, typical corner | 5.8 to 6.2 | 6.006 | 6.006 | 6.006 | dB | no sweep | tt_27c, 1.20 V | 0.194 | extracted core, schematic feedback network | met |
+| Closed-loop gain at 1 MHz | 5.8 to 6.2 | 5.958 | 6.006 | 6.029 | dB | 5.991 / 6.007 | ff_85c, 1.08 V | 0.158 | extracted core, schematic feedback network | met |
+| Closed-loop -3 dB bandwidth | at least 80 | 130.7 | 183.1 | 248.2 | MHz | 179.9 / 184.6 | ss_85c, 1.08 V | 50.7 | extracted core, schematic feedback network | met |
+| Open-loop DC gain | at least 50 | 57.44 | 71.00 | 75.45 | dB | 62.56 / 72.74 | ss_85c, 1.08 V | 7.44 | extracted core, schematic feedback network | met |
+| DM phase margin | at least 55 | 64.29 | 69.35 | 73.75 | deg | 69.42 / 69.36 | ff_m20c, 1.32 V | 9.29 | extracted core, schematic feedback network | met |
+| CM phase margin | at least 50 | 58.87 | 62.99 | 67.05 | deg | 63.51 / 62.77 | ff_85c, 1.32 V | 8.87 | extracted core, schematic feedback network | met |
+| Recovery with both outputs started at VDD | at most 200 | 9.940 | 21.62 | 27.97 | ns | 18.41 / 23.30 | ss_85c, 1.32 V | 172 | extracted core, schematic feedback network | met |
+| Recovery with both outputs started at ground | at most 200 | 7.590 | 18.75 | 24.31 | ns | 19.98 / 16.32 | ss_m20c, 1.08 V | 176 | extracted core, schematic feedback network | met |
+| Output CM error under mismatch | -15 to 15, mean ± 3 sigma | -8.215 | 0.03598 ± 7.25 | 7.573 | mV | 0.1834 ± 7.27 / -0.08081 ± 7.22 | ff_85c, 1.32 V | 6.79 | extracted core, schematic feedback network | met |
+| Input offset under mismatch, untrimmed | -9 to 9, mean ± 3 sigma | -4.133 | -0.03104 ± 4.06 | 4.066 | mV | -0.03209 ± 4.06 / -0.03111 ± 4.06 | ss_85c, 1.32 V | 4.87 | extracted core, schematic feedback network | met |
+| THD at 800 mVpp and 10 MHz | at most -50 | -88.24 | -78.77 | -66.00 | dBc | -70.69 / -82.52 | ss_85c, 1.08 V | 16.0 | extracted core, schematic feedback network | met |
+| Supply power | at most 3.6 | 2.208 | 2.208 | 2.208 | mW | no sweep | tt_27c, 1.20 V | 1.39 | extracted core, schematic feedback network | met |
+| Model closed-loop bandwidth against the transistors | at most 15 | 0.9100 | 2.660 | 2.800 | % | 1.650 / 1.870 | ff_85c, 1.32 V | 12.2 | model against the extracted core | met |
+| DM-to-CM conversion at 10 MHz under mismatch | at most -40, every sample | -74.37 | mean -61.84 | -49.29 | dB | mean -61.78 / mean -61.88 | ff_85c, 1.08 V, sample 40 | 9.29 | extracted core, schematic feedback network | met (stretch) |
+| CMRR at 10 MHz under mismatch | at least 60, every sample | 59.74 | mean 73.17 | 95.18 | dB | mean 73.25 / mean 73.23 | ss_m20c, 1.08 V, sample 4 | -0.263 | extracted core, schematic feedback network | not met (stretch) |
 
 The sign-off command labels these rows "schematic" in its own table and values file, although the run simulated tahr_fda_core as its extraction and only tahr_fda_fb as a schematic. We read the label as covering the feedback network, so the tables say "extracted core, schematic feedback network".
 
-The project adds rows of its own for the start-up state, the swing of the THD run, the model's fit
-and the model's THD against the transistors:
+The project adds rows of its own for the start-up state, the recovery after the source CM has sat
+at ground, the swing of the THD run, the model's fit and the model's THD against the transistors:
 
-| figure | limit | min | typical | max | unit | worst at | margin | source | status |
-|---|---|---|---|---|---|---|---|---|---|
-| Output CM error after a supply ramp | at most 15 | 0.2817 | 0.2817 at 1.20 V | 1.024 | mV | ff_85c, 1.32 V | 14.0 | extracted core, schematic feedback network | met |
-| Vod after a supply ramp | at most 20 | 9.000e-08 | 3.076e-07 at 1.20 V | 5.306e-07 | mV | ff_85c, 1.32 V | 20.0 | extracted core, schematic feedback network | met |
-| Output swing of the THD run | 790 to 830 | 800.5 | 805.7 at 1.08 V, 807.6 at 1.32 V | 808.7 | mV | ss_85c, 1.08 V | 10.5 | extracted core, schematic feedback network | met |
-| Worst error of the model's stage-2 current against its DC sweep | at most 6 | 2.471 | 3.248 at 1.20 V | 4.456 | % | ss_85c, 1.08 V | 1.54 | model against the schematic blocks | met |
-| Model THD at 800 mVpp and 10 MHz | at most -50 | -87.17 | -68.03 at 1.08 V, -82.36 at 1.32 V | -62.28 | dBc | ff_85c, 1.08 V | 12.3 | model | met (stretch) |
-| Model THD against the transistors at 800 mVpp | at most 6 | 0.1500 | 0.2500 at 1.08 V, 3.190 at 1.32 V | 4.060 | dB | ss_m20c, 1.32 V | 1.94 | model against the extracted core | met |
+| figure | limit | min | typical | max | unit | tt_27c at 1.08 / 1.32 V | worst at | margin | source | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Output CM error after a supply ramp | at most 15 | 0.1776 | 0.1998 | 0.6658 | mV | no sweep | ss_m20c, 1.08 V | 14.3 | extracted core, schematic feedback network | met |
+| Vod after a supply ramp | at most 20 | 2.285e-07 | 2.285e-07 | 2.905e-07 | mV | no sweep | ff_m20c, 1.32 V | 20.0 | extracted core, schematic feedback network | met |
+| Recovery after the source CM rises from ground through the supply ramp | at most 200 | 0 | 13.43 | 33.68 | ns | 13.66 / 13.08 | ss_m20c, 1.08 V | 166 | extracted core, schematic feedback network | met |
+| Recovery after a 1 us dip of the source CM to ground | at most 200 | 0 | 13.44 | 33.72 | ns | 13.66 / 13.08 | ss_m20c, 1.08 V | 166 | extracted core, schematic feedback network | met |
+| Output swing of the THD run | 790 to 830 | 809.5 | 814.0 | 815.7 | mV | 812.4 / 814.1 | ss_m20c, 1.32 V | 14.3 | extracted core, schematic feedback network | met |
+| Worst error of the model's stage-2 current against its DC sweep | at most 6 | 2.745 | 3.610 | 4.811 | % | no sweep | ss_85c, 1.08 V | 1.19 | model against the schematic blocks | met |
+| Model THD at 800 mVpp and 10 MHz | at most -50 | -90.08 | -82.62 | -65.88 | dBc | -71.08 / -82.62 | ss_85c, 1.08 V | 15.9 | model | met (stretch) |
+| Model THD against the transistors at 800 mVpp | at most 6 | 0.1000 | 3.850 | 1.840 | dB | 0.3900 / 0.1000 | ss_m20c, 1.32 V | 4.16 | model against the extracted core | met |
+
+The fit is not part of the nominal run, because it rewrites the model's parameter files. The fit
+row's typical is therefore the sign-off run's tt_27c fit, which spans both supply ends.
 
 ## Dynamic performance
 
-The datasheet benches run in the same sign-off run at every corner. Their rows are stretch rows,
-which the run prints and which gate nothing.
+The datasheet benches run in the same sign-off run at every corner. The -1 dB bandwidth, peaking,
+settling and overshoot rows bind like those of the specification, and the -1 dB bandwidth and the
+settling time have a stretch row with a tighter limit beside them. The other rows are stretch
+rows, which the run prints and which gate nothing.
 
-| figure | limit | min | typical | max | unit | worst at | margin | source | status |
-|---|---|---|---|---|---|---|---|---|---|
-| -0.1 dB bandwidth | at least 8 | 9.859 | 17.47 at 1.08 V, 17.07 at 1.32 V | 128.4 | MHz | ss_85c, 1.32 V | 1.86 | extracted core, schematic feedback network | met (stretch) |
-| -1 dB bandwidth | at least 30 | 37.48 | 83.37 at 1.08 V, 86.14 at 1.32 V | 174.6 | MHz | ss_85c, 1.32 V | 7.48 | extracted core, schematic feedback network | met (stretch) |
-| -3 dB bandwidth | at least 110 | 132.3 | 174.0 at 1.08 V, 185.2 at 1.32 V | 216.1 | MHz | ss_85c, 1.08 V | 22.3 | extracted core, schematic feedback network | met (stretch) |
-| Peaking of the closed-loop response | at most 0.5 | 0 | 0 at 1.08 V, 0 at 1.32 V | 0.03132 | dB | ff_m20c, 1.08 V | 0.469 | extracted core, schematic feedback network | met (stretch) |
-| Settling to 0.1 % after a 400 mV step | at most 30 | 8.827 | 15.17 at 1.08 V, 15.13 at 1.32 V | 22.23 | ns | ss_85c, 1.08 V | 7.77 | extracted core, schematic feedback network | met (stretch) |
-| Overshoot of a 400 mV step | at most 10 | 0 | 1.205e-05 at 1.08 V, 0 at 1.32 V | 6.313 | % | ff_m20c, 1.32 V | 3.69 | extracted core, schematic feedback network | met (stretch) |
-| Output noise density at 1 MHz | at most 50 | 28.85 | 34.52 at 1.08 V, 34.65 at 1.32 V | 41.96 | nV/rtHz | ss_85c, 1.32 V | 8.04 | extracted core, schematic feedback network | met (stretch) |
-| Output noise density at 10 MHz | at most 40 | 24.48 | 28.97 at 1.08 V, 29.07 at 1.32 V | 34.68 | nV/rtHz | ss_85c, 1.32 V | 5.32 | extracted core, schematic feedback network | met (stretch) |
-| Integrated output noise | at most 750 | 575.6 | 609.5 at 1.08 V, 630.9 at 1.32 V | 666.7 | uV | ss_85c, 1.32 V | 83.3 | extracted core, schematic feedback network | met (stretch) |
-| Input CM range, low end | at most 0.6 | 0.3971 | 0.4567 at 1.08 V, 0.4507 at 1.32 V | 0.5263 | V | ss_85c, 1.08 V | 0.0737 | extracted core, schematic feedback network | met (stretch) |
-| Input CM range, high end | at least 0.85 | 0.9116 | 0.9644 at 1.08 V, 1.374 at 1.32 V | 1.430 | V | ss_85c, 1.08 V | 0.0616 | extracted core, schematic feedback network | met (stretch) |
-| Settling of the output CM after a 50 mV step of Vref | at most 40 | 20.41 | 25.78 at 1.08 V, 25.43 at 1.32 V | 31.68 | ns | ss_85c, 1.08 V | 8.32 | extracted core, schematic feedback network | met (stretch) |
-| Overshoot of the output CM after a 50 mV step of Vref | at most 20 | 9.531 | 12.06 at 1.08 V, 11.81 at 1.32 V | 15.22 | % | ff_m20c, 1.08 V | 4.78 | extracted core, schematic feedback network | met (stretch) |
+| figure | limit | min | typical | max | unit | tt_27c at 1.08 / 1.32 V | worst at | margin | source | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| -0.1 dB bandwidth | at least 30 | 22.98 | 37.70 | 83.08 | MHz | 37.13 / 37.98 | ss_85c, 1.08 V | -7.02 | extracted core, schematic feedback network | not met (stretch) |
+| -1 dB bandwidth | at least 65 | 73.23 | 111.4 | 173.3 | MHz | 109.5 / 112.2 | ss_85c, 1.08 V | 8.23 | extracted core, schematic feedback network | met |
+| -1 dB bandwidth, stretch limit | at least 80 | 73.23 | 111.4 | 173.3 | MHz | 109.5 / 112.2 | ss_85c, 1.08 V | -6.77 | extracted core, schematic feedback network | not met (stretch) |
+| -3 dB bandwidth | at least 110 | 130.7 | 183.1 | 248.3 | MHz | 179.9 / 184.6 | ss_85c, 1.08 V | 20.7 | extracted core, schematic feedback network | met (stretch) |
+| Peaking of the closed-loop response | at most 0.5 | 0 | 0 | 0 | dB | 0 / 0 | tt_27c, 1.08 V | 0.500 | extracted core, schematic feedback network | met |
+| Settling to 0.1 % after a 400 mV step | at most 15 | 6.330 | 6.734 | 7.128 | ns | 6.751 / 6.706 | ff_m20c, 1.08 V | 7.87 | extracted core, schematic feedback network | met |
+| Settling to 0.1 % after a 400 mV step, stretch limit | at most 10 | 6.330 | 6.734 | 7.128 | ns | 6.751 / 6.706 | ff_m20c, 1.08 V | 2.87 | extracted core, schematic feedback network | met (stretch) |
+| Overshoot of a 400 mV step | at most 10 | 0.001332 | 0.9056 | 3.508 | % | 0.8724 / 0.9179 | ff_m20c, 1.32 V | 6.49 | extracted core, schematic feedback network | met |
+| Output noise density at 1 MHz | at most 50 | 29.04 | 34.02 | 40.11 | nV/rtHz | 34.01 / 34.00 | ss_85c, 1.32 V | 9.89 | extracted core, schematic feedback network | met (stretch) |
+| Output noise density at 10 MHz | at most 40 | 23.17 | 27.10 | 31.89 | nV/rtHz | 27.09 / 27.09 | ss_85c, 1.32 V | 8.11 | extracted core, schematic feedback network | met (stretch) |
+| Integrated output noise | at most 750 | 416.1 | 458.7 | 507.5 | uV | 454.3 / 460.7 | ff_85c, 1.32 V | 243 | extracted core, schematic feedback network | met (stretch) |
+| Input CM range, low end | at most 0.6 | 0.4375 | 0.4894 | 0.5509 | V | 0.4878 / 0.4901 | ss_85c, 1.08 V | 0.0491 | extracted core, schematic feedback network | met (stretch) |
+| Input CM range, high end | at least 0.85 | 0.9094 | 1.153 | 1.414 | V | 0.9500 / 1.364 | ss_85c, 1.08 V | 0.0594 | extracted core, schematic feedback network | met (stretch) |
+| Settling of the output CM after a 50 mV step of Vref | at most 40 | 23.09 | 28.10 | 33.73 | ns | 28.14 / 28.02 | ss_85c, 1.08 V | 6.27 | extracted core, schematic feedback network | met (stretch) |
+| Overshoot of the output CM after a 50 mV step of Vref | at most 20 | 23.37 | 28.31 | 34.70 | % | 28.26 / 28.19 | ff_m20c, 1.08 V | -14.7 | extracted core, schematic feedback network | not met (stretch) |
 
 ![Closed-loop response at every corner and supply](response.png)
 
@@ -203,34 +226,34 @@ THD at 10 MHz against the differential output swing. The lines are the model at 
 the points are runs of the extracted core in the colour of their corner, both from `make thd-sweep` (build/thd_sweep/thd_sweep.csv). The dotted
 line is the specification's limit.
 
-At ss_m20c and 1.08 V the model does not hold above 806.2 mVpp. At 1608 mVpp it gives -61.9 dBc where the transistors give -37.77 dBc, 24 dB apart, while the model_thd_diff row allows 6 dB at 800 mVpp. Use the transistor points there.
+At ss_m20c and 1.08 V the model does not hold above 814.6 mVpp. At 1626 mVpp it gives -63.07 dBc where the transistors give -40.85 dBc, 22 dB apart, while the model_thd_diff row allows 6 dB at 800 mVpp. Use the transistor points there.
 
 At 800 mVpp the thd bench of the sign-off run runs the model after the transistors, with the
 same drive, and compares the two:
 
 | corner | supply | model THD (dBc) | transistor THD (dBc) | difference (dB) |
 |---|---|---|---|---|
-| tt_27c | 1.08 V | -68.03 | -67.78 | 0.2500 |
-| tt_27c | 1.32 V | -82.36 | -79.17 | 3.190 |
-| ss_85c | 1.08 V | -63.00 | -63.15 | 0.1500 |
-| ss_85c | 1.32 V | -72.27 | -69.98 | 2.290 |
-| ss_m20c | 1.08 V | -72.14 | -71.24 | 0.9000 |
-| ss_m20c | 1.32 V | -87.17 | -83.11 | 4.060 |
-| ff_m20c | 1.08 V | -70.90 | -70.22 | 0.6800 |
-| ff_m20c | 1.32 V | -86.61 | -82.77 | 3.840 |
-| ff_85c | 1.08 V | -62.28 | -62.13 | 0.1500 |
-| ff_85c | 1.32 V | -69.23 | -67.46 | 1.770 |
+| tt_27c | 1.08 V | -71.08 | -70.69 | 0.3900 |
+| tt_27c | 1.32 V | -82.62 | -82.52 | 0.1000 |
+| ss_85c | 1.08 V | -65.88 | -66.00 | 0.1200 |
+| ss_85c | 1.32 V | -74.27 | -73.32 | 0.9500 |
+| ss_m20c | 1.08 V | -73.77 | -73.14 | 0.6300 |
+| ss_m20c | 1.32 V | -90.08 | -88.24 | 1.840 |
+| ff_m20c | 1.08 V | -74.40 | -73.74 | 0.6600 |
+| ff_m20c | 1.32 V | -87.45 | -86.21 | 1.240 |
+| ff_85c | 1.08 V | -66.39 | -66.03 | 0.3600 |
+| ff_85c | 1.32 V | -73.60 | -72.12 | 1.480 |
 
 ## Matching and error budgets
 
 ![Output CM error of every mismatch sample](cm_error.png)
 
-Output CM error of 1000 samples, 100 at each of 10 corner and supply points, extracted core, schematic feedback network, from `signoff run signoff/tahr_fda.toml` at commit 9826a91. The
+Output CM error of 1000 samples, 100 at each of 10 corner and supply points, extracted core, schematic feedback network, from `signoff run signoff/tahr_fda.toml` at commit 8ef2254. The
 dashed lines are the specification's limits, which the cm_error row holds at mean ± 3 sigma of
 each point.
 
 No trim is used, so every offset is untrimmed. Each budget term below was simulated alone by
-`make terms` on the schematic of commit 9826a91, 100 samples at ff_m20c and 1.08 V, with mismatch on that device group only and every other device nominal. That corner
+`make terms` on the schematic of commit 8ef2254, 100 samples at ff_m20c and 1.08 V, with mismatch on that device group only and every other device nominal. That corner
 had the first circuit's worst CM error. The hand figures use the kit's Pelgrom coefficients
 (threshold 3.9 mV um for NMOS and 2.2 mV um for PMOS, current factor 0.5 and 0.33 percent um) and
 gm/ID from the nominal operating point. These runs are outside CI, because the extraction does not
@@ -238,29 +261,29 @@ keep the instance names that the terms use.
 
 **Output CM error.** Every CM current error at x1 is absorbed by path A, so it moves Vocm by the
 error over G_A = gm_EA/2. The terms add as variances. The nominal circuit, with no mismatch at all,
-gives 0.383 mV, and every term's mean contains it.
+gives 0.514 mV, and every term's mean contains it.
 
 | term | devices | hand sigma | simulated sigma | simulated mean |
 |---|---|---|---|---|
-| EA pair | xmecm, xmerf, 40u/0.4u each | 1.38 mV | 1.30 mV | 0.202 mV |
-| EA tail | xmetail, 112u/2u | 0.38 mV | 0.395 mV | 0.368 mV |
-| stage-1 tail | xmtail, 208u/2u | 0.52 mV | 0.538 mV | 0.402 mV |
-| fixed share and pb leg | xmfixp/n 60u/0.5u, xmpb 20u/0.5u and its NMOS copy | 1.26 mV | 1.30 mV | 0.520 mV |
-| MPA against path A | xmpa, xmpac, xmpap/n, 36u/0.3u | 1.04 mV | 1.09 mV | 0.348 mV |
-| bias reference | xmref, xmref_cas | about 0, it scales every copy alike | 0.00845 mV | 0.382 mV |
-| the rest, mostly the ntail leg | every device that no other term names | not estimated | 0.207 mV | 0.370 mV |
-| all devices | every device | 2.23 mV | 2.35 mV | 0.371 mV |
+| EA pair | xmecm, xmerf, 40u/0.4u each | 1.38 mV | 1.30 mV | 0.333 mV |
+| EA tail | xmetail, 112u/2u | 0.38 mV | 0.397 mV | 0.500 mV |
+| stage-1 tail and cascode replica leg | xmtail 212u/2u, xmrep_p 4u/0.5u (4 uA), xmrep, xrrep | 0.52 mV and 0.06 mV | 0.573 mV | 0.468 mV |
+| fixed share and pb leg | xmfixp/n 60u/0.5u, xmpb 20u/0.5u and its NMOS copy | 1.26 mV | 1.34 mV | 0.655 mV |
+| MPA against path A | xmpa, xmpac, xmpap/n, 36u/0.3u | 1.04 mV | 1.10 mV | 0.479 mV |
+| bias reference | xmref, xmref_cas | about 0, it scales every copy alike | 6.58e-04 mV | 0.514 mV |
+| the rest, mostly the ntail leg | every device that no other term names | not estimated | 0.197 mV | 0.495 mV |
+| all devices | every device | 2.24 mV | 2.39 mV | 0.775 mV |
 
 **Input offset**, referred through the noise gain of 3.
 
 | term | devices | hand sigma | simulated sigma |
 |---|---|---|---|
-| input pair | xm1p, xm1n, 80u/2u each | 0.44 mV | 0.405 mV |
-| stage-1 loads and cascodes | xmfix, xmpa, xmcas | 0.56 mV | 0.564 mV |
-| stage 2 | every stage-2 device, divided by the stage-1 gain of about 27 | 0.015 mV | 0.0164 mV |
-| feedback network | Rf and Rg | 0.028 mV | 0.0298 mV |
-| the rest | every device that no other term names | about 0 | 2.97e-08 mV |
-| all devices | every device | 0.72 mV | 0.751 mV |
+| input pair | xm1p, xm1n 40u/0.4u each, and their cascodes xm1cp, xm1cn | 1.38 mV | 1.32 mV |
+| stage-1 loads and cascodes | xmfix, xmpa, xmcas, load current error 1.05 uA over gm1 = 2.32 mS | 0.45 mV | 0.478 mV |
+| stage 2 | every stage-2 device, about 0.35 mV at x1 divided by the stage-1 gain | under 0.01 mV | 0.00455 mV |
+| feedback network | Rf, Rg and Cf | 0.028 mV | 0.0299 mV |
+| the rest | every device that no other term names | about 0 | 6.55e-09 mV |
+| all devices | every device | 1.45 mV | 1.57 mV |
 
 **DM-to-CM conversion** at 10 MHz, as the ratio \|Vocm\|/\|Vod\| in percent. The detector
 resistors set it, at about a quarter of their ratio error divided by \|1 + j w R C\|. The magnitude
@@ -268,20 +291,20 @@ of a zero-mean error is not Gaussian, so the rms is the figure that adds up.
 
 | term | devices | hand rms | simulated rms | simulated sigma |
 |---|---|---|---|---|
-| detector resistors | xrp, xrn, 0.5u/98.2u each | 0.074 to 0.11 % | 0.113 % | 0.0696 % |
-| detector capacitors | xcp, xcn | 0.011 % | 0.0103 % | 0.00577 % |
-| stage 2 | every stage-2 device | under 0.003 % | 0.00224 % | 0.00104 % |
-| stage 1 | every stage-1 device | under 0.001 % | 6.35e-04 % | 3.42e-04 % |
-| feedback network | Rf and Rg | under 0.001 % | 1.64e-04 % | 7.49e-05 % |
-| all devices | every device | about the resistors | 0.0877 % (-65.3 dB mean) | 0.0510 % |
+| detector resistors | xrp, xrn, 0.5u/98.2u each | 0.074 to 0.11 % | 0.110 % | 0.0677 % |
+| detector capacitors | xcp, xcn, 150 fF each | 0.013 % | 0.0122 % | 0.00683 % |
+| stage 2 | every stage-2 device | under 0.003 % | 0.00144 % | 8.59e-04 % |
+| stage 1 | every stage-1 device | under 0.001 % | 8.39e-04 % | 5.26e-04 % |
+| feedback network | Rf, Rg and Cf | under 0.001 % | 2.33e-04 % | 1.28e-04 % |
+| all devices | every device | about the resistors | 0.104 % (-64.5 dB mean) | 0.0610 % |
 
 The lower hand figure for the detector resistors uses 1.5 percent over the square root of the
 area, the higher one the kit's own mismatch of the pair, which counts their 0.5 um width harder.
 
 ## Layout
 
-The core is one drawn cell, tahr_fda_core, of 51,490 um2 with 2051 fF of extracted wiring
-capacitance, from `signoff run signoff/tahr_fda_core.toml` at commit 9826a91. It passes DRC (no violation) and LVS (54 devices and 10 ports match) in that run. The kit's density and
+The core is one drawn cell, tahr_fda_core, of 60,890 um2 with 2294 fF of extracted wiring
+capacitance, from `signoff run signoff/tahr_fda_core.toml` at commit 8ef2254. It passes DRC (no violation) and LVS (60 devices and 10 ports match) in that run. The kit's density and
 antenna rules are not run on it.
 
 ![The drawn core](tahr_fda_core.png)
@@ -297,49 +320,51 @@ A Verilog-A model carries the gain, poles, offset and CM detector coefficients, 
 differential nonlinearity (a stage-1 current limit and a stage-2 gm and gds that vary with the
 output). Its parameters are fitted at every corner from block runs and read from model/params/CORNER.inc, written by model/fit.tcl and found equal to the run's own fit by its rebuilt check.
 Each corner's file holds one card for each supply end, named by its supply (tahr_fda_1v08).
+At 1.20 V the project's benches take the 1.32 V card, and the typical column of the model rows
+was simulated that way.
 
 | parameter | unit | meaning | tt_27c 1.08 V | tt_27c 1.32 V | ss_85c 1.08 V | ss_85c 1.32 V | ss_m20c 1.08 V | ss_m20c 1.32 V | ff_m20c 1.08 V | ff_m20c 1.32 V | ff_85c 1.08 V | ff_85c 1.32 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| gm1 | mS | Input-pair transconductance of one device at the operating point | 1.565 | 1.572 | 1.290 | 1.295 | 1.730 | 1.735 | 1.863 | 1.874 | 1.385 | 1.389 |
-| itail | uA | Pair tail current, the limit of the differential current | 263.3 | 265.5 | 264.6 | 267.1 | 247.3 | 247.5 | 266.0 | 267.4 | 284.2 | 286.0 |
-| h3 | - | Third-order shape of the pair, tanh(x + h3 x^3) with x = gm1 vid / itail | 0.1383 | 0.1374 | 0.1315 | 0.1305 | 0.1421 | 0.1428 | 0.1421 | 0.1433 | 0.1315 | 0.1308 |
+| gm1 | mS | Input-pair transconductance of one device at the operating point | 1.905 | 1.916 | 1.613 | 1.625 | 2.085 | 2.086 | 2.207 | 2.220 | 1.695 | 1.721 |
+| itail | uA | Pair tail current, the limit of the differential current | 260.8 | 261.8 | 259.5 | 261.0 | 246.0 | 245.7 | 264.6 | 265.0 | 278.3 | 279.2 |
+| h3 | - | Third-order shape of the pair, tanh(x + h3 x^3) with x = gm1 vid / itail | 0.1127 | 0.1144 | 0.1057 | 0.1090 | 0.1234 | 0.1231 | 0.1180 | 0.1210 | 0.09712 | 0.1061 |
 | vos | V | Systematic input offset, the extracted core's output offset over the noise gain of 3 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| cin | pF | Input capacitance of each side, set from the extracted core's input admittance | 1.113 | 1.096 | 1.081 | 1.066 | 1.096 | 1.077 | 1.155 | 1.137 | 1.141 | 1.125 |
-| cgd1 | fF | Input-to-x1 capacitance | 35.49 | 33.53 | 36.10 | 32.44 | 34.43 | 32.90 | 36.42 | 34.65 | 36.77 | 34.09 |
-| cm1 | fF | Forward transcapacitance of the pair, from its gate to its x1 current | 359.3 | 350.4 | 347.3 | 339.7 | 353.2 | 343.3 | 375.3 | 365.5 | 369.8 | 361.7 |
-| g1 | uS | First-stage output conductance at x1, differential, each side | 62.09 | 47.70 | 57.19 | 42.75 | 65.29 | 50.11 | 67.81 | 52.59 | 58.78 | 45.33 |
-| c1 | pF | Capacitance of x1 to ground, set from the extracted core's transadmittance at 10 MHz | 0.9969 | 0.9937 | 0.9651 | 0.9629 | 0.9859 | 0.9890 | 1.020 | 1.046 | 1.000 | 0.9993 |
-| vsg2 | mV | VDD minus x1 at the operating point | 489.8 | 487.4 | 513.3 | 511.0 | 549.3 | 546.4 | 455.7 | 453.1 | 416.6 | 414.2 |
-| i1q | nA | Current that the blocks leave at x1 at the operating point | -35.50 | -48.25 | -33.12 | -45.90 | -35.34 | -47.65 | -38.99 | -47.08 | -38.84 | -51.65 |
-| gm2 | mS | Second-stage transconductance | 5.722 | 5.795 | 5.179 | 5.247 | 6.108 | 6.170 | 6.271 | 6.350 | 5.410 | 5.474 |
-| fnd | GHz | Non-dominant pole of the second-stage drive, set from the extracted open loop's phase at 158 MHz | 3.752 | 3.844 | 3.237 | 3.339 | 3.532 | 3.971 | 3.838 | 6.262 | 3.557 | 3.705 |
-| kq | A/V^2 | Second-order term of the second-stage drive in the x1 excursion | 0.02198 | 0.02143 | 0.01775 | 0.01667 | 0.02546 | 0.02523 | 0.02655 | 0.02634 | 0.01880 | 0.01778 |
-| a1 | 1/V | First-order change of gm2 with the output excursion | -0.1988 | -0.1091 | -0.1952 | -0.09911 | -0.2094 | -0.1195 | -0.2089 | -0.1199 | -0.1924 | -0.09949 |
-| a2 | 1/V^2 | Second-order change of gm2 with the output excursion | -0.2859 | -0.07166 | -0.3256 | -0.06801 | -0.2768 | -0.07697 | -0.2715 | -0.07631 | -0.3109 | -0.06655 |
-| gds2 | uS | Second-stage output conductance | 113.7 | 81.95 | 104.8 | 75.62 | 122.7 | 87.77 | 124.1 | 89.36 | 107.0 | 77.43 |
-| b1 | 1/V | First-order change of gds2 with the output excursion | 1.010 | 0.2560 | 0.9500 | -0.1342 | 1.010 | 0.3997 | 1.000 | 0.3856 | 0.8541 | -0.2423 |
-| b2 | 1/V^2 | Second-order change of gds2 with the output excursion | 2.468 | 1.268 | 3.736 | 2.613 | 1.978 | 0.7749 | 1.982 | 0.8179 | 3.933 | 2.962 |
-| voq | mV | Output voltage at the operating point | 600.1 | 600.4 | 599.5 | 599.7 | 600.7 | 601.1 | 600.5 | 600.8 | 598.9 | 599.0 |
-| i2q | uA | Output current at the operating point, which the feedback network takes | -27.89 | -27.86 | -25.71 | -25.70 | -26.05 | -26.02 | -30.53 | -30.41 | -30.09 | -30.09 |
-| co | fF | Output capacitance to ground without the load, set from the extracted core's output admittance | 138.6 | 140.8 | 162.1 | 164.1 | 141.5 | 145.8 | 115.8 | 129.1 | 138.4 | 141.7 |
-| cgd2 | fF | x1-to-output capacitance beside the Miller branch | 109.7 | 103.4 | 105.6 | 99.92 | 108.2 | 102.5 | 113.8 | 106.6 | 110.7 | 103.8 |
-| cm2 | fF | Forward transcapacitance of the second stage | 150.9 | 154.0 | 142.2 | 145.0 | 153.9 | 156.1 | 159.8 | 163.6 | 147.1 | 150.8 |
-| cc | pF | Miller capacitor on each side | 1.003 | 1.003 | 1.103 | 1.103 | 1.102 | 1.102 | 0.9026 | 0.9026 | 0.9030 | 0.9030 |
-| rz | kOhm | Nulling resistor in series with each Miller capacitor | 2.107 | 2.107 | 2.337 | 2.337 | 2.299 | 2.299 | 1.888 | 1.888 | 1.919 | 1.919 |
+| cin | fF | Input capacitance of each side, set from the extracted core's input admittance | 136.7 | 138.3 | 129.9 | 133.4 | 136.9 | 138.3 | 144.8 | 144.8 | 139.0 | 140.1 |
+| cgd1 | fF | Input-to-x1 capacitance | 3.296 | 1.072 | 5.105 | 1.179 | 2.765 | 0.9270 | 1.899 | 0.9719 | 3.646 | 1.222 |
+| cm1 | fF | Forward transcapacitance of the pair, from its gate to its x1 current | 106.4 | 108.1 | 95.25 | 102.6 | 111.7 | 112.0 | 117.7 | 115.3 | 103.2 | 105.7 |
+| g1 | uS | First-stage output conductance at x1, differential, each side | 28.04 | 10.04 | 42.69 | 10.27 | 22.98 | 8.716 | 17.53 | 10.05 | 33.81 | 12.44 |
+| c1 | fF | Capacitance of x1 to ground, set from the extracted core's transadmittance at 10 MHz | 717.3 | 696.5 | 712.4 | 679.4 | 710.8 | 694.1 | 726.6 | 715.8 | 725.2 | 705.8 |
+| vsg2 | mV | VDD minus x1 at the operating point | 502.2 | 499.0 | 525.8 | 522.8 | 561.9 | 558.2 | 468.2 | 464.9 | 428.7 | 425.5 |
+| i1q | nA | Current that the blocks leave at x1 at the operating point | -35.17 | -48.05 | -33.88 | -46.44 | -32.73 | -44.68 | -36.64 | -49.78 | -38.86 | -52.28 |
+| gm2 | mS | Second-stage transconductance | 6.696 | 6.793 | 6.080 | 6.170 | 7.117 | 7.202 | 7.321 | 7.427 | 6.364 | 6.450 |
+| fnd | GHz | Non-dominant pole of the second-stage drive, set from the extracted open loop's phase at 158 MHz | 6.173 | 6.278 | 5.796 | 5.682 | 6.395 | 6.802 | 6.380 | 6.720 | 5.433 | 5.730 |
+| kq | A/V^2 | Second-order term of the second-stage drive in the x1 excursion | 0.02494 | 0.02419 | 0.02035 | 0.01891 | 0.02855 | 0.02824 | 0.02989 | 0.02962 | 0.02163 | 0.02026 |
+| a1 | 1/V | First-order change of gm2 with the output excursion | -0.2355 | -0.1323 | -0.2321 | -0.1208 | -0.2471 | -0.1444 | -0.2458 | -0.1446 | -0.2288 | -0.1212 |
+| a2 | 1/V^2 | Second-order change of gm2 with the output excursion | -0.3287 | -0.08304 | -0.3762 | -0.07953 | -0.3153 | -0.08932 | -0.3074 | -0.08763 | -0.3598 | -0.07732 |
+| gds2 | uS | Second-stage output conductance | 154.3 | 112.0 | 142.6 | 103.5 | 166.2 | 119.9 | 167.7 | 121.7 | 145.5 | 105.8 |
+| b1 | 1/V | First-order change of gds2 with the output excursion | 0.9897 | 0.2620 | 0.9575 | -0.08625 | 0.9767 | 0.3908 | 0.9643 | 0.3762 | 0.8738 | -0.1805 |
+| b2 | 1/V^2 | Second-order change of gds2 with the output excursion | 2.347 | 1.164 | 3.546 | 2.395 | 1.860 | 0.7105 | 1.866 | 0.7505 | 3.738 | 2.699 |
+| voq | mV | Output voltage at the operating point | 600.3 | 600.1 | 599.8 | 599.4 | 600.7 | 600.6 | 600.6 | 600.5 | 599.8 | 599.4 |
+| i2q | uA | Output current at the operating point, which the feedback network takes | -28.87 | -28.93 | -26.74 | -26.82 | -27.18 | -27.24 | -31.44 | -31.48 | -30.78 | -30.86 |
+| co | fF | Output capacitance to ground without the load, set from the extracted core's output admittance | 168.1 | 166.0 | 184.8 | 180.5 | 164.8 | 163.4 | 153.3 | 154.1 | 167.0 | 169.3 |
+| cgd2 | fF | x1-to-output capacitance beside the Miller branch | 99.79 | 93.50 | 94.69 | 89.42 | 96.73 | 91.53 | 111.2 | 101.4 | 123.0 | 106.9 |
+| cm2 | fF | Forward transcapacitance of the second stage | 73.57 | 77.23 | 70.58 | 73.39 | 77.60 | 80.00 | 70.44 | 77.38 | 48.65 | 62.07 |
+| cc | fF | Miller capacitor on each side | 601.4 | 602.0 | 663.0 | 663.1 | 663.0 | 663.0 | 533.7 | 536.9 | 519.3 | 529.1 |
+| rz | Ohm | Nulling resistor in series with each Miller capacitor | 425.7 | 424.8 | 465.2 | 465.0 | 460.6 | 460.5 | 397.4 | 392.4 | 423.6 | 407.7 |
 | rcd | kOhm | CM detector resistor on each side | 50.00 | 50.00 | 55.59 | 55.59 | 54.60 | 54.60 | 44.70 | 44.70 | 45.51 | 45.51 |
-| ccd | fF | CM detector capacitor on each side | 106.9 | 106.9 | 117.0 | 117.0 | 116.9 | 116.9 | 96.77 | 96.77 | 96.81 | 96.81 |
+| ccd | fF | CM detector capacitor on each side | 156.3 | 156.3 | 171.3 | 171.3 | 171.3 | 171.3 | 141.3 | 141.3 | 141.3 | 141.3 |
 | k1 | - | Gain from the output CM to the detector output | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 0.9999 |
-| k2 | V/V^2 | Shift of the detector output with the square of Vod | -3.953e-07 | -3.953e-07 | -3.955e-07 | -3.955e-07 | -3.954e-07 | -3.954e-07 | -3.952e-07 | -3.952e-07 | -3.953e-07 | -3.953e-07 |
-| cea | fF | Capacitance at the detector output (EA input and wiring) | 127.1 | 123.1 | 123.9 | 120.1 | 127.6 | 123.7 | 131.5 | 127.3 | 127.3 | 123.2 |
-| vosea | mV | Detector output minus Vref at the operating point | -0.06739 | 0.1870 | -0.7478 | -0.5678 | 0.4689 | 0.8875 | 0.2768 | 0.5944 | -1.292 | -1.216 |
-| ga | uS | Path A gain, x1 current per volt of CM error on each side | 612.6 | 629.9 | 519.6 | 532.5 | 677.2 | 696.1 | 715.9 | 738.6 | 550.7 | 564.8 |
-| gb | uS | Path B gain, output current per volt of CM error on each side | -696.3 | -744.9 | -572.5 | -605.5 | -788.3 | -847.3 | -846.1 | -912.5 | -614.0 | -652.3 |
-| ilima | uA | Current limit of path A | 79.16 | 79.34 | 78.64 | 79.13 | 75.62 | 75.30 | 80.57 | 80.76 | 83.41 | 83.90 |
-| ilimb | uA | Current limit of path B | 87.47 | 90.88 | 84.44 | 86.93 | 84.37 | 87.89 | 92.95 | 97.06 | 91.31 | 94.53 |
-| fpa | MHz | Pole of path A | 285.2 | 284.3 | 274.1 | 273.7 | 297.8 | 296.6 | 290.6 | 292.5 | 274.6 | 273.7 |
-| fpb | MHz | Pole of path B | 478.2 | 480.1 | 445.9 | 450.2 | 491.0 | 492.6 | 498.7 | 503.4 | 461.1 | 464.0 |
-| idd | mA | Supply current without the bias pin's | 1.611 | 1.630 | 1.625 | 1.645 | 1.542 | 1.554 | 1.606 | 1.625 | 1.701 | 1.719 |
-| vib | mV | Bias pin voltage at 20 uA | 330.0 | 329.9 | 348.0 | 347.9 | 389.0 | 388.6 | 308.4 | 308.3 | 267.7 | 267.6 |
+| k2 | V/V^2 | Shift of the detector output with the square of Vod | -3.953e-07 | -3.953e-07 | -3.955e-07 | -3.955e-07 | -3.954e-07 | -3.954e-07 | -3.951e-07 | -3.952e-07 | -3.953e-07 | -3.953e-07 |
+| cea | fF | Capacitance at the detector output (EA input and wiring) | 126.5 | 122.5 | 123.2 | 119.4 | 127.0 | 123.1 | 130.8 | 126.6 | 126.6 | 122.5 |
+| vosea | uV | Detector output minus Vref at the operating point | 134.0 | -125.9 | -411.6 | -826.2 | 435.6 | 335.8 | 411.7 | 279.5 | -385.0 | -779.2 |
+| ga | uS | Path A gain, x1 current per volt of CM error on each side | 613.0 | 630.0 | 519.9 | 532.6 | 677.5 | 696.0 | 716.5 | 738.8 | 551.5 | 565.3 |
+| gb | uS | Path B gain, output current per volt of CM error on each side | -696.1 | -745.2 | -572.2 | -605.7 | -788.3 | -848.1 | -845.8 | -913.1 | -613.3 | -652.0 |
+| ilima | uA | Current limit of path A | 79.20 | 79.39 | 78.74 | 79.11 | 75.62 | 75.37 | 80.71 | 80.78 | 83.47 | 83.94 |
+| ilimb | uA | Current limit of path B | 87.42 | 90.84 | 84.46 | 86.95 | 84.34 | 87.81 | 92.86 | 97.00 | 91.29 | 94.62 |
+| fpa | MHz | Pole of path A | 284.8 | 283.3 | 273.8 | 272.8 | 297.2 | 295.3 | 290.3 | 291.6 | 274.5 | 273.1 |
+| fpb | MHz | Pole of path B | 477.5 | 480.2 | 445.2 | 450.3 | 490.5 | 493.0 | 498.0 | 503.3 | 459.5 | 462.9 |
+| idd | mA | Supply current without the bias pin's | 1.809 | 1.829 | 1.826 | 1.847 | 1.732 | 1.744 | 1.802 | 1.822 | 1.912 | 1.931 |
+| vib | mV | Bias pin voltage at 20 uA | 330.0 | 329.9 | 347.9 | 347.9 | 389.0 | 388.6 | 308.4 | 308.3 | 267.6 | 267.6 |
 | rib | kOhm | Slope resistance of the bias pin | 3.585 | 3.587 | 4.315 | 4.315 | 3.070 | 3.088 | 3.047 | 3.050 | 4.202 | 4.201 |
 
 The model_bandwidth row of the sign-off run holds the model's closed-loop bandwidth to
@@ -347,16 +372,16 @@ at most 15 % of the transistors at every corner and supply:
 
 | corner | supply | model bandwidth (MHz) | transistor bandwidth (MHz) | difference (%) |
 |---|---|---|---|---|
-| tt_27c | 1.08 V | 176.9 | 174.0 | 1.680 |
-| tt_27c | 1.32 V | 190.8 | 185.1 | 3.090 |
-| ss_85c | 1.08 V | 133.8 | 132.3 | 1.160 |
-| ss_85c | 1.32 V | 150.6 | 145.5 | 3.530 |
-| ss_m20c | 1.08 V | 212.9 | 205.4 | 3.690 |
-| ss_m20c | 1.32 V | 224.3 | 216.0 | 3.850 |
-| ff_m20c | 1.08 V | 207.8 | 203.7 | 2.050 |
-| ff_m20c | 1.32 V | 216.6 | 215.0 | 0.7700 |
-| ff_85c | 1.08 V | 140.7 | 140.2 | 0.3300 |
-| ff_85c | 1.32 V | 149.7 | 148.0 | 1.160 |
+| tt_27c | 1.08 V | 182.8 | 179.9 | 1.650 |
+| tt_27c | 1.32 V | 188.0 | 184.6 | 1.870 |
+| ss_85c | 1.08 V | 132.4 | 130.7 | 1.300 |
+| ss_85c | 1.32 V | 136.9 | 135.0 | 1.380 |
+| ss_m20c | 1.08 V | 168.5 | 167.0 | 0.9100 |
+| ss_m20c | 1.32 V | 171.2 | 169.3 | 1.130 |
+| ff_m20c | 1.08 V | 248.4 | 242.5 | 2.440 |
+| ff_m20c | 1.32 V | 255.1 | 248.2 | 2.740 |
+| ff_85c | 1.08 V | 190.6 | 186.0 | 2.450 |
+| ff_85c | 1.32 V | 199.7 | 194.3 | 2.800 |
 
 Use the model for long transients and THD sweeps at system level, within the swing over which the
 THD sweep above shows it to hold. Every figure in this datasheet that comes from it says "model"

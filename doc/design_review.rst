@@ -154,17 +154,105 @@ estimated wire loads (``signoff sim`` at commit 3d389ba) and then the extracted 
      - minor
      - The step bench drives a 400 mV output step with {tedge} edges and gives the 0.1 %
        settling time and the overshoot, and the cmstep bench steps Vref with the same edges.
-     - Stretch rows step_settle, step_overshoot, cm_step_settle and cm_step_overshoot at every
-       corner at both supplies.
+     - Rows step_settle and step_overshoot (binding since the fourth release) and stretch rows
+       cm_step_settle and cm_step_overshoot at every corner at both supplies.
    * - Minor, closed-loop flatness
      - The response droops before its -3 dB point because of the Rz zero.
      - minor
-     - Kept. The repaired schematic is 2.2 dB down at 80 MHz at ss_85c and 1.08 V (-1 dB at
-       36 MHz) with its -3 dB point at 132 MHz. Cc of 0.8 pF gave 1.0 dB at 80 MHz but only
-       51.8 degrees of DM margin at ff_m20c, so Cc stays 1 pF. The -0.1 dB and -1 dB bandwidths
-       are in the datasheet.
-     - The response bench, stretch rows response_bw01, response_bw1 and response_bw3 at every
-       corner at both supplies.
+     - Kept in the first three releases. The repaired schematic is 2.2 dB down at 80 MHz at
+       ss_85c and 1.08 V (-1 dB at 36 MHz) with its -3 dB point at 132 MHz. Cc of 0.8 pF gave
+       1.0 dB at 80 MHz but only 51.8 degrees of DM margin at ff_m20c, so Cc stayed 1 pF. D1
+       below removes the droop.
+     - The response bench, binding rows response_bw1 and response_peak and stretch rows
+       response_bw1_stretch, response_bw01 and response_bw3 at every corner at both supplies.
+
+Review of the drawn core and the flat band
+------------------------------------------
+
+The drawn core, the model and the datasheet of the third release were reviewed as built, and the
+plan for releases 4 to 6 by hand analysis. The rows below are those that the fourth release (a
+flat band and fast settling) answers, and those that stay open for the later releases. "After" is
+``signoff run signoff/tahr_fda.toml`` at commit b079562 on the extracted core, the worst point over
+the five corners and both supply ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, with the figure before and after
+     - Covered by
+   * - D1 Closed-loop droop
+     - At ss_85c and 1.08 V the extracted core was 0.1 dB down at 9.9 MHz and 1 dB down at
+       37.5 MHz, with -3 dB at 132 MHz, and a 400 mV step settled to 0.1 % in 22.2 ns. The Rz
+       zero and the summing-node pole formed a doublet that moved over the corners.
+     - serious
+     - The summing-node pole was moved far up instead of being cancelled: a 40u/0.4u pair with
+       NMOS cascodes, Rz 2u/3u just above 1/gm2, Cc 0.6 pF and 74 fF across each Rf
+       (notes/summing-node-doublet.md, notes/short-pair-gain.md, notes/ff-cold-margin.md). After,
+       at the same point: -0.1 dB at 23.0 MHz, -1 dB at 73.2 MHz, -3 dB at 130.7 MHz, and
+       0.1 % settling in at most 7.13 ns over every corner and supply, with no peaking.
+     - response_bw1 (at least 65 MHz), response_peak (at most 0.5 dB), step_settle (at most
+       15 ns) and step_overshoot (at most 10 %) at every corner and supply. The stretch rows
+       response_bw1_stretch and response_bw01 stay missed at ss_85c (signoff/pending,
+       notes/flat-band-stretch.md).
+   * - D2 Grounded source CM never run as a transient
+     - A TIA output sits at ground while the chip powers up, and the latched DC state of
+       notes/low-input-cm.md had only been run on a copy.
+     - serious
+     - The srccm bench holds both sources at ground through the 100 ns supply ramp, ramps them
+       to 0.75 V at 1 us, dips them to ground and back, and prints the time to recover after
+       each return (CM within 15 mV, Vod within 20 mV, 1000 if never). After: at most
+       33.7 ns. With the EA inputs swapped on a copy of commit 8ef2254 (the planted fault's patch)
+       it printed 1000 at every corner and supply.
+     - Project rows recover_source_up and recover_source_dip (at most 200 ns) at every corner
+       and supply.
+   * - D3 Typical column off the nominal point
+     - The datasheet's typical column gave tt_27c at 1.08 and 1.32 V, never at 1.20 V.
+     - minor
+     - ``make nominal`` runs every bench of the datasheet at tt_27c and 1.20 V and keeps the
+       hashes of its inputs. The datasheet takes its typical column from that run, names it and
+       its commit, gives the sign-off run's tt_27c values at both supply ends beside it, and
+       stops when a row has no nominal value.
+     - ``make datasheet``, which fails on a missing or mismatched nominal run.
+   * - D4 Size of the datasheet generator
+     - doc/datasheet.tcl is about 2,000 lines with its own TOML reader and git hashing.
+     - minor
+     - Open, planned for release 6 (signoff/pending).
+     - Not yet covered.
+   * - G3 Cf across Rf as a cure by itself
+     - Cf matched to the old summing node puts a pole in the signal gain at 89 MHz at ss_85c.
+     - serious
+     - Cf is 74 fF, Rf Cf 0.3 ns against the 0.83 ns allowed, so its pole in the signal gain
+       sits near 540 MHz. The summing-node pole is moved by the pair, not cancelled by Cf.
+     - The response rows at every corner and supply.
+   * - G4 Flat-band targets across the corner spread
+     - -1 dB at 80 MHz and 10 ns settling at ss_85c would leave 5 degrees for the summing node
+       at ff_m20c, where gm1/Cc is 1.77 times higher.
+     - serious
+     - Binding rows at 65 MHz, 15 ns, 10 % and 0.5 dB with 80 MHz and 10 ns as stretch rows. The
+       gain switch's 0.15 pF a side was budgeted by a trial run that keeps every binding row met
+       (notes/gain-switch-budget.md).
+     - The response and step rows at every corner and supply, and the trial in the note.
+   * - G1, G2, G5 Power-down and wake-up
+     - Floating pa and pcm in power-down, a slow nb recharge at wake-up, and a planted slip that
+       would not show.
+     - serious
+     - Open, planned for release 5 (signoff/pending).
+     - Not yet covered.
+   * - Minor, x1 asymmetry in the extraction
+     - x1n carried 5.4 fF more wiring than x1p in the first drawn core.
+     - minor
+     - The redrawn core gives 78.2 and 78.5 fF.
+     - Summed from the extraction of ``signoff run signoff/tahr_fda_core.toml``.
+   * - Minor, set-up line
+     - The README's set-up line called sudo, which a machine that runs as root may lack.
+     - minor
+     - The line is written for root and says to prefix sudo otherwise. .ci/run already
+       chooses by the user id.
+     - .ci/run on a clean clone with an empty HOME.
 
 Findings met while designing
 ----------------------------
@@ -190,3 +278,26 @@ These came up in simulation rather than in review. Each has a note with its caus
      - The leg is fed from an uncascoded nb copy (notes/bias-start-up.md).
      - startup bench, project rows start_up_cm and start_up_vod at every corner. The dead state
        never showed in simulation, so the fix rests on the reading.
+   * - A short uncascoded pair left 48.6 dB of open-loop gain at ff_85c and 1.08 V.
+     - NMOS cascodes on the pair, their gate one replica VGS and one I R above the tail
+       (notes/short-pair-gain.md).
+     - ol bench, dc_gain row. Worst 57.4 dB at ss_85c at 1.08 V.
+   * - The cascode replica current shifted the mean output CM error to -1.77 mV.
+     - Replica leg cut to 4 uA and one more tail finger (notes/cascode-bias-cm-mean.md).
+     - dc bench, cm_error row with 100 samples at every corner.
+   * - Cc at 0.7 pF met 80 MHz at ss_85c but left 56.6 degrees and 0.5 dB of peaking at
+       ff_m20c.
+     - Cc 0.6 pF, Cf across Rf and a wider, shorter stage 2 (notes/ff-cold-margin.md).
+     - loop bench, pm_dm row, and response_peak. Worst pm_dm 64.3 degrees at ff_m20c at 1.32 V.
+   * - Stage 2 at 800 uA took the core's idle current to 2.14 mA against 2.0.
+     - Stage 2 at 570 uA with 670 uA sinks and Cf 74 fF (notes/core-idle-current.md).
+     - core_idle_current row of the core configuration. 1.75 to 1.95 mA over its three corners.
+   * - The short pair at 0.15 V of VDS turned input CM into DM, 52.0 dB of CMRR at 10 MHz.
+     - Pair VDS raised to about 0.19 V and 0.5 pF from the cascode gate to the tail
+       (notes/pair-vds-cmrr.md).
+     - balance bench, cmrr stretch row, 59.74 dB in the worst of 1000 samples, still 0.26 dB
+       short in 4 samples (signoff/pending).
+   * - A failed dynamic gmin stepping stopped make terms although the fallback completed.
+     - The term script lets that warning pass only when the next stepping completed
+       (notes/terms-gmin-fallback.md).
+     - make terms, outside CI.

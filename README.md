@@ -30,6 +30,13 @@ EA device on vref, and the fixed-share leg's cascode is such a replica itself. E
 fixed-share unit and MPA sit under cascodes of one current density, so they share one VSD. The
 reference's own VDS then only scales every copy alike. See notes/cm-ratio-errors.md.
 
+The band is flat because the pole of each summing node lies far above the DM crossover instead of
+being cancelled by a zero. The input pair is short (40u/0.4u) and puts only about 90 fF of gate on
+its summing node, and an NMOS cascode on each drain gives back the stage-1 gain. The nulling
+resistor sits just above 1/gm2, so its zero lies above the crossover too, and 74 fF across each Rf
+gives the feedback factor a small lead. The closed loop then has no pole-zero doublet at any corner
+(notes/summing-node-doublet.md).
+
 ## Results
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its minimum, typical and
@@ -37,45 +44,59 @@ maximum over the corners, the datasheet's own figures (flatness, step, noise, in
 step), the budgets, the model's parameters and the plots. `make datasheet` writes it from the last
 sign-off runs.
 
-The extracted figures come from `signoff run signoff/tahr_fda.toml` at commit b34d104, which
-simulates the drawn core as its C-only extraction (build/signoff/tahr_fda/spec/table.md) with the
-feedback network as a schematic. The model's rows and the extracted figures beside them come from
-the same run at commit 9826a91. That run gave every other row's figure below again, except the
-recovery times, which moved by 0.2 ns at most when the latch bench's time step was capped at
-2 ns (24.9 and 24.7 ns). The schematic figures come from `signoff sim` on the same blocks
-with estimated wire loads at commit 3d389ba, before the layout key was set. Each row gives its worst
-point over the five corners and both supply ends, and the margin of the extracted figure. Mismatch
-rows use 100 fixed-seed samples at every corner and supply.
+The figures below come from `signoff run signoff/tahr_fda.toml` at commit 8ef2254, whose circuit
+is that of b079562, and which ended SIGNOFF PASS. It simulates the drawn core as its C-only extraction
+(build/signoff/tahr_fda/spec/table.md) with the feedback network as a schematic. Each row gives
+its worst point over the five corners and both supply ends, and its margin. Mismatch rows use 100
+fixed-seed samples at every corner and supply. The figures of the first circuit's schematic are in
+doc/design_review.rst and in the history of this file.
 
-| figure | specification | schematic | extracted | corner and supply | margin | status |
-|---|---|---|---|---|---|---|
-| closed-loop gain at 1 MHz, typical | 5.8 to 6.2 dB | 5.959 dB | 5.959 dB | tt_27c, 1.20 V | 0.16 dB | met |
-| closed-loop gain at 1 MHz | 5.8 to 6.2 dB | 5.911 dB | 5.911 dB | ff_85c, 1.08 V | 0.11 dB | met |
-| closed-loop -3 dB bandwidth | at least 80 MHz | 132.1 MHz | 132.3 MHz | ss_85c, 1.08 V | 52.3 MHz | met |
-| open-loop DC gain | at least 50 dB | 52.25 dB | 52.24 dB | ff_85c, 1.08 V | 2.24 dB | met |
-| DM phase margin | at least 55 deg | 61.05 deg | 60.11 deg | ff_m20c, 1.32 V | 5.1 deg | met |
-| CM phase margin | at least 50 deg | 87.85 deg | 83.56 deg | ff_85c, 1.08 V | 33.6 deg | met |
-| recovery from VDD | at most 200 ns | 22.8 ns | 25.1 ns | ss_85c, 1.32 V | 174.9 ns | met |
-| recovery from ground | at most 200 ns | 22.1 ns | 24.5 ns | ff_85c, 1.32 V | 175.5 ns | met |
-| output CM error, mean and 3 sigma | within 15 mV | 8.86 mV | 7.68 mV | ff_85c, 1.08 V | 7.3 mV | met |
-| input offset, mean and 3 sigma | within 9 mV | 2.61 mV | 2.28 mV | ss_85c, 1.32 V | 6.7 mV | met |
-| THD at 800 mVpp, 10 MHz | at most -50 dBc | -62.31 dBc | -62.13 dBc | ff_85c, 1.08 V | 12.1 dB | met |
-| THD run's output swing (own row) | 790 to 830 mVpp | 800.1 mV | 800.5 mV | ss_85c, 1.08 V | 10.5 mV | met |
-| supply power | at most 3.6 mW | 1.98 mW | 1.97 mW | tt_27c, 1.20 V | 1.63 mW | met |
-| start-up CM error (own row) | at most 15 mV | 1.07 mV | 1.02 mV | ff_85c | 14.0 mV | met |
-| start-up Vod (own row) | at most 20 mV | under 1 uV | under 1 uV | ff_85c | 20 mV | met |
-| model bandwidth against the extracted transistors | at most 15 % | | 3.85 % (model 224.4 MHz, transistors 216.0 MHz) | ss_m20c, 1.32 V | 11.15 % | met |
-| model THD against the transistors, 800 mVpp (own row) | at most 6 dB | | 4.06 dB (model -87.17, transistors -83.11 dBc) | ss_m20c, 1.32 V | 1.94 dB | met |
-| model fit, worst stage-2 current error (own row) | at most 6 % | 4.46 % | | ss_85c | 1.54 % | met |
-| DM-to-CM at 10 MHz, every sample | at most -40 dB | -51.09 dB | -50.35 dB | ff_85c, 1.32 V | 10.3 dB | met (stretch) |
-| CMRR at 10 MHz, every sample | at least 60 dB | 61.67 dB | 61.08 dB | ss_85c, 1.32 V | 1.08 dB | met (stretch) |
+| figure | limit | extracted | corner and supply | margin | status |
+|---|---|---|---|---|---|
+| closed-loop gain at 1 MHz, typical | 5.8 to 6.2 dB | 6.006 dB | tt_27c, 1.20 V | 0.19 dB | met |
+| closed-loop gain at 1 MHz | 5.8 to 6.2 dB | 5.958 dB | ff_85c, 1.08 V | 0.16 dB | met |
+| closed-loop -3 dB bandwidth | at least 80 MHz | 130.7 MHz | ss_85c, 1.08 V | 50.7 MHz | met |
+| open-loop DC gain | at least 50 dB | 57.44 dB | ss_85c, 1.08 V | 7.44 dB | met |
+| DM phase margin | at least 55 deg | 64.29 deg | ff_m20c, 1.32 V | 9.3 deg | met |
+| CM phase margin | at least 50 deg | 58.87 deg | ff_85c, 1.32 V | 8.9 deg | met |
+| recovery from VDD | at most 200 ns | 28.0 ns | ss_85c, 1.32 V | 172.0 ns | met |
+| recovery from ground | at most 200 ns | 24.3 ns | ss_m20c, 1.08 V | 175.7 ns | met |
+| output CM error, mean and 3 sigma | within 15 mV | 8.21 mV (mean -0.76 mV) | ff_85c, 1.32 V | 6.8 mV | met |
+| input offset, mean and 3 sigma | within 9 mV | 4.13 mV | ss_85c, 1.32 V | 4.9 mV | met |
+| THD at 800 mVpp, 10 MHz | at most -50 dBc | -66.0 dBc | ss_85c, 1.08 V | 16.0 dB | met |
+| THD run's output swing (own row) | 790 to 830 mVpp | 815.7 mV | ss_m20c, 1.32 V | 14.3 mV | met |
+| supply power | at most 3.6 mW | 2.21 mW | tt_27c, 1.20 V | 1.39 mW | met |
+| start-up CM error (own row) | at most 15 mV | 0.67 mV | ss_m20c | 14.3 mV | met |
+| start-up Vod (own row) | at most 20 mV | under 1 uV | ff_m20c | 20 mV | met |
+| -1 dB bandwidth (own row) | at least 65 MHz | 73.2 MHz | ss_85c, 1.08 V | 8.2 MHz | met |
+| -1 dB bandwidth (own stretch row) | at least 80 MHz | 73.2 MHz | ss_85c, 1.08 V | -6.8 MHz | missed (stretch) |
+| -0.1 dB bandwidth (own stretch row) | at least 30 MHz | 23.0 MHz | ss_85c, 1.08 V | -7.0 MHz | missed (stretch) |
+| peaking (own row) | at most 0.5 dB | 0 dB | every point | 0.5 dB | met |
+| 0.1 % settling, 400 mV step (own row) | at most 15 ns | 7.13 ns | ff_m20c, 1.08 V | 7.87 ns | met |
+| 0.1 % settling (own stretch row) | at most 10 ns | 7.13 ns | ff_m20c, 1.08 V | 2.87 ns | met (stretch) |
+| step overshoot (own row) | at most 10 % | 3.51 % | ff_m20c, 1.32 V | 6.5 % | met |
+| recovery after the source CM rises from ground (own row) | at most 200 ns | 33.7 ns | ss_m20c, 1.08 V | 166.3 ns | met |
+| recovery after a dip of the source CM to ground (own row) | at most 200 ns | 33.7 ns | ss_m20c, 1.08 V | 166.3 ns | met |
+| model bandwidth against the extracted transistors | at most 15 % | 2.80 % (model 199.7 MHz, transistors 194.3 MHz) | ff_85c, 1.32 V | 12.2 % | met |
+| model THD against the transistors, 800 mVpp (own row) | at most 6 dB | 1.84 dB (model -90.08, transistors -88.24 dBc) | ss_m20c, 1.32 V | 4.16 dB | met |
+| model fit, worst stage-2 current error (own row) | at most 6 % | 4.81 % (against the schematic blocks) | ss_85c | 1.19 % | met |
+| DM-to-CM at 10 MHz, every sample | at most -40 dB | -49.29 dB | ff_85c, 1.08 V | 9.3 dB | met (stretch) |
+| CMRR at 10 MHz, every sample | at least 60 dB | 59.74 dB | ss_m20c, 1.08 V | -0.26 dB | missed (stretch), 4 of 1000 samples |
 
-The model rows compare the model with the extracted core at each point, and the fit row is the
-model against its schematic blocks. The THD sweep on the model (`make thd-sweep`) shows where the
-model holds: at ss_m20c and 1.08 V it is within 1.5 dB of the transistors at 400 and 800 mVpp, but
-7.5 dB under them at 1200 mVpp and 29 dB under them at 1600 mVpp, where the transistors distort
-far more steeply (-58.0 and -37.8 dBc). The model's output terms are fitted over 0.3 V a side and
-it has no capacitance that varies with voltage. doc/datasheet.md carries the curves.
+The stretch rows gate nothing, and every missed one is listed in signoff/pending with its note.
+The CMRR is set by the Rf to Rg ratio mismatch that the network was sized for
+(notes/pair-vds-cmrr.md), and the two bandwidth stretch rows by the spread of gm1/Cc between
+ss_85c and ff_m20c (notes/flat-band-stretch.md). The datasheet's own stretch rows (noise, input CM
+range, CM step) are in doc/datasheet.md. Of those, the output CM overshoot after a Vref step is
+missed (34.7 % against 20 %, notes/cm-step-overshoot.md).
+
+The model rows compare the model with the extracted core at each point, and the fit row is the model
+against its schematic blocks. The THD sweep on the model shows where the model holds: at ss_m20c and
+1.08 V it is within 0.7 dB of the transistors at 400 and 800 mVpp, but 6.5 dB under them at 1200
+mVpp and 22.2 dB under them at 1600 mVpp, where the transistors distort far more steeply (-60.6 and
+-40.9 dBc). These figures are from `make thd-sweep` on the circuit of commit b079562. The model's
+output terms are fitted over 0.3 V a side and it has no capacitance that varies with voltage.
+doc/datasheet.md carries the curves.
 
 The sign-off command labels every row of this configuration "met on the schematic", also in
 values.csv, although each bench's cells.spice holds the core "extracted by Magic". We read the
@@ -83,21 +104,21 @@ label as covering the feedback network, which stays a schematic cell in every be
 rows also run on the extraction, with one mismatch draw a finger.
 
 The extra crossings of `make cross` (every process, supply and temperature, and the passives at
-the opposite end to the MOS devices) are recorded in notes/cross.md. Every row is met there, and
-the lowest margin is an open-loop gain of 51.55 dB with slow MOS and low-sheet passives.
+the opposite end to the MOS devices) are recorded in notes/cross.md. Every binding row is met
+there, and the lowest margin is the open-loop gain of 57.44 dB at ss, 85 C and 1.08 V.
 
 ### Drawn core
 
 | figure | value | run |
 |---|---|---|
-| area | 51,490 um2 (about 230 by 224 um) | `signoff run signoff/tahr_fda_core.toml`, lvs |
-| wiring capacitance | 2,051 fF in all, most of it on vss (1,143 fF) and nb (702 fF) | same run, pex |
-| x1p, x1n | 92.1 and 97.5 fF | summed from the same extraction |
-| outp, outn | 72.0 and 71.9 fF | same |
-| pa, pcm, cms | 58.4, 88.6 and 48.0 fF | same |
-| idle supply current (own row, 1.4 to 2.0 mA) | 1.562 to 1.739 mA over tt_27c, ss_m20c and ff_85c | same run, core_idle bench |
+| area | 60,893 um2 (about 202 by 301 um) | `signoff run signoff/tahr_fda_core.toml` at commit 8ef2254, lvs |
+| wiring capacitance | 2,294 fF in all, most of it on vss (1,226 fF) and nb (796 fF) | same run, pex |
+| x1p, x1n | 78.2 and 78.5 fF | summed from the same extraction |
+| outp, outn | 94.3 and 81.1 fF | same |
+| pa, pcm, cms | 58.5, 82.2 and 47.4 fF | same |
+| idle supply current (own row, 1.4 to 2.0 mA) | 1.752 to 1.951 mA over ss_m20c, tt_27c and ff_85c | same run, core_idle bench |
 
-The core passes the kit's KLayout DRC deck (density and antenna rules not run) and LVS (54 devices
+The core passes the kit's KLayout DRC deck (density and antenna rules not run) and LVS (60 devices
 and 10 ports). doc/tahr_fda_core.png shows it, written by `make layout-png`.
 
 ## Model
@@ -132,39 +153,44 @@ notes/model-fit.md records what went wrong on the way.
 
 ## Error budgets
 
-Each term below is simulated alone by `make terms` (on the circuit of commit b34d104): mismatch on that device group only, every
-other device nominal, 100 fixed-seed samples at ff_m20c and 1.08 V on the schematic (the corner of
-the first circuit's worst CM error). The hand figures use the kit's Pelgrom coefficients (threshold
-3.9 mV um for NMOS and 2.2 mV um for PMOS, current factor 0.5 and 0.33 percent um) and gm/ID from
-the nominal operating point. These runs are not part of CI, because the extraction does not keep
-the instance names that the term table uses (signoff/pending).
+Each term below is simulated alone by `make terms` (on the circuit of commit b079562): mismatch on
+that device group only, every other device nominal, 100 fixed-seed samples at ff_m20c and 1.08 V
+on the schematic (the corner of the first circuit's worst CM error). The hand figures use the
+kit's Pelgrom coefficients (threshold 3.9 mV um for NMOS and 2.2 mV um for PMOS, current factor 0.5
+and 0.33 percent um) and the gm and current of each device at the nominal operating point of the
+same corner. These runs are not part of CI, because the extraction does not keep the instance
+names that the term table uses (signoff/pending).
 
 Output CM error. Every CM current error at x1 is absorbed by path A, so it moves Vocm by the
 error over G_A = gm_EA/2, about 0.76 mS here. The terms add as variances.
 
 | term | devices | hand sigma | simulated sigma | simulated mean |
 |---|---|---|---|---|
-| EA pair | xmecm, xmerf, 40u/0.4u each | 1.38 mV | 1.30 mV | 0.20 mV |
-| EA tail | xmetail, 112u/2u | 0.38 mV | 0.40 mV | 0.37 mV |
-| stage-1 tail | xmtail, 208u/2u | 0.52 mV | 0.54 mV | 0.40 mV |
-| fixed share and pb leg | xmfixp/n 60u/0.5u, xmpb 20u/0.5u and its NMOS copy | 1.26 mV | 1.30 mV | 0.52 mV |
-| MPA against path A | xmpa, xmpac, xmpap/n, 36u/0.3u | 1.04 mV | 1.09 mV | 0.35 mV |
-| bias reference | xmref, xmref_cas | about 0, it scales every copy alike | 0.008 mV | 0.38 mV |
-| the rest, mostly the ntail leg | | | 0.21 mV | 0.37 mV |
-| all devices | | 2.23 mV | 2.35 mV | 0.37 mV |
+| EA pair | xmecm, xmerf, 40u/0.4u each | 1.38 mV | 1.30 mV | 0.33 mV |
+| EA tail | xmetail, 112u/2u | 0.38 mV | 0.40 mV | 0.50 mV |
+| stage-1 tail and cascode replica leg | xmtail 212u/2u, xmrep_p 4u/0.5u (4 uA), xmrep, xrrep | 0.52 mV and 0.06 mV | 0.57 mV | 0.47 mV |
+| fixed share and pb leg | xmfixp/n 60u/0.5u, xmpb 20u/0.5u and its NMOS copy | 1.26 mV | 1.34 mV | 0.66 mV |
+| MPA against path A | xmpa, xmpac, xmpap/n, 36u/0.3u | 1.04 mV | 1.10 mV | 0.48 mV |
+| bias reference | xmref, xmref_cas | about 0, it scales every copy alike | 0.0007 mV | 0.51 mV |
+| the rest, mostly the ntail leg | | | 0.20 mV | 0.50 mV |
+| all devices | | 2.24 mV | 2.39 mV | 0.78 mV |
 
-The mean of every term is the nominal error (0.38 mV) plus a small second-order shift. The dc
-bench's cm_error row gives the same 2.35 mV sigma for all devices together.
+The mean of every term is the nominal error (0.51 mV) plus a small second-order shift. The dc
+bench's cm_error row gives 2.37 mV of sigma for all devices together at this corner on the
+extracted core (7.11 mV at 3 sigma).
 
 Input offset, referred through the noise gain of 3.
 
 | term | devices | hand sigma | simulated sigma |
 |---|---|---|---|
-| input pair | xm1p, xm1n, 80u/2u each | 0.44 mV | 0.41 mV |
-| stage-1 loads and cascodes | xmfix, xmpa, xmcas | 0.56 mV | 0.56 mV |
-| stage 2 | every stage-2 device, divided by the stage-1 gain of about 27 | 0.015 mV | 0.016 mV |
-| feedback network | Rf and Rg | 0.028 mV | 0.030 mV |
-| all devices | | 0.72 mV | 0.75 mV |
+| input pair | xm1p, xm1n 40u/0.4u each, and their cascodes xm1cp, xm1cn | 1.38 mV | 1.32 mV |
+| stage-1 loads and cascodes | xmfix, xmpa, xmcas, load current error 1.05 uA over gm1 = 2.32 mS | 0.45 mV | 0.48 mV |
+| stage 2 | every stage-2 device, about 0.35 mV at x1 divided by the stage-1 gain | under 0.01 mV | 0.005 mV |
+| feedback network | Rf, Rg and Cf | 0.028 mV | 0.030 mV |
+| all devices | | 1.45 mV | 1.57 mV |
+
+The short pair dominates. Its 16 um2 a device give about 1 mV of threshold sigma each, and the
+sign-off run gives at most 4.13 mV at 3 sigma against the 9 mV limit.
 
 DM-to-CM conversion at 10 MHz, as the ratio |Vocm|/|Vod| in percent. The detector resistors set
 it, at about a quarter of their ratio error divided by |1 + j w R C|. The magnitude of a zero-mean
@@ -172,12 +198,12 @@ error is not Gaussian, so the rms is the figure that adds up.
 
 | term | devices | hand rms | simulated rms | simulated sigma |
 |---|---|---|---|---|
-| detector resistors | xrp, xrn, 0.5u/98.2u each | 0.074 to 0.11 % | 0.113 % | 0.070 % |
-| detector capacitors | xcp, xcn | 0.011 % | 0.010 % | 0.006 % |
-| stage 2 | every stage-2 device | under 0.003 % | 0.0022 % | 0.0010 % |
-| stage 1 | every stage-1 device | under 0.001 % | 0.0006 % | 0.0003 % |
-| feedback network | Rf and Rg | under 0.001 % | 0.0002 % | 0.0001 % |
-| all devices | | about the resistors | 0.088 % (-65.3 dB mean) | 0.051 % |
+| detector resistors | xrp, xrn, 0.5u/98.2u each | 0.074 to 0.11 % | 0.110 % | 0.068 % |
+| detector capacitors | xcp, xcn, 150 fF each | 0.013 % | 0.012 % | 0.007 % |
+| stage 2 | every stage-2 device | under 0.003 % | 0.0014 % | 0.0009 % |
+| stage 1 | every stage-1 device | under 0.001 % | 0.0008 % | 0.0005 % |
+| feedback network | Rf, Rg and Cf | under 0.001 % | 0.0002 % | 0.0001 % |
+| all devices | | about the resistors | 0.104 % (-64.5 dB mean) | 0.061 % |
 
 The lower hand figure for the detector resistors uses 1.5 percent over the square root of the
 area, the higher one the kit's own mismatch of the pair, which counts its 0.5 um width harder.
@@ -193,7 +219,7 @@ ends SIGNOFF OPEN.
 On a fresh machine with the kit and `signoff` installed:
 
 ```
-sudo apt-get install -y make tcl tcllib gawk patch gnuplot-nox
+apt-get install -y make tcl tcllib gawk patch gnuplot-nox    # as root, else through sudo
 make typ check
 ```
 
@@ -207,16 +233,17 @@ minutes on 8 cores.
 | make typ | closed loop at typical: gain, bandwidth and output CM |
 | make corners CORNER=ss VDD=1.08 T=-20 | cl, ol, loop, latch, thd and power at one process, supply and temperature |
 | make mc | dc and balance benches with 100 fixed-seed mismatch samples at typical |
-| make terms | the error budget terms above, on the schematic (about 65 s on 8 cores) |
-| make cross | cl, ol, loop, latch and thd over the whole cross of notes/cross.md (about 11 minutes on 8 cores on the extracted core) |
+| make terms | the error budget terms above, on the schematic (about 2 minutes on 8 cores) |
+| make cross | cl, ol, loop, latch, thd, response, step and srccm over the whole cross of notes/cross.md, on the extracted core (about 13 minutes on 8 cores) |
 | make layout | build/layout/tahr_fda_core.gds from layout/tahr_fda_core.tcl, with EXTBlock added over the rppd |
 | make lvs | LVS of the drawn core against its schematic, by `signoff run signoff/tahr_fda_core.toml --only lvs` |
 | make pex | the C-only extraction with the core's own row, then every row of the amplifier on the extraction |
 | make layout-png | doc/tahr_fda_core.png |
 | make fit | the model's parameters from the block runs at every corner, into build/model/params |
 | make model | make fit, then the parameters copied to model/params, where the model bench and CI read them |
-| make thd-sweep | THD at 10 MHz on the model from 200 to 1600 mVpp at 1.08 V and every corner, with four transistor points at ss_m20c, into build/thd_sweep/thd_sweep.csv (about 9 minutes on 3 jobs) |
-| make datasheet | doc/datasheet.md and its plots, from the last sign-off runs, make terms, model/params and make thd-sweep |
+| make thd-sweep | THD at 10 MHz on the model from 200 to 1600 mVpp at 1.08 V and every corner, with four transistor points at ss_m20c, into build/thd_sweep/thd_sweep.csv (about 5 minutes, most of it one long transistor run) |
+| make nominal | every bench behind the datasheet's rows at tt_27c and 1.20 V, the datasheet's typical column, into build/nominal with the hashes of its inputs (about 5 minutes on 8 cores) |
+| make datasheet | doc/datasheet.md and its plots, from the last sign-off runs, make nominal, make terms, model/params and make thd-sweep |
 | make check | everything CI runs |
 
 `make corners` accepts the processes tt, ss and ff, a supply from 1.08 to 1.32 V and a temperature
@@ -260,7 +287,7 @@ its own heads.
 |---|---|
 | ip/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | layout/ | the Magic script of the core, the EXTBlock step and the PNG writer |
-| benches/ | ngspice decks cl, ol, loop, latch, dc, thd, power, balance, startup and core_idle, the datasheet decks response, step, noise, icmr and cmstep, the Tcl post scripts for latch and THD, the model's benches, the term bench and the cross, term and THD-sweep configurations |
+| benches/ | ngspice decks cl, ol, loop, latch, dc, thd, power, balance, startup, srccm and core_idle, the datasheet decks response, step, noise, icmr and cmstep, the Tcl post scripts for latch and THD, the model's benches, the term bench and the cross, term and THD-sweep configurations |
 | model/ | the Verilog-A model, its fit and the fitted parameters of every corner (generated by the fit, committed by make model) |
 | signoff/ | the locked limits copy, the amplifier's configuration, the drawn core's configuration and the pending list |
 | tests/ | tests of the post scripts, their generated cases and the planted faults |
@@ -283,6 +310,7 @@ sources drive through 50 Ohm a side at a 0.75 V common mode, and each output car
 | power | power_mw | supply current averaged over 200 ns of a transient |
 | balance | dmcm_db, cmrr_db | AC at 10 MHz with DM and then CM drive, rppd mismatch included |
 | startup | cm_err_mv, vod_mv | 100 ns ramp of supply, bench current, Vref and sources, state over the last 500 ns of 2 us |
+| srccm | first_ns, second_ns | sources held at ground through the 100 ns supply ramp, ramped to 0.75 V at 1 us, dipped to ground and back; time after each return until the CM stays within 15 mV and Vod within 20 mV, 1000 if never |
 | core_idle | idle_ma | the drawn core alone in closed loop on the product's feedback network, supply current from a transient |
 | terms | one figure a budget term | the dc and balance decks with mismatch on one device group at a time (make terms) |
 | fit | fit_residual_pct | model/fit.tcl, once a corner for both supply ends: block sweeps and the extracted core's ports, parameters into build/model/params |
@@ -305,10 +333,15 @@ notes/operating-point.md.
 | ea_inputs_swapped | EA inputs swapped in the block and the layout | recover_from_gnd (1000 ns) |
 | ea_inputs_swapped_loop | the same patch | pm_cm (-180 deg) |
 | feedback_crossed | Rf to the output that follows its input | pm_dm (-180 deg) |
-| cc_four_times | each Miller capacitor as four 1 pF units, in the block and the layout | bandwidth (11.6 MHz) |
+| cc_four_times | each Miller capacitor as four 0.6 pF units, in the block and the layout | bandwidth (27.8 MHz) |
 | cc_four_times_model | the same patch, with the model refitted | rebuilt (the fitted cc no longer equals the committed) |
 | layout_cc_swapped | Miller capacitors wired to the other half's x1 in the layout only | lvs of the drawn core |
 
 ## Later releases
 
-A gain of 4 and a power-down mode come after the three releases of the specification.
+The fourth release, a flat band and fast settling, is built: its rows are the project's own
+(response_bw1, response_peak, step_settle, step_overshoot, recover_source_up and
+recover_source_dip, binding at every corner and supply). The gain-of-4 switch comes next, and its
+capacitance on the summing nodes has been budgeted by a trial run (notes/gain-switch-budget.md).
+A gain of 4 and a power-down mode, and the whole IP drawn as one macro, are listed in
+signoff/pending until they are built.

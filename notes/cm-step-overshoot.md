@@ -1,19 +1,36 @@
 # CM step overshoot on the extracted core
 
 ## What was seen
-The cmstep bench (a 50 mV step of Vref with 100 ps edges) gives an output CM overshoot of 9.5 to
-15.2 % on the extracted core against 5.1 % on the schematic at typical, followed by a slow tail of
-about 8 ns before it settles to 1 % in 20 to 32 ns.
+The cmstep bench (a 50 mV step of Vref with 100 ps edges) gave an output CM overshoot of 9.5 to
+15.2 % on the first drawn core against 5.1 % on its schematic at typical, followed by a slow tail
+of about 8 ns before it settled to 1 % in 20 to 32 ns. On the flat-band core the overshoot rose,
+and the sign-off run of commit b079562 gives 23.4 to 34.7 % (worst at ff_m20c, 1.08 V), against
+the 20 % stretch limit, with settling in 23.1 to 33.7 ns.
 
 ## Cause
-The CM detector is a capacitive divider at high frequency: 100 fF across each 50 kOhm resistor
-against what cms carries to ground, the EA gate and, after extraction, 48 fF of wiring. The wiring
-lowers the detector's high-frequency gain below its DC gain, so the fast part of the loop
-over-corrects and the rest settles with the detector's RC time constant. Adding 48 fF from cms to
-vss on the schematic reproduces it (13.2 % at tt_27c, 16.9 % at ff_m20c).
+The CM detector is a capacitive divider at high frequency: the bypass capacitor across each 50 kOhm
+resistor against what cms carries to ground, the EA gate and, after extraction, about 47 fF of
+wiring. The wiring lowers the detector's high-frequency gain below its DC gain, so the fast part of
+the loop over-corrects and the rest settles with the detector's RC time constant. Adding 48 fF from
+cms to vss on the first schematic reproduced it (13.2 % at tt_27c, 16.9 % at ff_m20c). The same
+schematic comparison on commit b079562 gives 23.1 % without the extraction and 34.7 % with it. The
+flat-band core adds to this because its CM loop is faster: Cc went from 1 to 0.6 pF, and the CM
+margin fell from 83 to between 59 and 67 degrees.
+
+## Attempts
+All three were run at every corner and both supplies with the cmstep and loop benches.
+
+| attempt | overshoot, worst | settling to 1 %, worst | pm_cm, worst |
+|---|---|---|---|
+| detector caps 150 fF (product, extracted) | 34.7 % | 33.7 ns | 58.9 deg |
+| detector caps 250 fF (13u x 13u, extracted) | 25.6 % | 46.1 ns, over the 40 ns stretch limit | 60.2 deg |
+| 0.3 pF from pa to vdd, caps 150 fF (schematic, against 23.1 % without it) | 32.5 % | 28.4 ns | 50.9 deg |
+
+Larger bypass capacitors trade the overshoot for settling, and a slower path A adds a pole inside
+the CM loop and makes it worse.
 
 ## Fix
-Not made in this release, because no row is missed: the CM phase margin stays at 83 degrees or
-more and the datasheet rows hold (cm_step_overshoot at most 20 %, cm_step_settle at most 40 ns).
-Doubling the bypass capacitors cuts the overshoot to 9.4 % but slows the settling to 37.6 ns.
-Shorter cms wiring in the layout is the cheaper repair when the core is next drawn.
+None in this release. The CM step is a stretch row and the CM margin holds its locked limit with
+8.9 degrees to spare, so the row stays missed and listed in signoff/pending. Shorter cms wiring in
+the layout is the cheaper repair when the core is next drawn (release 6), since the extraction
+alone adds about 12 points.

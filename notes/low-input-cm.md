@@ -11,9 +11,13 @@ low end, set by the output CM moving 15 mV.
 Not established. With the inputs that low the pair's tail loses its headroom, so stage 1 gives up
 its current, and the resistive feedback can then hold both outputs at ground, which is the latched
 state that path A and path B exist to avoid. Whether the amplifier stays there in a transient, or
-only the DC solve finds it, was not checked.
+only the DC solve finds it, is what the srccm bench below shows.
 
 ## Fix
-None in this release. The state lies 0.15 V or more below the input CM range that the datasheet
-gives, and the source CM of the application is 0.75 V. A transient from a source CM that ramps
-down and back, with the latch bench's criteria, is the run that would show whether it is bistable.
+None is needed in the circuit. The srccm bench holds both sources at ground through the 100 ns
+supply ramp, ramps them to 0.75 V at 1 us, dips them to ground and back at 3 us, and prints the
+time after each return until the output CM stays within 15 mV of Vref and Vod within 20 mV (1000
+when that never holds). On the extracted core with the short cascoded pair, both returns recover
+within 35 ns at every corner and supply (worst ss_m20c at 1.08 V), so the state that the DC solve
+finds is not a trap in a transient. With the EA inputs swapped on a copy, the bench prints 1000 at
+every point. The rows recover_source_up and recover_source_dip hold it at 200 ns.

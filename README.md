@@ -225,8 +225,8 @@ make typ check
 
 `make check` is the test command. It runs the tests of the measurement scripts, builds the drawn
 core, fits the model (make fit) and then runs `signoff run` on every configuration in signoff/. CI
-calls it through .ci/run, and a whole run of .ci/run on a clean clone of commit b456af7 took 17
-minutes on 8 cores.
+calls it through .ci/run, and a whole run of .ci/run on a clean clone of commit a160207 with an
+empty HOME took 13 minutes on 8 cores.
 
 | target | what it runs |
 |---|---|

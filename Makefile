@@ -47,12 +47,16 @@ JOBS ?= $(shell nproc)
 terms:
 	$(SIGNOFF) sim benches/terms.toml terms --schematic --samples 100 --corner ff_m20c --at vdd=1.08 -j $(JOBS) --out build/terms
 
+# True when a signoff sim run ($(1) its log, $(2) its exit status) stopped, or left a row unmeasured
+# other than those in $(3). Exit status 1 alone means a missed row, which these runs report.
+sim_failed = [ $(2) -gt 1 ] || ! grep -q '^Not a sign-off' $(1) \
+	|| grep '^row [^,]*, not measured' $(1) | grep -qvE '^row ($(3)), '
+
 # the whole process, supply and temperature cross, outside CI
 CROSS_BENCHES := cl ol loop latch thd response step srccm
 
-# signoff sim exits 1 on a missed row, which the cross is there to show. The model rows can only be
-# measured where model/params has the corner's own temperature, so those two are let go unmeasured
-# and listed. Any other unmeasured row, or a run that stopped, stops the target.
+# The model rows can only be measured where model/params has the corner's own temperature, so
+# those two are let go unmeasured and listed.
 CROSS_UNMODELLED := model_thd|model_thd_diff
 
 cross: layout
@@ -68,8 +72,7 @@ cross: layout
 			$(SIGNOFF) sim benches/cross.toml $$bench -j $(JOBS) --samples 0 --out $$out $$points > $$out.log 2>&1; \
 			status=$$?; \
 			cat $$out.log >> build/cross/cross.log; \
-			if [ $$status -gt 1 ] || ! grep -q '^Not a sign-off' $$out.log \
-					|| grep '^row [^,]*, not measured' $$out.log | grep -qvE '^row ($(CROSS_UNMODELLED)), '; then \
+			if $(call sim_failed,$$out.log,$$status,$(CROSS_UNMODELLED)); then \
 				tail -n 20 $$out.log; exit 1; \
 			fi; \
 		done; \
@@ -96,8 +99,6 @@ thd-sweep: layout
 # every bench behind the datasheet's rows at tt_27c and 1.20 V, the datasheet's typical column
 # The input hashes are taken before and after the benches and kept only when they agree, so that
 # the datasheet can tie the run to a commit. The fit is left out because it writes build/model/params.
-# signoff sim also exits 1 when a row misses its limit, and the datasheet shows such a figure, so only
-# a run that failed (its rows not measured) or stopped stops the target.
 NOMINAL_BENCHES := cl ol loop latch dc balance thd power model startup response step srccm noise icmr cmstep
 NOMINAL_INPUTS  := benches ip layout model signoff
 
@@ -110,8 +111,7 @@ nominal: layout
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt_27c --at vdd=1.20 -j $(JOBS) --out build/nominal/$$bench \
 			> build/nominal/$$bench.log 2>&1; \
 		status=$$?; \
-		if [ $$status -gt 1 ] || ! grep -q '^Not a sign-off' build/nominal/$$bench.log \
-				|| grep -q '^row [^,]*, not measured' build/nominal/$$bench.log; then \
+		if $(call sim_failed,build/nominal/$$bench.log,$$status,); then \
 			tail -n 20 build/nominal/$$bench.log; exit 1; \
 		fi; \
 		grep '^row [^,]*, missed' build/nominal/$$bench.log || true; \

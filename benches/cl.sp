@@ -6,13 +6,22 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 20u
 vref vref 0 {vref}
 
+* gain4 at a CMOS level, or left open through 1 POhm
+* The pin gets 12 nA of leakage from vdd (100 MOhm), as a pad's protection might give it hot,
+* so that only the pull-down inside the network holds an open pin at gain 2.
+.param gain4 = 0
+.param gain4_open = 0
+vgain4 gain4_drive 0 {gain4*vdd}
+rgain4 gain4_drive gain4 {1 + gain4_open*1e15}
+rleak vdd gain4 100meg
+
 * source, differential AC of 1 V
 vsp sp 0 dc {vicm} ac 0.5
 vsn sn 0 dc {vicm} ac 0.5 180
 rsp sp gp {rsrc}
 rsn sn gn {rsrc}
 
-xdut gp gn outp outn vref ibias vdd 0 tahr_fda
+xdut gp gn outp outn vref ibias gain4 vdd 0 tahr_fda
 clp outp 0 {cload}
 cln outn 0 {cload}
 

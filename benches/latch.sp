@@ -8,13 +8,17 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 20u
 vref vref 0 {vref}
 
+* gain4 at a CMOS level
+.param gain4 = 0
+vgain4 gain4 0 {gain4*vdd}
+
 * quiet source at the input common mode
 vsp sp 0 {vicm}
 vsn sn 0 {vicm}
 rsp sp gp {rsrc}
 rsn sn gn {rsrc}
 
-xdut gp gn outp outn vref ibias vdd 0 tahr_fda
+xdut gp gn outp outn vref ibias gain4 vdd 0 tahr_fda
 clp outp 0 {cload}
 cln outn 0 {cload}
 

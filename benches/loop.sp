@@ -5,12 +5,16 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 20u
 vref vref 0 {vref}
 
+* gain4 at a CMOS level
+.param gain4 = 0
+vgain4 gain4 0 {gain4*vdd}
+
 * source and network on the load side of the break
 vsp sp 0 {vicm}
 vsn sn 0 {vicm}
 rsp sp gp {rsrc}
 rsn sn gn {rsrc}
-xfb gp gn inp inn outp outn 0 tahr_fda_fb
+xfb gp gn inp inn outp outn gain4 vdd 0 tahr_fda_fb
 
 * amplifier drives outp_a and outn_a, the detector senses the load side
 xdut inp inn outp_a outn_a outp outn vref ibias vdd 0 tahr_fda_core

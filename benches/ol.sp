@@ -10,7 +10,7 @@ vsp sp 0 {vicm}
 vsn sn 0 {vicm}
 rsp sp gp {rsrc}
 rsn sn gn {rsrc}
-xfb gp gn fbp fbn outp outn 0 tahr_fda_fb
+xfb gp gn fbp fbn outp outn 0 vdd 0 tahr_fda_fb
 
 * loop opened at the amplifier inputs, DC still closed through the inductors
 lbp fbp inp 1e3

@@ -6,13 +6,17 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 20u
 vref vref 0 {vref}
 
+* gain4 at a CMOS level
+.param gain4 = 0
+vgain4 gain4 0 {gain4*vdd}
+
 * source, differential AC of 1 V
 vsp sp 0 dc {vicm} ac 0.5
 vsn sn 0 dc {vicm} ac 0.5 180
 rsp sp gp {rsrc}
 rsn sn gn {rsrc}
 
-xdut gp gn outp outn vref ibias vdd 0 tahr_fda
+xdut gp gn outp outn vref ibias gain4 vdd 0 tahr_fda
 clp outp 0 {cload}
 cln outn 0 {cload}
 

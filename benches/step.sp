@@ -10,13 +10,19 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 20u
 vref vref 0 {vref}
 
-* 100 mV a side at the source, so that Vod steps from 0 to about 400 mV
-vsp sp 0 pwl(0 {vicm} {tstart} {vicm} {tstart+tedge} {vicm+0.1})
-vsn sn 0 pwl(0 {vicm} {tstart} {vicm} {tstart+tedge} {vicm-0.1})
+* gain4 at a CMOS level
+.param gain4 = 0
+vgain4 gain4 0 {gain4*vdd}
+
+* 100 mV a side at the source in gain 2 and 50 mV in gain 4, so that Vod steps from 0 to
+* about 400 mV
+.param vstep = {0.1/(1+gain4)}
+vsp sp 0 pwl(0 {vicm} {tstart} {vicm} {tstart+tedge} {vicm+vstep})
+vsn sn 0 pwl(0 {vicm} {tstart} {vicm} {tstart+tedge} {vicm-vstep})
 rsp sp gp {rsrc}
 rsn sn gn {rsrc}
 
-xdut gp gn outp outn vref ibias vdd 0 tahr_fda
+xdut gp gn outp outn vref ibias gain4 vdd 0 tahr_fda
 clp outp 0 {cload}
 cln outn 0 {cload}
 

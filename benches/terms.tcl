@@ -6,12 +6,13 @@ set groups {
     vocm  benches/dc.sp       vocm_err_mv
     vos   benches/dc.sp       vos_mv
     dmcm  benches/balance.sp  dmcm_db
+    cmrr  benches/balance.sp  cmrr_db
 }
 
 # Devices are named by path under the amplifier instance xdut, and a pattern may hold * and ?.
 # The term "rest" is every device that no other term of its group names, and "nominal" has no
 # mismatch at all, so that its figure is the systematic part that every term shares.
-# DM-to-CM has neither. The bias and the error amplifier drive only common nodes, so their
+# DM-to-CM and the CMRR have neither. The bias and the error amplifier drive only common nodes, so their
 # mismatch leaves the amplifier symmetric, and a symmetric amplifier gives rounding noise in dB
 # or minus infinity.
 set terms {
@@ -42,6 +43,12 @@ set terms {
     dmcm  stage1    {xcore.xstage1.*}
     dmcm  network   {xfb.*}
     dmcm  all       {*}
+
+    cmrr  resistors {xfb.xrgp xfb.xrgn xfb.xrfp xfb.xrfn xfb.xrsp xfb.xrsn}
+    cmrr  switches  {xfb.xmsp xfb.xmsn}
+    cmrr  stage1    {xcore.xstage1.*}
+    cmrr  stage2    {xcore.xstage2.*}
+    cmrr  all       {*}
 }
 
 # kit devices that take mm_ok, and those that have no mismatch
@@ -365,6 +372,9 @@ foreach {group term patterns} $terms {
     if {$group eq "dmcm"} {
         puts [format "dmcm_%s_db = %.6g" $term $value]
         puts [format "dmcm_%s_pct = %.6g" $term [expr {100 * pow(10, $value / 20.0)}]]
+    } elseif {$group eq "cmrr"} {
+        puts [format "cmrr_%s_db = %.6g" $term $value]
+        puts [format "cmrr_%s_pct = %.6g" $term [expr {100 * pow(10, -$value / 20.0)}]]
     } else {
         puts [format "%s_%s_mv = %.6g" $group $term $value]
     }

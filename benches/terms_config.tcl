@@ -15,7 +15,7 @@ set terms {
         pair     "the input pair and its cascodes (xstage1 xm1p, xm1n, xm1cp, xm1cn)"
         loads    "the stage-1 loads and cascodes"
         stage2   "every stage-2 device"
-        network  "the feedback network (Rf, Rg and Cf)"
+        network  "the feedback network (Rf, Rg, Cf and the gain switches)"
         rest     "every device that no other offset term names"
         all      "every device"
     }
@@ -24,8 +24,15 @@ set terms {
         det_cap  "the detector caps (xcmdet xcp, xcn)"
         stage2   "every stage-2 device"
         stage1   "every stage-1 device"
-        network  "the feedback network (Rf, Rg and Cf)"
+        network  "the feedback network (Rf, Rg, Cf and the gain switches)"
         all      "every device"
+    }
+    cmrr pct 0.1 cmrr_term "Inverse CMRR at 10 MHz, sigma," "the 60 dB of the cmrr row" {
+        resistors "the feedback resistors (xfb xrg, xrf, xrs)"
+        switches  "the gain switches (xfb xmsp, xmsn)"
+        stage1    "every stage-1 device"
+        stage2    "every stage-2 device"
+        all       "every device"
     }
 }
 

@@ -6,13 +6,19 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 20u
 vref vref 0 {vref}
 
-* 102 mV a side, so that Vod reaches 800 mVpp with a gain a little under 2
-vsp sp 0 dc {vicm} sin({vicm} 0.102 10e6 0 0 0)
-vsn sn 0 dc {vicm} sin({vicm} 0.102 10e6 0 0 180)
+* gain4 at a CMOS level
+.param gain4 = 0
+vgain4 gain4 0 {gain4*vdd}
+
+* 102 mV a side in gain 2 and 51 mV in gain 4, so that Vod reaches 800 mVpp with a gain a
+* little under the nominal one
+.param vpeak = {0.102/(1+gain4)}
+vsp sp 0 dc {vicm} sin({vicm} {vpeak} 10e6 0 0 0)
+vsn sn 0 dc {vicm} sin({vicm} {vpeak} 10e6 0 0 180)
 rsp sp gp {rsrc}
 rsn sn gn {rsrc}
 
-xdut gp gn outp outn vref ibias vdd 0 tahr_fda
+xdut gp gn outp outn vref ibias gain4 vdd 0 tahr_fda
 clp outp 0 {cload}
 cln outn 0 {cload}
 

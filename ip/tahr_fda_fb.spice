@@ -1,15 +1,42 @@
-* tahr-fda feedback network
+* tahr-fda feedback network, gain of 2 or 4
 
-.subckt tahr_fda_fb gp gn inp inn outp outn vss
+.subckt tahr_fda_fb gp gn inp inn outp outn gain4 vdd vss
 
-xrgp gp inp vss rppd w=13u l=97.4u b=0     ; 1.95 kOhm, 1,270 um2 for the CMRR ratio match
-xrgn gn inn vss rppd w=13u l=97.4u b=0
-xrfp inp outn vss rppd w=9u l=138.4u b=0   ; 4 kOhm, 1,250 um2
-xrfn inn outp vss rppd w=9u l=138.4u b=0
+* input legs, one load for the source in both gains
+xrgp gp inp vss rppd w=16u l=119.8u b=0     ; 1.95 kOhm, 1,920 um2 for the CMRR ratio match
+xrgn gn inn vss rppd w=16u l=119.8u b=0
 
-* Cf leads the summing-node pole (pair gate and resistor capacitance) in the loop.
-* Rf Cf stays at 0.3 ns, so its pole in the signal gain sits near 540 MHz.
-xcfp inp outn cap_cmim w=7u l=7u           ; 74 fF
-xcfn inn outp cap_cmim w=7u l=7u
+* fixed feedback legs, Rf in gain 4
+xrfp inp outn vss rppd w=5.6u l=172.4u b=0  ; 8 kOhm, 965 um2
+xrfn inn outp vss rppd w=5.6u l=172.4u b=0
+
+* switched legs, in parallel in gain 2
+* Drawn shorter by the switch's typical on-resistance (86 Ohm at tt_27c), so that only its
+* spread over the corners moves the gain.
+xrsp sp outn vss rppd w=5.6u l=170.5u b=0   ; 7.91 kOhm
+xrsn sn outp vss rppd w=5.6u l=170.5u b=0
+* The switch's body sits on its summing node, in a well of its own. Without body effect its
+* on-resistance halves, and so does the way it moves with the summing node's CM, which turns
+* source CM into Vod through the switch's mismatch.
+xmsp sp g4 inp inp sg13_lv_pmos w=60u l=0.13u ng=24  ; 60 to 130 Ohm, 84 fF on
+xmsn sn g4 inn inn sg13_lv_pmos w=60u l=0.13u ng=24
+xwsp inp vss cparasitic c=30f               ; switch wiring and its n-well, estimated
+xwsn inn vss cparasitic c=30f
+
+* Cf on the switched legs only
+* In gain 2 it leads the summing-node pole. Gain 4 has margin to spare, so there it leaves with
+* its leg and takes its pole out of the signal gain.
+xcsp sp outn cap_cmim w=9.05u l=9.05u       ; 124 fF, Rf Cf 0.5 ns in gain 2
+xcsn sn outp cap_cmim w=9.05u l=9.05u
+
+* gain4 decode, pin pulled down so that an open pin means gain 2
+xmpd1 gain4 vdd pd1  vss sg13_lv_nmos w=0.15u l=50u ng=1   ; four in series, about 0.1 uA
+xmpd2 pd1   vdd pd2  vss sg13_lv_nmos w=0.15u l=50u ng=1
+xmpd3 pd2   vdd pd3  vss sg13_lv_nmos w=0.15u l=50u ng=1
+xmpd4 pd3   vdd vss  vss sg13_lv_nmos w=0.15u l=50u ng=1
+xmi1p g4b gain4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi1n g4b gain4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmi2p g4  g4b   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     ; switch gates high in gain 4
+xmi2n g4  g4b   vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 .ends tahr_fda_fb

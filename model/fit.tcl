@@ -219,7 +219,7 @@ proc open_loop {suffix model} {
     return "ibias$s vdd ibias$s 20u
 rsp$s sp gp$s $rsrc
 rsn$s sn gn$s $rsrc
-xfb$s gp$s gn$s fbp$s fbn$s outp$s outn$s 0 tahr_fda_fb
+xfb$s gp$s gn$s fbp$s fbn$s outp$s outn$s 0 vdd 0 tahr_fda_fb
 lbp$s fbp$s inp$s 1e3
 lbn$s fbn$s inn$s 1e3
 cbp$s acp inp$s 1
@@ -253,7 +253,7 @@ vsp sp 0 $vicm
 vsn sn 0 $vicm
 rsp sp gp $rsrc
 rsn sn gn $rsrc
-xdut gp gn outp outn vref ibias vdd 0 tahr_fda
+xdut gp gn outp outn vref ibias 0 vdd 0 tahr_fda
 clp outp 0 $cload
 cln outn 0 $cload
 .nodeset v(outp)=$vref v(outn)=$vref v(xdut.inp)=0.7 v(xdut.inn)=0.7

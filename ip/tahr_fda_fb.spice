@@ -11,15 +11,16 @@ xrfp inp outn vss rppd w=5.6u l=172.4u b=0  ; 8 kOhm, 965 um2
 xrfn inn outp vss rppd w=5.6u l=172.4u b=0
 
 * switched legs, in parallel in gain 2
-* Drawn shorter by the switch's typical on-resistance (86 Ohm at tt_27c), so that only its
+* Drawn shorter by the switch's typical on-resistance (74 Ohm at tt_27c), so that only its
 * spread over the corners moves the gain.
-xrsp sp outn vss rppd w=5.6u l=170.5u b=0   ; 7.91 kOhm
-xrsn sn outp vss rppd w=5.6u l=170.5u b=0
+xrsp sp outn vss rppd w=5.6u l=170.8u b=0   ; 7.93 kOhm
+xrsn sn outp vss rppd w=5.6u l=170.8u b=0
 * The switch's body sits on its summing node, in a well of its own. Without body effect its
-* on-resistance halves, and so does the way it moves with the summing node's CM, which turns
-* source CM into Vod through the switch's mismatch.
-xmsp sp g4 inp inp sg13_lv_pmos w=60u l=0.13u ng=24  ; 60 to 130 Ohm, 84 fF on
-xmsn sn g4 inn inn sg13_lv_pmos w=60u l=0.13u ng=24
+* on-resistance and the way that it moves with the summing node's CM fall by up to half, and
+* that movement turns source CM into Vod through the switches' mismatch. 70 um keeps the gain
+* within 0.1 dB down to a source CM of 0.6 V at ss_m20c.
+xmsp sp g4 inp inp sg13_lv_pmos w=70u l=0.13u ng=28  ; 52 to 113 Ohm, 99 fF on
+xmsn sn g4 inn inn sg13_lv_pmos w=70u l=0.13u ng=28
 xwsp inp vss cparasitic c=30f               ; switch wiring and its n-well, estimated
 xwsn inn vss cparasitic c=30f
 

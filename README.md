@@ -1,8 +1,8 @@
 # tahr-fda
 
 tahr-fda is a fully differential two-stage amplifier for IHP SG13G2 at 1.2 V. It is the ADC driver
-and post-TIA gain stage of an optical receiver and runs at a closed-loop gain of 2 with an rppd
-feedback network. Its output common mode is held at Vref (0.6 V) by a multipath CMFB loop. One
+and post-TIA gain stage of an optical receiver and runs at a closed-loop gain of 2, or 4 with the
+gain4 pin high, with an rppd feedback network. Its output common mode is held at Vref (0.6 V) by a multipath CMFB loop. One
 error amplifier compares the averaged outputs with Vref and splits its correction over two paths.
 Path A trims the first-stage PMOS loads, gives the CM loop its DC gain and keeps the amplifier out
 of the latched state that the resistive feedback invites. Path B injects current straight into the
@@ -36,6 +36,36 @@ its summing node, and an NMOS cascode on each drain gives back the stage-1 gain.
 resistor sits just above 1/gm2, so its zero lies above the crossover too, and 74 fF across each Rf
 gives the feedback factor a small lead. The closed loop then has no pole-zero doublet at any corner
 (notes/summing-node-doublet.md).
+
+## Feedback network
+
+Each Rf is two 8 kOhm legs in parallel. In gain 4 a PMOS switch at the summing-node end of one
+leg opens, so Rf doubles while Rs + Rg stays 2 kOhm and the source sees one load in both gains.
+The gain counts the 50 Ohm source resistance, 6.02 dB and 12.04 dB nominal. The summing node sits
+near 0.70 V, where an NMOS switch has too little VGS at 1.08 V, so the switch is a 70u/0.13u PMOS
+with its gate at ground. Its body sits on the summing node in a well of its own, which removes the
+body effect. The on-resistance then stays between 52 and 113 Ohm at every corner and supply, and
+moves little with the summing node's CM, which would otherwise turn a CM input into Vod through
+the switches' mismatch (notes/gain-switch-cmrr.md). The switched leg is drawn 74 Ohm short, the
+switch's typical on-resistance, so only the spread moves the gain, by less than 0.03 dB.
+
+Cf (124 fF) sits across the switched leg only. In gain 2 it leads the summing-node pole through
+the closed switch. In gain 4 the loop, with a feedback factor of 1/5, has margin to spare, and Cf
+leaves with its leg, so it puts no pole in the gain-4 response (notes/gain-switch-settling.md).
+
+Two inverters decode the gain4 pin and drive the switch gates, high in gain 4. Four 0.15u/50u
+NMOS in series with their gates on vdd pull the pin down with about 0.1 uA (71 to 186 nA over the
+corners with the pin at vdd), so an open pin means gain 2. The pin draws that current from its
+driver only while it is high.
+
+| quantity | value |
+|---|---|
+| Rg | 1.95 kOhm, 16u/119.8u |
+| Rf legs | 8 kOhm, 5.6u/172.4u, and 7.93 kOhm, 5.6u/170.8u, with the switch |
+| switch | 70u/0.13u PMOS, 99 fF on the summing node when closed, 51 fF open |
+| estimated switch wiring and well | 30 fF a summing node |
+| Cf | 124 fF across the switched leg |
+| gain4 pull-down | four 0.15u/50u NMOS in series, about 0.1 uA |
 
 ## Results
 
@@ -257,7 +287,19 @@ from -20 to 85 C, and stops with an error outside them.
 | outp, outn | output | differential outputs, 500 fF sampler load each |
 | vref | input | output CM reference, 0.6 V, also the reference of the bias replicas |
 | ibias | input | 20 uA bias current drawn from VDD into this pin |
+| gain4 | input | static gain select at CMOS levels on vdd, 1 for a gain of 4; pulled down inside by about 0.1 uA, so an open pin means gain 2 |
 | vdd, vss | supply | 1.08 to 1.32 V |
+
+The subcircuits' port orders:
+
+| cell | ports |
+|---|---|
+| tahr_fda | gp gn outp outn vref ibias gain4 vdd vss |
+| tahr_fda_core | inp inn outp outn senp senn vref ibias vdd vss |
+| tahr_fda_fb | gp gn inp inn outp outn gain4 vdd vss |
+
+Every bench ties gain4 to a defined level. Those with gain-4 rows drive it at {gain4} times vdd,
+and the cl bench can leave it open ({gain4_open} = 1) beside 12 nA of leakage from vdd.
 
 ## Layout
 
@@ -301,12 +343,13 @@ sources drive through 50 Ohm a side at a 0.75 V common mode, and each output car
 
 | bench | figures | method |
 |---|---|---|
-| cl | gain_db, bw_mhz | AC from the source, gain at 1 MHz and the -3 dB point |
+| cl | gain_db, bw_mhz | AC from the source, gain at 1 MHz and the -3 dB point, in either gain or with gain4 open |
 | ol | gain_db | loop opened at the amplifier inputs by 1 kH with the drive through 1 F, network in place |
 | loop | pm_dm_deg, pm_cm_deg | voltage and current injection at both outputs, antisymmetric for DM and symmetric for CM; a margin only for a loop whose phase at 1 kHz is within 30 degrees of 0 and whose gain crosses unity, -180 otherwise |
 | latch | from_vdd_ns, from_gnd_ns | outputs started at a rail, 1 us window, CM within 15 mV and Vod within 20 mV to the end |
 | dc | vocm_err_mv, vos_mv | operating point, offset over the noise gain of 3 |
 | thd | thd_dbc, vod_pp_mv | 10 MHz at 800 mVpp, DFT of whole settled periods (thd_post.tcl) |
+| thd4 | thd_dbc, vod_pp_mv | the thd deck in gain 4, with the drive halved, and the transistors' figures alone |
 | power | power_mw | supply current averaged over 200 ns of a transient |
 | balance | dmcm_db, cmrr_db | AC at 10 MHz with DM and then CM drive, rppd mismatch included |
 | startup | cm_err_mv, vod_mv | 100 ns ramp of supply, bench current, Vref and sources, state over the last 500 ns of 2 us |
@@ -332,16 +375,18 @@ notes/operating-point.md.
 |---|---|---|
 | ea_inputs_swapped | EA inputs swapped in the block and the layout | recover_from_gnd (1000 ns) |
 | ea_inputs_swapped_loop | the same patch | pm_cm (-180 deg) |
-| feedback_crossed | Rf to the output that follows its input | pm_dm (-180 deg) |
+| feedback_crossed | both Rf legs to the output that follows their input | pm_dm (-180 deg) |
 | cc_four_times | each Miller capacitor as four 0.6 pF units, in the block and the layout | bandwidth (27.8 MHz) |
 | cc_four_times_model | the same patch, with the model refitted | rebuilt (the fitted cc no longer equals the committed) |
 | layout_cc_swapped | Miller capacitors wired to the other half's x1 in the layout only | lvs of the drawn core |
+| gain_switch_polarity | gain switches driven from the first inverter of the gain4 decode | gain4_gain (6.00 dB at tt_27c, 1.08 V, on a scratch copy) |
 
 ## Later releases
 
 The fourth release, a flat band and fast settling, is built: its rows are the project's own
 (response_bw1, response_peak, step_settle, step_overshoot, recover_source_up and
-recover_source_dip, binding at every corner and supply). The gain-of-4 switch comes next, and its
-capacitance on the summing nodes has been budgeted by a trial run (notes/gain-switch-budget.md).
-A gain of 4 and a power-down mode, and the whole IP drawn as one macro, are listed in
-signoff/pending until they are built.
+recover_source_dip, binding at every corner and supply). The gain of 4 is built in the feedback
+network with its own rows. Power-down, the network and the whole IP drawn as one macro, and the
+model and datasheet of both gains and power-down are listed in signoff/pending until they are
+built. The model is still compared in gain 2 only, and doc/datasheet.md still gives the gain-2
+network of commit 8ef2254, from the runs that it names.

@@ -254,6 +254,59 @@ the five corners and both supply ends.
        chooses by the user id.
      - .ci/run on a clean clone with an empty HOME.
 
+Review of the plan for releases 4 to 6 and of the flat band: gain of 4
+---------------------------------------------------------------------
+
+Release 5 lands in two steps, and the first, the switchable gain of 4 in the feedback network,
+answers the rows below. "After" is ``signoff run signoff/tahr_fda.toml`` at commit e3e6475, the
+core extracted and the network a schematic, the worst point over the five corners and both supply
+ends. The power-down findings (G1, G2, G5, H1, P1 to P4 and the pd half of P5) stay open for the
+second step (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, with the figure before and after
+     - Covered by
+   * - G4 Gain switch on the summing node
+     - The plan's 0.15 pF a side, in the trial of the fourth release, left 57.6 degrees of DM
+       margin at ff_m20c and missed the 10 ns settling stretch row by 0.18 ns at ff_85c.
+     - serious
+     - Each Rf is two 8 kOhm legs, one opened in gain 4 by a 70u/0.13u PMOS with its body on the
+       summing node, about 0.13 pF a side with its estimated wiring and well. The switched leg is
+       drawn 74 Ohm short, the switch's typical on-resistance. Cf (124 fF) sits across the
+       switched leg, so it leads the summing node in gain 2 and leaves in gain 4
+       (notes/gain-switch-settling.md). After: gain 5.96 to 6.05 dB in gain 2 and 11.97 to
+       12.05 dB in gain 4, DM margin 60.1 degrees in gain 2 and 63.5 in gain 4, 0.1 % settling
+       10.54 ns in gain 2 (stretch row missed, signoff/pending) and 12.1 ns in gain 4.
+     - Project rows gain4_gain, gain4_bandwidth, gain4_pm_dm, gain4_pm_cm, gain4_thd,
+       gain4_thd_swing, gain4_recover_from_vdd and gain4_recover_from_gnd at every corner and
+       supply, with stretch rows gain4_bandwidth_stretch, gain4_bw1 and gain4_settle; the gain-2
+       rows unchanged. Planted fault gain_switch_polarity (spec:gain4_gain).
+   * - H2 CMRR stretch row lost with the short pair
+     - 59.74 dB at 10 MHz in the worst of 1000 samples, 4 samples under 60 dB, set by the Rf to Rg
+       ratio match at three sigma.
+     - minor
+     - Rg at 1,920 um2 and each Rf leg at 965 um2, so the ratio sigma fell from 0.090 to about
+       0.07 percent. The first switch, with its body on vdd, added a term of its own through the
+       way its drop moves with the summing node's CM, 55.5 dB in the worst sample; with the body
+       on the summing node the switch term is below the resistors' (notes/gain-switch-cmrr.md).
+       After: 60.42 dB in the worst of 1000 samples (ff_85c, 1.08 V), none under 60 dB.
+     - The locked cmrr stretch row in gain 2, printed with its sample count, and the CMRR terms
+       of ``make terms`` (resistors, switches, stage 1, stage 2) in the README.
+   * - P5 Open gain4 pin (the gain4 half)
+     - An open pin at mid-rail leaves the decode half on and the gain undefined.
+     - serious
+     - Four 0.15u/50u NMOS in series with their gates on vdd pull the pin down with about
+       0.1 uA (71 to 186 nA over the corners at vdd), so an open pin means gain 2. A copy without
+       the pull-down gave 12.00 dB with the pin open.
+     - Project row gain4_open_pin: the cl bench with the pin open beside 12 nA of leakage from
+       vdd, at every corner and supply.
+
 Findings met while designing
 ----------------------------
 
@@ -301,3 +354,11 @@ These came up in simulation rather than in review. Each has a note with its caus
      - The term script lets that warning pass only when the next stepping completed
        (notes/terms-gmin-fallback.md).
      - make terms, outside CI.
+   * - The first gain switch (body on vdd) cost the CMRR 55.5 dB in the worst of 1000 samples and
+       spread the gain to 6.155 dB at ss_m20c and 1.32 V.
+     - Switch body on the summing node, 70 um wide (notes/gain-switch-cmrr.md).
+     - balance bench, cmrr stretch row; gain and gain4_gain rows at every corner and supply.
+   * - With Cf split over both legs the gain-4 response was overdamped, 65.5 MHz at -3 dB and
+       17.5 ns of settling at ss_85c.
+     - Cf on the switched leg only (notes/gain-switch-settling.md).
+     - gain4_bandwidth and the gain-4 stretch rows at every corner and supply.

@@ -74,51 +74,80 @@ maximum over the corners, the datasheet's own figures (flatness, step, noise, in
 step), the budgets, the model's parameters and the plots. `make datasheet` writes it from the last
 sign-off runs.
 
-The figures below come from `signoff run signoff/tahr_fda.toml` at commit 8ef2254, whose circuit
-is that of b079562, and which ended SIGNOFF PASS. It simulates the drawn core as its C-only extraction
-(build/signoff/tahr_fda/spec/table.md) with the feedback network as a schematic. Each row gives
-its worst point over the five corners and both supply ends, and its margin. Mismatch rows use 100
-fixed-seed samples at every corner and supply. The figures of the first circuit's schematic are in
-doc/design_review.rst and in the history of this file.
+The figures below come from `signoff run signoff/tahr_fda.toml` at commit e3e6475, which ended
+SIGNOFF PASS. It simulates the drawn core as its C-only extraction
+(build/signoff/tahr_fda/spec/table.md) with the feedback network, gain switches included, as a
+schematic with estimated wire loads. Each row gives its worst point over the five corners and both
+supply ends, and its margin. Mismatch rows use 100 fixed-seed samples at every corner and supply.
+The figures of the first circuit's schematic are in doc/design_review.rst and in the history of
+this file.
 
-| figure | limit | extracted | corner and supply | margin | status |
+| figure | limit | core extracted | corner and supply | margin | status |
 |---|---|---|---|---|---|
-| closed-loop gain at 1 MHz, typical | 5.8 to 6.2 dB | 6.006 dB | tt_27c, 1.20 V | 0.19 dB | met |
-| closed-loop gain at 1 MHz | 5.8 to 6.2 dB | 5.958 dB | ff_85c, 1.08 V | 0.16 dB | met |
-| closed-loop -3 dB bandwidth | at least 80 MHz | 130.7 MHz | ss_85c, 1.08 V | 50.7 MHz | met |
+| closed-loop gain at 1 MHz, typical | 5.8 to 6.2 dB | 6.014 dB | tt_27c, 1.20 V | 0.19 dB | met |
+| closed-loop gain at 1 MHz | 5.8 to 6.2 dB | 5.956 to 6.055 dB | ff_85c, 1.08 V and ss_m20c, 1.32 V | 0.15 dB | met |
+| closed-loop -3 dB bandwidth | at least 80 MHz | 121.6 MHz | ss_85c, 1.08 V | 41.6 MHz | met |
 | open-loop DC gain | at least 50 dB | 57.44 dB | ss_85c, 1.08 V | 7.44 dB | met |
-| DM phase margin | at least 55 deg | 64.29 deg | ff_m20c, 1.32 V | 9.3 deg | met |
-| CM phase margin | at least 50 deg | 58.87 deg | ff_85c, 1.32 V | 8.9 deg | met |
+| DM phase margin | at least 55 deg | 60.11 deg | ff_m20c, 1.32 V | 5.1 deg | met |
+| CM phase margin | at least 50 deg | 58.63 deg | ff_85c, 1.32 V | 8.6 deg | met |
 | recovery from VDD | at most 200 ns | 28.0 ns | ss_85c, 1.32 V | 172.0 ns | met |
 | recovery from ground | at most 200 ns | 24.3 ns | ss_m20c, 1.08 V | 175.7 ns | met |
-| output CM error, mean and 3 sigma | within 15 mV | 8.21 mV (mean -0.76 mV) | ff_85c, 1.32 V | 6.8 mV | met |
-| input offset, mean and 3 sigma | within 9 mV | 4.13 mV | ss_85c, 1.32 V | 4.9 mV | met |
-| THD at 800 mVpp, 10 MHz | at most -50 dBc | -66.0 dBc | ss_85c, 1.08 V | 16.0 dB | met |
-| THD run's output swing (own row) | 790 to 830 mVpp | 815.7 mV | ss_m20c, 1.32 V | 14.3 mV | met |
+| output CM error, mean and 3 sigma | within 15 mV | 8.21 mV | ff_85c, 1.32 V | 6.8 mV | met |
+| input offset, mean and 3 sigma | within 9 mV | 4.14 mV | ss_85c, 1.32 V | 4.9 mV | met |
+| THD at 800 mVpp, 10 MHz | at most -50 dBc | -65.8 dBc | ss_85c, 1.08 V | 15.8 dB | met |
+| THD run's output swing (own row) | 790 to 830 mVpp | 818.5 mV | ss_m20c, 1.32 V | 11.5 mV | met |
 | supply power | at most 3.6 mW | 2.21 mW | tt_27c, 1.20 V | 1.39 mW | met |
 | start-up CM error (own row) | at most 15 mV | 0.67 mV | ss_m20c | 14.3 mV | met |
-| start-up Vod (own row) | at most 20 mV | under 1 uV | ff_m20c | 20 mV | met |
-| -1 dB bandwidth (own row) | at least 65 MHz | 73.2 MHz | ss_85c, 1.08 V | 8.2 MHz | met |
-| -1 dB bandwidth (own stretch row) | at least 80 MHz | 73.2 MHz | ss_85c, 1.08 V | -6.8 MHz | missed (stretch) |
-| -0.1 dB bandwidth (own stretch row) | at least 30 MHz | 23.0 MHz | ss_85c, 1.08 V | -7.0 MHz | missed (stretch) |
-| peaking (own row) | at most 0.5 dB | 0 dB | every point | 0.5 dB | met |
-| 0.1 % settling, 400 mV step (own row) | at most 15 ns | 7.13 ns | ff_m20c, 1.08 V | 7.87 ns | met |
-| 0.1 % settling (own stretch row) | at most 10 ns | 7.13 ns | ff_m20c, 1.08 V | 2.87 ns | met (stretch) |
-| step overshoot (own row) | at most 10 % | 3.51 % | ff_m20c, 1.32 V | 6.5 % | met |
-| recovery after the source CM rises from ground (own row) | at most 200 ns | 33.7 ns | ss_m20c, 1.08 V | 166.3 ns | met |
-| recovery after a dip of the source CM to ground (own row) | at most 200 ns | 33.7 ns | ss_m20c, 1.08 V | 166.3 ns | met |
-| model bandwidth against the extracted transistors | at most 15 % | 2.80 % (model 199.7 MHz, transistors 194.3 MHz) | ff_85c, 1.32 V | 12.2 % | met |
-| model THD against the transistors, 800 mVpp (own row) | at most 6 dB | 1.84 dB (model -90.08, transistors -88.24 dBc) | ss_m20c, 1.32 V | 4.16 dB | met |
+| start-up Vod (own row) | at most 20 mV | under 1 uV | ff_85c | 20 mV | met |
+| -1 dB bandwidth (own row) | at least 65 MHz | 74.9 MHz | ss_85c, 1.08 V | 9.9 MHz | met |
+| -1 dB bandwidth (own stretch row) | at least 80 MHz | 74.9 MHz | ss_85c, 1.08 V | -5.1 MHz | missed (stretch) |
+| -0.1 dB bandwidth (own stretch row) | at least 30 MHz | 25.9 MHz | ss_85c, 1.08 V | -4.1 MHz | missed (stretch) |
+| peaking (own row) | at most 0.5 dB | 0.075 dB | ff_m20c, 1.32 V | 0.43 dB | met |
+| 0.1 % settling, 400 mV step (own row) | at most 15 ns | 10.54 ns | ff_85c, 1.08 V | 4.46 ns | met |
+| 0.1 % settling (own stretch row) | at most 10 ns | 10.54 ns | ff_85c, 1.08 V | -0.54 ns | missed (stretch) |
+| step overshoot (own row) | at most 10 % | 6.63 % | ff_m20c, 1.32 V | 3.4 % | met |
+| recovery after the source CM rises from ground (own row) | at most 200 ns | 24.0 ns | ss_m20c, 1.08 V | 176.0 ns | met |
+| recovery after a dip of the source CM to ground (own row) | at most 200 ns | 24.0 ns | ss_m20c, 1.08 V | 176.0 ns | met |
+| model bandwidth against the extracted transistors | at most 15 % | 2.11 % | ff_85c, 1.32 V | 12.9 % | met |
+| model THD against the transistors, 800 mVpp (own row) | at most 6 dB | 1.69 dB | ss_m20c, 1.32 V | 4.31 dB | met |
 | model fit, worst stage-2 current error (own row) | at most 6 % | 4.81 % (against the schematic blocks) | ss_85c | 1.19 % | met |
-| DM-to-CM at 10 MHz, every sample | at most -40 dB | -49.29 dB | ff_85c, 1.08 V | 9.3 dB | met (stretch) |
-| CMRR at 10 MHz, every sample | at least 60 dB | 59.74 dB | ss_m20c, 1.08 V | -0.26 dB | missed (stretch), 4 of 1000 samples |
+| DM-to-CM at 10 MHz, every sample | at most -40 dB | -49.30 dB | ff_85c, 1.08 V | 9.3 dB | met (stretch) |
+| CMRR at 10 MHz, every sample | at least 60 dB | 60.42 dB | ff_85c, 1.08 V | 0.42 dB | met (stretch), worst of 1000 samples |
+
+In gain 4 (gain4 high) the same run gives the rows below, the project's own, on the same
+benches with the source drive halved where the output swing is held.
+
+| figure, gain 4 | limit | core extracted | corner and supply | margin | status |
+|---|---|---|---|---|---|
+| closed-loop gain at 1 MHz | 11.84 to 12.24 dB | 11.967 to 12.054 dB | ff_85c, 1.08 V and ss_m20c, 1.32 V | 0.13 dB | met |
+| closed-loop -3 dB bandwidth | at least 60 MHz | 87.7 MHz | ss_85c, 1.08 V | 27.7 MHz | met |
+| closed-loop -3 dB bandwidth (stretch) | at least 80 MHz | 87.7 MHz | ss_85c, 1.08 V | 7.7 MHz | met (stretch) |
+| -1 dB bandwidth (stretch) | at least 40 MHz | 48.9 MHz | ss_85c, 1.08 V | 8.9 MHz | met (stretch) |
+| 0.1 % settling, 400 mV step (stretch) | at most 15 ns | 12.09 ns | ss_85c, 1.08 V | 2.91 ns | met (stretch) |
+| DM phase margin | at least 55 deg | 63.49 deg | ff_m20c, 1.32 V | 8.5 deg | met |
+| CM phase margin | at least 50 deg | 61.39 deg | ff_85c, 1.32 V | 11.4 deg | met |
+| THD at 800 mVpp, 10 MHz | at most -50 dBc | -62.2 dBc | ss_85c, 1.08 V | 12.2 dB | met |
+| THD run's output swing | 790 to 830 mVpp | 815.6 mV | ss_m20c, 1.32 V | 14.4 mV | met |
+| recovery from VDD | at most 200 ns | 27.7 ns | ss_85c, 1.32 V | 172.3 ns | met |
+| recovery from ground | at most 200 ns | 24.6 ns | ss_m20c, 1.08 V | 175.4 ns | met |
+| gain with the gain4 pin open, 12 nA of leakage from vdd | 5.8 to 6.2 dB | 5.956 to 6.055 dB | ff_85c, 1.08 V and ss_m20c, 1.32 V | 0.15 dB | met |
+
+Each new gain-4 row was seen to fail once on a broken copy at tt_27c and 1.08 V (`signoff sim`
+with gain4 = 1, the 60u switch of commit 8e69f21): the switch gates on the wrong inverter gave
+6.00 dB in gain 4, the network without its pull-down gave 12.00 dB with the pin open, the Miller
+capacitors four times larger gave 23.4 MHz, 11.9 MHz at -1 dB and 48.3 ns, the crossed feedback
+gave -180 degrees of DM margin, the swapped EA inputs gave -180 degrees of CM margin and
+1000 ns from both rails, and the gain-4 THD run driven at the gain-2 amplitude gave -35.6 dBc
+at 1613.6 mVpp.
 
 The stretch rows gate nothing, and every missed one is listed in signoff/pending with its note.
-The CMRR is set by the Rf to Rg ratio mismatch that the network was sized for
-(notes/pair-vds-cmrr.md), and the two bandwidth stretch rows by the spread of gm1/Cc between
-ss_85c and ff_m20c (notes/flat-band-stretch.md). The datasheet's own stretch rows (noise, input CM
-range, CM step) are in doc/datasheet.md. Of those, the output CM overshoot after a Vref step is
-missed (34.7 % against 20 %, notes/cm-step-overshoot.md).
+The CMRR is set by the Rf to Rg ratio match and the gain switches (notes/gain-switch-cmrr.md and
+the CMRR budget below), the two bandwidth stretch rows by the spread of gm1/Cc between ss_85c and
+ff_m20c (notes/flat-band-stretch.md), and the 10 ns settling stretch row by the summing node's
+capacitance, which grew with the gain switch (notes/gain-switch-settling.md). The datasheet's own
+stretch rows (noise, input CM range, CM step) run in the same configuration. Of those, the output
+CM overshoot after a Vref step is missed (35.4 % against 20 %, notes/cm-step-overshoot.md), and
+the lowest source CM is 0.594 V at ss_m20c and 1.08 V against 0.6 V, set by the gain switch.
 
 The model rows compare the model with the extracted core at each point, and the fit row is the model
 against its schematic blocks. The THD sweep on the model shows where the model holds: at ss_m20c and
@@ -146,7 +175,7 @@ there, and the lowest margin is the open-loop gain of 57.44 dB at ss, 85 C and 1
 | x1p, x1n | 78.2 and 78.5 fF | summed from the same extraction |
 | outp, outn | 94.3 and 81.1 fF | same |
 | pa, pcm, cms | 58.5, 82.2 and 47.4 fF | same |
-| idle supply current (own row, 1.4 to 2.0 mA) | 1.752 to 1.951 mA over ss_m20c, tt_27c and ff_85c | same run, core_idle bench |
+| idle supply current (own row, 1.4 to 2.0 mA) | 1.752 to 1.951 mA over ss_m20c, tt_27c and ff_85c | the same configuration at commit e3e6475, core_idle bench on the gain-4 network in gain 2 |
 
 The core passes the kit's KLayout DRC deck (density and antenna rules not run) and LVS (60 devices
 and 10 ports). doc/tahr_fda_core.png shows it, written by `make layout-png`.
@@ -183,7 +212,7 @@ notes/model-fit.md records what went wrong on the way.
 
 ## Error budgets
 
-Each term below is simulated alone by `make terms` (on the circuit of commit b079562): mismatch on
+Each term below is simulated alone by `make terms` (on the circuit of commit e3e6475): mismatch on
 that device group only, every other device nominal, 100 fixed-seed samples at ff_m20c and 1.08 V
 on the schematic (the corner of the first circuit's worst CM error). The hand figures use the
 kit's Pelgrom coefficients (threshold 3.9 mV um for NMOS and 2.2 mV um for PMOS, current factor 0.5
@@ -199,11 +228,11 @@ error over G_A = gm_EA/2, about 0.76 mS here. The terms add as variances.
 | EA pair | xmecm, xmerf, 40u/0.4u each | 1.38 mV | 1.30 mV | 0.33 mV |
 | EA tail | xmetail, 112u/2u | 0.38 mV | 0.40 mV | 0.50 mV |
 | stage-1 tail and cascode replica leg | xmtail 212u/2u, xmrep_p 4u/0.5u (4 uA), xmrep, xrrep | 0.52 mV and 0.06 mV | 0.57 mV | 0.47 mV |
-| fixed share and pb leg | xmfixp/n 60u/0.5u, xmpb 20u/0.5u and its NMOS copy | 1.26 mV | 1.34 mV | 0.66 mV |
-| MPA against path A | xmpa, xmpac, xmpap/n, 36u/0.3u | 1.04 mV | 1.10 mV | 0.48 mV |
+| fixed share and pb leg | xmfixp/n 60u/0.5u, xmpb 20u/0.5u and its NMOS copy | 1.26 mV | 1.33 mV | 0.66 mV |
+| MPA against path A | xmpa, xmpac, xmpap/n, 36u/0.3u | 1.04 mV | 1.09 mV | 0.48 mV |
 | bias reference | xmref, xmref_cas | about 0, it scales every copy alike | 0.0007 mV | 0.51 mV |
 | the rest, mostly the ntail leg | | | 0.20 mV | 0.50 mV |
-| all devices | | 2.24 mV | 2.39 mV | 0.78 mV |
+| all devices | | 2.24 mV | 2.38 mV | 0.78 mV |
 
 The mean of every term is the nominal error (0.51 mV) plus a small second-order shift. The dc
 bench's cm_error row gives 2.37 mV of sigma for all devices together at this corner on the
@@ -216,11 +245,11 @@ Input offset, referred through the noise gain of 3.
 | input pair | xm1p, xm1n 40u/0.4u each, and their cascodes xm1cp, xm1cn | 1.38 mV | 1.32 mV |
 | stage-1 loads and cascodes | xmfix, xmpa, xmcas, load current error 1.05 uA over gm1 = 2.32 mS | 0.45 mV | 0.48 mV |
 | stage 2 | every stage-2 device, about 0.35 mV at x1 divided by the stage-1 gain | under 0.01 mV | 0.005 mV |
-| feedback network | Rf, Rg and Cf | 0.028 mV | 0.030 mV |
-| all devices | | 1.45 mV | 1.57 mV |
+| feedback network | Rg, both Rf legs, the gain switches and Cf | 0.023 mV | 0.024 mV |
+| all devices | | 1.45 mV | 1.56 mV |
 
 The short pair dominates. Its 16 um2 a device give about 1 mV of threshold sigma each, and the
-sign-off run gives at most 4.13 mV at 3 sigma against the 9 mV limit.
+sign-off run gives at most 4.14 mV at 3 sigma against the 9 mV limit.
 
 DM-to-CM conversion at 10 MHz, as the ratio |Vocm|/|Vod| in percent. The detector resistors set
 it, at about a quarter of their ratio error divided by |1 + j w R C|. The magnitude of a zero-mean
@@ -228,15 +257,32 @@ error is not Gaussian, so the rms is the figure that adds up.
 
 | term | devices | hand rms | simulated rms | simulated sigma |
 |---|---|---|---|---|
-| detector resistors | xrp, xrn, 0.5u/98.2u each | 0.074 to 0.11 % | 0.110 % | 0.068 % |
+| detector resistors | xrp, xrn, 0.5u/98.2u each | 0.074 to 0.11 % | 0.110 % | 0.067 % |
 | detector capacitors | xcp, xcn, 150 fF each | 0.013 % | 0.012 % | 0.007 % |
 | stage 2 | every stage-2 device | under 0.003 % | 0.0014 % | 0.0009 % |
 | stage 1 | every stage-1 device | under 0.001 % | 0.0008 % | 0.0005 % |
-| feedback network | Rf, Rg and Cf | under 0.001 % | 0.0002 % | 0.0001 % |
+| feedback network | Rf, Rg, Cf and the gain switches | under 0.001 % | 0.0002 % | 0.0001 % |
 | all devices | | about the resistors | 0.104 % (-64.5 dB mean) | 0.061 % |
 
 The lower hand figure for the detector resistors uses 1.5 percent over the square root of the
 area, the higher one the kit's own mismatch of the pair, which counts its 0.5 um width harder.
+
+CMRR at 10 MHz in gain 2, as its inverse |Vod|/|Vic| over the DM gain, in percent, so that 60 dB
+is 0.1 %. A ratio mismatch e between Rf/Rg on the two sides gives an inverse CMRR of beta times
+e, with beta = 1/3. The switches add a term of their own, because their drop (the leg's 12.5 uA
+of DC times the on-resistance) moves with the summing node's CM, and by a different amount on
+each side (notes/gain-switch-cmrr.md). The locked row asks for every one of 1000 samples, about
+3.3 sigma, so the terms add as rms.
+
+| term | devices | hand rms | simulated rms | simulated sigma |
+|---|---|---|---|---|
+| feedback resistors | xrgp/n 16u/119.8u, xrfp/n 5.6u/172.4u, xrsp/n 5.6u/170.8u | 0.023 % (ratio sigma 0.068 %) | 0.024 % | 0.013 % |
+| gain switches | xmsp, xmsn, 70u/0.13u, body on the summing node | no hand figure | 0.019 % | 0.012 % |
+| stage 1 | every stage-1 device | | 0.008 % | 0.004 % |
+| stage 2 | every stage-2 device | | 0.004 % | 0.002 % |
+| all devices | | | 0.032 % (70.0 dB) | 0.016 % |
+
+The sign-off run's worst of 1000 samples is 60.42 dB (0.095 %) at ff_85c and 1.08 V.
 
 ## Getting started
 
@@ -263,7 +309,7 @@ empty HOME took 13 minutes on 8 cores.
 | make typ | closed loop at typical: gain, bandwidth and output CM |
 | make corners CORNER=ss VDD=1.08 T=-20 | cl, ol, loop, latch, thd and power at one process, supply and temperature |
 | make mc | dc and balance benches with 100 fixed-seed mismatch samples at typical |
-| make terms | the error budget terms above, on the schematic (about 2 minutes on 8 cores) |
+| make terms | the error budget terms above, on the schematic (about 3 minutes on 8 cores) |
 | make cross | cl, ol, loop, latch, thd, response, step and srccm over the whole cross of notes/cross.md, on the extracted core (about 13 minutes on 8 cores) |
 | make layout | build/layout/tahr_fda_core.gds from layout/tahr_fda_core.tcl, with EXTBlock added over the rppd |
 | make lvs | LVS of the drawn core against its schematic, by `signoff run signoff/tahr_fda_core.toml --only lvs` |
@@ -371,15 +417,18 @@ notes/operating-point.md.
 
 ## Planted faults
 
+The figures are those of `signoff run signoff/tahr_fda.toml` at commit e3e6475, each the worst
+point of its row.
+
 | fault | slip | caught by |
 |---|---|---|
 | ea_inputs_swapped | EA inputs swapped in the block and the layout | recover_from_gnd (1000 ns) |
 | ea_inputs_swapped_loop | the same patch | pm_cm (-180 deg) |
 | feedback_crossed | both Rf legs to the output that follows their input | pm_dm (-180 deg) |
-| cc_four_times | each Miller capacitor as four 0.6 pF units, in the block and the layout | bandwidth (27.8 MHz) |
+| cc_four_times | each Miller capacitor as four 0.6 pF units, in the block and the layout | bandwidth (28.2 MHz) |
 | cc_four_times_model | the same patch, with the model refitted | rebuilt (the fitted cc no longer equals the committed) |
 | layout_cc_swapped | Miller capacitors wired to the other half's x1 in the layout only | lvs of the drawn core |
-| gain_switch_polarity | gain switches driven from the first inverter of the gain4 decode | gain4_gain (6.00 dB at tt_27c, 1.08 V, on a scratch copy) |
+| gain_switch_polarity | gain switches driven from the first inverter of the gain4 decode | gain4_gain (5.96 dB) |
 
 ## Later releases
 

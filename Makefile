@@ -53,7 +53,8 @@ sim_failed = [ $(2) -gt 1 ] || ! grep -q '^Not a sign-off' $(1) \
 	|| grep '^row [^,]*, not measured' $(1) | grep -qvE '^row ($(3)), '
 
 # the whole process, supply and temperature cross, outside CI
-CROSS_BENCHES := cl ol loop latch thd response step srccm
+# The gain-4 rows sweep gain4 on these benches themselves, and thd4 carries the gain-4 THD.
+CROSS_BENCHES := cl ol loop latch thd thd4 response step srccm
 
 # The model rows can only be measured where model/params has the corner's own temperature, so
 # those two are let go unmeasured and listed.

@@ -163,7 +163,7 @@ label as covering the feedback network, which stays a schematic cell in every be
 rows also run on the extraction, with one mismatch draw a finger.
 
 The extra crossings of `make cross` (every process, supply and temperature, and the passives at
-the opposite end to the MOS devices) are recorded in notes/cross.md. Every binding row is met
+the opposite end to the MOS devices) are recorded in notes/cross.md. Every binding row is met in both gains
 there, and the lowest margin is the open-loop gain of 57.44 dB at ss, 85 C and 1.08 V.
 
 ### Drawn core
@@ -310,7 +310,7 @@ empty HOME took 13 minutes on 8 cores.
 | make corners CORNER=ss VDD=1.08 T=-20 | cl, ol, loop, latch, thd and power at one process, supply and temperature |
 | make mc | dc and balance benches with 100 fixed-seed mismatch samples at typical |
 | make terms | the error budget terms above, on the schematic (about 3 minutes on 8 cores) |
-| make cross | cl, ol, loop, latch, thd, response, step and srccm over the whole cross of notes/cross.md, on the extracted core (about 13 minutes on 8 cores) |
+| make cross | cl, ol, loop, latch, thd, thd4, response, step and srccm over the whole cross of notes/cross.md, in both gains, on the extracted core (about 23 minutes on 8 cores) |
 | make layout | build/layout/tahr_fda_core.gds from layout/tahr_fda_core.tcl, with EXTBlock added over the rppd |
 | make lvs | LVS of the drawn core against its schematic, by `signoff run signoff/tahr_fda_core.toml --only lvs` |
 | make pex | the C-only extraction with the core's own row, then every row of the amplifier on the extraction |

@@ -7,6 +7,48 @@ the passives at the opposite end to the MOS devices (ss with bcs, ff with wcs) a
 and both temperature ends, 8 points. It is not part of CI. The tables give the worst figure of each
 row and its point, as printed by `signoff sim` in build/cross/cross.log.
 
+## Gain-4 network at commit 1efaa08
+
+The run is `make cross` on the working tree of commit 1efaa08, whose circuit is that of e3e6475
+(the switched feedback network with its 70u switch), with thd4 added to the cross. The gain-4 rows
+sweep gain4 on their own benches, so every row below ran in its gain at all 35 points. The
+network is a schematic and the core its C-only extraction, as in the sign-off run. The whole cross
+took 22.5 minutes on 8 cores. In the point names the process's corner name stands for its
+process only: "ss_85c at -20 C" is ss at -20 C.
+
+| row | limit | worst of 27 | point | worst of 8 passive crossings | point |
+|---|---|---|---|---|---|
+| gain | 5.8 to 6.2 dB | 6.055 dB | ss, -20 C, 1.32 V | 6.022 dB | ss with bcs, -20 C, 1.32 V |
+| bandwidth | at least 80 MHz | 121.6 MHz | ss, 85 C, 1.08 V | 128.0 MHz | ff with wcs, 85 C, 1.08 V |
+| dc_gain | at least 50 dB | 57.43 dB | ss, 85 C, 1.08 V | 57.48 dB | ff with wcs, 85 C, 1.08 V |
+| pm_dm | at least 55 deg | 60.1 deg | ff, -20 C, 1.32 V | 61.2 deg | ss with bcs, -20 C, 1.32 V |
+| pm_cm | at least 50 deg | 58.6 deg | ff, 85 C, 1.32 V | 58.5 deg | ss with bcs, 85 C, 1.32 V |
+| recover_from_vdd | at most 200 ns | 28.0 ns | ss, 85 C, 1.32 V | 28.5 ns | ff with wcs, 85 C, 1.32 V |
+| recover_from_gnd | at most 200 ns | 24.3 ns | ss, -20 C, 1.08 V | 23.7 ns | ff with wcs, -20 C, 1.08 V |
+| thd | at most -50 dBc | -65.8 dBc | tt, 85 C, 1.08 V | -65.6 dBc | ss with bcs, 85 C, 1.08 V |
+| thd_swing | 790 to 830 mVpp | 818.5 mV | ss, -20 C, 1.32 V | 816.3 mV | ss with bcs, -20 C, 1.32 V |
+| response_bw1 | at least 65 MHz | 74.9 MHz | ss, 85 C, 1.08 V | 80.4 MHz | ff with wcs, 85 C, 1.08 V |
+| response_peak | at most 0.5 dB | 0.075 dB | ff, -20 C, 1.32 V | 0.030 dB | ss with bcs, -20 C, 1.32 V |
+| step_settle | at most 15 ns | 10.54 ns | ff, 85 C, 1.08 V | 10.80 ns | ss with bcs, 85 C, 1.08 V |
+| step_overshoot | at most 10 % | 6.63 % | ff, -20 C, 1.32 V | 5.79 % | ss with bcs, -20 C, 1.32 V |
+| recover_source_up, _dip | at most 200 ns | 24.0 ns | ss, -20 C, 1.08 V | 15.1 ns | ss with bcs, -20 C, 1.08 V |
+| gain4_gain | 11.84 to 12.24 dB | 11.967 dB | ff, 85 C, 1.08 V | 11.965 dB | ss with bcs, 85 C, 1.08 V |
+| gain4_open_pin | 5.8 to 6.2 dB | 6.055 dB | ss, -20 C, 1.32 V | 6.022 dB | ss with bcs, -20 C, 1.32 V |
+| gain4_bandwidth | at least 60 MHz | 87.7 MHz | ss, 85 C, 1.08 V | 95.7 MHz | ff with wcs, 85 C, 1.08 V |
+| gain4_pm_dm | at least 55 deg | 63.5 deg | ff, -20 C, 1.32 V | 65.2 deg | ss with bcs, -20 C, 1.32 V |
+| gain4_pm_cm | at least 50 deg | 61.4 deg | ff, 85 C, 1.32 V | 61.3 deg | ss with bcs, 85 C, 1.32 V |
+| gain4_thd | at most -50 dBc | -62.1 dBc | tt, 85 C, 1.08 V | -62.1 dBc | ss with bcs, 85 C, 1.08 V |
+| gain4_thd_swing | 790 to 830 mVpp | 815.6 mV | ss, -20 C, 1.32 V | 816.1 mV | ff with wcs, -20 C, 1.32 V |
+| gain4_recover_from_vdd | at most 200 ns | 27.7 ns | ss, 85 C, 1.32 V | 28.2 ns | ff with wcs, 85 C, 1.32 V |
+| gain4_recover_from_gnd | at most 200 ns | 24.7 ns | ss, 27 C, 1.08 V | 23.9 ns | ff with wcs, -20 C, 1.08 V |
+| gain4_bw1 (stretch, 40 MHz) | | 48.9 MHz | ss, 85 C, 1.08 V | 55.0 MHz | ff with wcs, 85 C, 1.08 V |
+| gain4_settle (stretch, 15 ns) | | 12.09 ns | ss, 85 C, 1.08 V | 11.47 ns | ff with wcs, -20 C, 1.08 V |
+
+Every binding row and every gain-4 row is met at every point. The stretch rows missed are those of
+the sign-off run: response_bw1_stretch (74.9 MHz, met at the passive crossings), response_bw01
+(25.9 MHz) and step_settle_stretch (10.54 ns, 10.80 ns with ss MOS and bcs passives). The lowest
+margin of a binding row stays the open-loop gain at ss, 85 C and 1.08 V.
+
 ## Extracted core at commit 8ef2254
 
 The run is `make cross` at commit 8ef2254, whose circuit is that of b079562: the short cascoded

@@ -12,9 +12,9 @@ set groups {
 # Devices are named by path under the amplifier instance xdut, and a pattern may hold * and ?.
 # The term "rest" is every device that no other term of its group names, and "nominal" has no
 # mismatch at all, so that its figure is the systematic part that every term shares.
-# DM-to-CM and the CMRR have neither. The bias and the error amplifier drive only common nodes, so their
-# mismatch leaves the amplifier symmetric, and a symmetric amplifier gives rounding noise in dB
-# or minus infinity.
+# DM-to-CM and the CMRR have neither. The bias and the error amplifier drive only common nodes,
+# so their mismatch leaves the amplifier symmetric, and a symmetric amplifier gives rounding noise
+# in dB or minus infinity.
 set terms {
     vocm  ea_pair   {xcore.xcmfb.xmecm xcore.xcmfb.xmerf}
     vocm  ea_tail   {xcore.xcmfb.xmetail}

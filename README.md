@@ -163,8 +163,9 @@ label as covering the feedback network, which stays a schematic cell in every be
 rows also run on the extraction, with one mismatch draw a finger.
 
 The extra crossings of `make cross` (every process, supply and temperature, and the passives at
-the opposite end to the MOS devices) are recorded in notes/cross.md. Every binding row is met in both gains
-there, and the lowest margin is the open-loop gain of 57.44 dB at ss, 85 C and 1.08 V.
+the opposite end to the MOS devices) are recorded in notes/cross.md. Every binding row is met
+there in both gains, and the lowest margin is the open-loop gain of 57.44 dB at ss, 85 C and
+1.08 V.
 
 ### Drawn core
 
@@ -301,8 +302,8 @@ make typ check
 
 `make check` is the test command. It runs the tests of the measurement scripts, builds the drawn
 core, fits the model (make fit) and then runs `signoff run` on every configuration in signoff/. CI
-calls it through .ci/run, and a whole run of .ci/run on a clean clone of commit a160207 with an
-empty HOME took 13 minutes on 8 cores.
+calls it through .ci/run, and a whole run of .ci/run on a clean clone of commit 62ad1c0 with an
+empty HOME took 17 minutes on 8 cores.
 
 | target | what it runs |
 |---|---|

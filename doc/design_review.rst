@@ -302,8 +302,8 @@ second step (signoff/pending).
      - An open pin at mid-rail leaves the decode half on and the gain undefined.
      - serious
      - Four 0.15u/50u NMOS in series with their gates on vdd pull the pin down with about
-       0.1 uA (71 to 186 nA over the corners at vdd), so an open pin means gain 2. A copy without
-       the pull-down gave 12.00 dB with the pin open.
+       0.1 uA (71 to 186 nA over the corners at vdd, single-device runs), so an open pin means
+       gain 2. A copy without the pull-down gave 12.00 dB with the pin open.
      - Project row gain4_open_pin: the cl bench with the pin open beside 12 nA of leakage from
        vdd, at every corner and supply.
 

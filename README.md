@@ -67,6 +67,12 @@ driver only while it is high.
 | Cf | 124 fF across the switched leg |
 | gain4 pull-down | four 0.15u/50u NMOS in series, about 0.1 uA |
 
+The switch's on-resistance and capacitance and the pull-down's current come from single-device
+ngspice runs on the kit's schematic models (the switch between 0.710 and 0.711 V with its gate at
+ground, the capacitance by AC at 10 MHz at tt_27c, the pull-down with the pin at vdd), at the five
+corners and both supply ends. Those scratch decks are not part of the project, and the figures are
+not checked by a bench.
+
 ## Results
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its minimum, typical and

@@ -27,8 +27,9 @@ it appears in series with Rf.
 
 ## Fix
 The switch's body now sits on its own summing node, in a well of its own, and the device is
-70u/0.13u. Without body effect the on-resistance runs from 52 to 113 Ohm over the corners (74 Ohm
-at tt_27c, which the switched leg is now shortened by) and no longer depends on the supply.
+70u/0.13u. Without body effect the on-resistance runs from 52 to 113 Ohm over the corners in
+single-device runs (74 Ohm at tt_27c, which the switched leg is now shortened by) and no longer
+depends on the supply.
 Both the drop and its sensitivity to the summing node fell. The well adds an estimated 15 fF to
 each summing node, carried with the switch's wiring in a 30 fF estimated load.
 

@@ -20,7 +20,7 @@ vsn sn 0 {vicm}
 rsp sp gp {rsrc}
 rsn sn gn {rsrc}
 
-xdut gp gn outp outn vref ibias 0 vdd 0 tahr_fda
+xdut gp gn outp outn vref ibias 0 0 vdd 0 tahr_fda
 clp outp 0 {cload}
 cln outn 0 {cload}
 

@@ -15,7 +15,7 @@ rsn sn gn {rsrc}
 * the product's gain-of-2 network
 xfb gp gn inp inn outp outn 0 vdd 0 tahr_fda_fb
 
-xdut inp inn outp outn outp outn vref ibias vdd 0 tahr_fda_core
+xdut inp inn outp outn outp outn vref ibias 0 vdd 0 tahr_fda_core
 clp outp 0 {cload}
 cln outn 0 {cload}
 

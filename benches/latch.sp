@@ -12,13 +12,17 @@ vref vref 0 {vref}
 .param gain4 = 0
 vgain4 gain4 0 {gain4*vdd}
 
+* pd low, or high through the operating point and falling 1 ns after the outputs are released
+.param wake = 0
+vpd pd 0 pwl(0 {wake*vdd} 1n {wake*vdd} {1n+tedge} 0)
+
 * quiet source at the input common mode
 vsp sp 0 {vicm}
 vsn sn 0 {vicm}
 rsp sp gp {rsrc}
 rsn sn gn {rsrc}
 
-xdut gp gn outp outn vref ibias gain4 vdd 0 tahr_fda
+xdut gp gn outp outn vref ibias gain4 pd vdd 0 tahr_fda
 clp outp 0 {cload}
 cln outn 0 {cload}
 

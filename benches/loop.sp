@@ -17,7 +17,7 @@ rsn sn gn {rsrc}
 xfb gp gn inp inn outp outn gain4 vdd 0 tahr_fda_fb
 
 * amplifier drives outp_a and outn_a, the detector senses the load side
-xdut inp inn outp_a outn_a outp outn vref ibias vdd 0 tahr_fda_core
+xdut inp inn outp_a outn_a outp outn vref ibias 0 vdd 0 tahr_fda_core
 clp outp_a 0 {cload}
 cln outn_a 0 {cload}
 

@@ -20,6 +20,7 @@ vsn sn 0 dc $vicm ac 0.5 180
 [closed_loop _model 1]
 
 .include [file join $root benches closed_loop_start.spice]
+.nodeset v(outp_model)=$vref v(outn_model)=$vref v(inp_model)=0.7 v(inn_model)=0.7
 
 .control
 pre_osdi tahr_fda.osdi

@@ -20,7 +20,7 @@ vacn acn 0 dc 0 ac 0.5 180
 cbp acp inp 1
 cbn acn inn 1
 
-xdut inp inn outp outn outp outn vref ibias vdd 0 tahr_fda_core
+xdut inp inn outp outn outp outn vref ibias 0 vdd 0 tahr_fda_core
 clp outp 0 {cload}
 cln outn 0 {cload}
 

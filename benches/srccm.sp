@@ -15,7 +15,7 @@ vsn sn 0 pwl(0 0 1u 0 1.1u {vicm} 3u {vicm} 3.1u 0 4u 0 4.1u {vicm})
 rsp sp gp {rsrc}
 rsn sn gn {rsrc}
 
-xdut gp gn outp outn vref ibias 0 vdd 0 tahr_fda
+xdut gp gn outp outn vref ibias 0 0 vdd 0 tahr_fda
 clp outp 0 {cload}
 cln outn 0 {cload}
 

@@ -22,7 +22,7 @@ vsn sn 0 pwl(0 {vicm} {tstart} {vicm} {tstart+tedge} {vicm-vstep})
 rsp sp gp {rsrc}
 rsn sn gn {rsrc}
 
-xdut gp gn outp outn vref ibias gain4 vdd 0 tahr_fda
+xdut gp gn outp outn vref ibias gain4 0 vdd 0 tahr_fda
 clp outp 0 {cload}
 cln outn 0 {cload}
 

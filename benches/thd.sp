@@ -18,7 +18,7 @@ vsn sn 0 dc {vicm} sin({vicm} {vpeak} 10e6 0 0 180)
 rsp sp gp {rsrc}
 rsn sn gn {rsrc}
 
-xdut gp gn outp outn vref ibias gain4 vdd 0 tahr_fda
+xdut gp gn outp outn vref ibias gain4 0 vdd 0 tahr_fda
 clp outp 0 {cload}
 cln outn 0 {cload}
 

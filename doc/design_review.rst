@@ -260,8 +260,7 @@ Review of the plan for releases 4 to 6 and of the flat band: gain of 4
 Release 5 lands in two steps, and the first, the switchable gain of 4 in the feedback network,
 answers the rows below. "After" is ``signoff run signoff/tahr_fda.toml`` at commit e3e6475, the
 core extracted and the network a schematic, the worst point over the five corners and both supply
-ends. The power-down findings (G1, G2, G5, H1, P1 to P4 and the pd half of P5) stay open for the
-second step (signoff/pending).
+ends. The power-down findings are answered in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -306,6 +305,88 @@ second step (signoff/pending).
        gain 2. A copy without the pull-down gave 12.00 dB with the pin open.
      - Project row gain4_open_pin: the cl bench with the pin open beside 12 nA of leakage from
        vdd, at every corner and supply.
+
+Review of the plan for releases 4 to 6 and of the flat band: power-down
+-----------------------------------------------------------------------
+
+The second step of release 5 adds the pd pin to the core and redraws it. "After" is
+``signoff run signoff/tahr_fda.toml`` at commit RUNCOMMIT on the redrawn core's C-only extraction,
+the worst point over the five corners and both supply ends unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, with the figure after
+     - Covered by
+   * - G1 pa and pcm floating in power-down
+     - MPA and MPB are diodes only through their cascodes, so with pcas pulled up pcm sits low
+       and path B sources 150 to 190 uA into the outputs.
+     - serious
+     - pa, pcm, x1p and x1n have pull-ups of their own on en, which rises with the same edge as
+       the pull-up of pcas. After: every pulled node within 1 mV of its rail.
+     - Project rows pd_current and pd_current_hot, and pulled_pa, pulled_pcm, pulled_x1p and
+       pulled_x1n at every corner and supply.
+   * - G2 Wake-up from a discharged nb
+     - 20 uA recharges nb's 2,900 um2 of gate in 180 to 360 ns.
+     - serious
+     - The reference stays on the bench current in power-down, and every copy stops at its
+       cascode gate or a series switch. A copy at zero VDS hands channel charge back to nb as it
+       wakes, which cost 209 ns at ss_85c on the schematic, so a 400u/2u dummy on off takes that
+       charge (notes/wake-up.md). After: WAKE.
+     - Project rows wake and gain4_wake (200 ns) with their 100 ns stretch rows, every corner and
+       supply, started from the power-down state that a transient reaches.
+   * - G5 The planted power-down slip
+     - A slip on a bias net with nb at vss changes no current.
+     - minor
+     - The planted slip leaves out the pull-up of pcm in the block and the layout table. After:
+       FAULT.
+     - [[fault]] pcm_pullup_missing, fails spec:pd_current.
+   * - H1 CM step doublet
+     - 34.7 % of CM overshoot at ff_m20c from the detector's capacitive division, with 47 fF of
+       wiring on cms.
+     - minor
+     - The EA pair sits in its own row right below the detector, both centred on the channel.
+       cms falls to 33.4 fF and the overshoot to CMSTEP, still over the 20 % stretch limit
+       (notes/cm-step-overshoot.md).
+     - Stretch row cm_step_overshoot (signoff/pending), and the extraction's cms capacitance in
+       the note.
+   * - P1 Keeping nb alive keeps 280 uA on
+     - xmref_cas takes its gate from ncas, which comes from an nb copy.
+     - serious
+     - In power-down an NMOS from ibias to nref makes xmref a plain diode, and series switches on
+       en stop xmst_n, xmnt_n, xmpb_n and the EA tail. Always-on switches of the same density
+       sit under xmref and the stage-1 tail, so the copies that meet at x1 keep one VDS. After:
+       PDTT at tt_27c and PDFF at ff_85c and 1.32 V, turn-off OFFNS.
+     - Project rows pd_current, pd_current_hot and turn_off.
+   * - P2 pb falls and turns the replica leg on
+     - With pcas up, pb falls to vss and the replica drives nc1 with VSG = VDD.
+     - serious
+     - pb and pst are pulled to vdd, and ncas, ncs, ntail, nc1 and the tail to vss. After: the
+       worst pulled node is PULLED from its rail.
+     - Twelve project rows pulled_*, node by node, at every corner and supply.
+   * - P3 Wake-up paced by the 4 uA replica
+     - nc1 climbs 0.6 V from 4 uA and settles through 65 kOhm, about 100 ns.
+     - serious
+     - The replica carries 18 uA into 11.3 kOhm with four more tail fingers, which keeps the
+       mean output CM error within 1.1 mV (notes/wake-up.md). After: WAKE.
+     - Project rows wake and gain4_wake with their stretch rows; dc bench, cm_error row.
+   * - P4 A start that leakage sets
+     - A wake-up bench started from an operating point hides the power-down state.
+     - minor
+     - No node that the wake-up needs is left to leakage, and the wake bench holds power-down for
+       1 us of transient before pd falls.
+     - wake bench; the pulled rows check its start.
+   * - P5 Open pd pin (the pd half)
+     - A minimum inverter at mid-rail draws about 20 uA and turns the pulls half on.
+     - serious
+     - Two 0.5u/66u PMOS in series with their gates at vss pull pd up (0.09 to 0.16 uA from the
+       pin's driver while pd is low), so an open pin means powered down. After: OPENPINS with
+       both pins open.
+     - Project row pd_open_pins at tt_27c.
 
 Findings met while designing
 ----------------------------
@@ -362,3 +443,18 @@ These came up in simulation rather than in review. Each has a note with its caus
        17.5 ns of settling at ss_85c.
      - Cf on the switched leg only (notes/gain-switch-settling.md).
      - gain4_bandwidth and the gain-4 stretch rows at every corner and supply.
+   * - The woken copies handed channel charge back to nb, 209 ns of wake-up at ss_85c.
+     - A 400u/2u charge dummy on off (notes/wake-up.md).
+     - wake and gain4_wake rows with their stretch rows.
+   * - A four-device pull-up on pd lost the icmr operating point at ff_85c and 1.32 V, and narrow
+       fingers broke M1.b.
+     - Two 0.5u/66u devices (notes/pd-pull-up.md).
+     - icmr bench at every corner, drc of the core configuration.
+   * - The decode and pull devices in rows of their own coupled 27 fF from off into outp and 29 fF
+       from ibias into x1p.
+     - Each pull beside its node, the decode's nets in the outermost columns (notes/layout.md).
+     - pex of the core configuration; the extraction's capacitances in the README.
+   * - The redrawn core's wiring turns CM into DM at -79 dB, so the CMRR stretch row fell to
+       CMRRNOW in the worst of 1000 samples.
+     - Not fixed; the CM-moving nets moved to the outermost columns (notes/cmrr-redraw.md).
+     - Stretch row cmrr (signoff/pending).

@@ -1,10 +1,11 @@
 # tahr_fda_core, placed from the kit's device generators
 #
-# Floorplan, bottom to top: the nb filter, the stage-2 sinks, the tails, reference and bias
-# legs interdigitated, the NMOS cascodes, the input and EA pairs, the stage-1 loads with the
-# fixed-share unit and MPA, MPB, the PMOS cascodes, stage 2, and the passives (CM detector,
-# Rz and Cc). Every row is split by a wiring channel down the vertical axis, the p half of
-# stage 2 (devices, sinks, cascodes, Rz and Cc) to its left and the n half mirrored to its
+# Floorplan, bottom to top: the nb filter, the stage-2 sinks, the nb charge dummy, the tails,
+# reference and bias legs interdigitated, the pair cascodes' gate leg, the NMOS cascodes with
+# the bias switches and the replica, the input pair, the stage-1 loads with the fixed-share unit and MPA, MPB,
+# the PMOS cascodes, stage 2, the EA pair, the passives (CM detector, Rz and Cc) and the
+# power-down decode. Every row is split by a wiring channel down the vertical axis, the p half
+# of stage 2 (devices, sinks, cascodes, Rz and Cc) to its left and the n half mirrored to its
 # right, so matched nets get mirrored wiring. Nets run on Metal3 tracks above and below each
 # row and on one Metal4 column each in the channel.
 # Rows are computed from the sizes in the table, so a change in ip/ needs only its line here.
@@ -13,15 +14,18 @@
 #   name        type  w     l     ng   drain  gate   source
 set mos_table {
     xmref_cas   n     32    0.5   4    ibias  ncas   nref
-    xmref       n     16    2     4    nref   nb     vss
+    xmref_sw    n     2     0.13  1    nref   vdd    nrefm
+    xmref       n     16    2     4    nrefm  nb     vss
     xmpb_n_cas  n     11.4  0.4   2    pb     vref   npb
-    xmpb_n      n     16    2     4    npb    nb     vss
+    xmpb_sw     n     2     0.13  1    npb    en     npbm
+    xmpb_n      n     16    2     4    npbm   nb     vss
     xmpb_cas    p     10    0.3   2    pb     pcas   ppb
     xmpb        p     20    0.5   4    ppb    pb     vdd
     xmpc_n_cas  n     8     0.5   1    pcas   ncas   npc
     xmpc_n      n     16    2     4    npc    nb     vss
     xmpc        p     4     1     1    pcas   pcas   vdd
-    xmst_n      n     16    2     4    pst    nb     vss
+    xmst_sw     n     2     0.13  1    pst    en     nst
+    xmst_n      n     16    2     4    nst    nb     vss
     xmst        p     10    0.5   2    pst    pst    vdd
     xmnc_p      p     10    0.5   2    ncas   pst    vdd
     xmnc        n     1     2     1    ncas   ncas   vss
@@ -30,15 +34,17 @@ set mos_table {
     xmnt_p      p     10    0.5   2    ntail  pst    vdd
     xmnt        n     11.4  0.3   2    ntail  ntail  nts
     xmnt_e      n     11.4  0.4   2    vdd    vref   nts
-    xmnt_n      n     32    2     8    nts    nb     vss
+    xmnt_sw     n     4     0.13  1    nts    en     ntm
+    xmnt_n      n     32    2     8    ntm    nb     vss
     xm1p        n     40    0.4   8    d1p    inp    tail
     xm1n        n     40    0.4   8    d1n    inn    tail
     xm1cp       n     40    0.3   8    x1p    nc1    d1p
     xm1cn       n     40    0.3   8    x1n    nc1    d1n
-    xmrep_p     p     4     0.5   1    nc1    pb     vdd
-    xmrep       n     1.2   0.3   1    nc1    nc1    nrep
+    xmrep_p     p     18    0.5   4    nc1    pb     vdd
+    xmrep       n     6     0.3   1    nc1    nc1    nrep
     xmtail_c    n     150   0.3   30   tail   ntail  tailm
-    xmtail      n     212   2     53   tailm  nb     vss
+    xmtail_sw   n     28    0.13  4    tailm  vdd    tails
+    xmtail      n     224   2     56   tails  nb     vss
     xmfixp      p     60    0.5   12   lp     pb     vdd
     xmfixn      p     60    0.5   12   ln     pb     vdd
     xmpap       p     36    0.3   4    lp     pa     vdd
@@ -55,20 +61,41 @@ set mos_table {
     xmbn        p     36    0.3   4    outn   pcm    vdd
     xmecm       n     40    0.4   8    pa     cms    etail
     xmerf       n     40    0.4   8    pcm    vref   etail
-    xmetail     n     112   2     28   etail  nb     vss
+    xmetail_sw  n     14    0.13  2    etail  en     etm
+    xmetail     n     112   2     28   etm    nb     vss
     xmpa        p     36    0.3   4    ca     pa     vdd
     xmpac       p     35    0.3   7    pa     pcas   ca
     xmpb_cmfb   p     36    0.3   4    cb     pcm    vdd
     xmpbc       p     35    0.3   7    pcm    pcas   cb
+    xmpu1       p     0.5   66    1    pu     vss    vdd
+    xmpu2       p     0.5   66    1    pd     vss    pu
+    xmi1p       p     2     0.13  1    en     pd     vdd
+    xmi1n       n     1     0.13  1    en     pd     vss
+    xmi2p       p     2     0.13  1    off    en     vdd
+    xmi2n       n     1     0.13  1    off    en     vss
+    xmref_pd    n     2     0.13  1    ibias  off    nref
+    xmnb_q      n     400   2     20   off    nb     off
+    xmpst_pu    p     1     0.13  1    pst    en     vdd
+    xmpb_pu     p     1     0.13  1    pb     en     vdd
+    xmpc_pu     p     1     0.13  1    pcas   en     vdd
+    xmnc_pd     n     1     0.13  1    ncas   off    vss
+    xmcs_pd     n     1     0.13  1    ncs    off    vss
+    xmnt_pd     n     1     0.13  1    ntail  off    vss
+    xmx1p_pu    p     2     0.13  1    x1p    en     vdd
+    xmx1n_pu    p     2     0.13  1    x1n    en     vdd
+    xmnc1_pd    n     1     0.13  1    nc1    off    vss
+    xmtl_pd     n     1     0.13  1    tail   off    vss
+    xmpa_pu     p     1     0.13  1    pa     en     vdd
+    xmpcm_pu    p     1     0.13  1    pcm    en     vdd
 }
 
 # resistors (rppd) and capacitors (cap_cmim), first terminal first
 #   name   kind  w     l      first  second
 set passive_table {
     xrnb   r     1     7.7    ibias  nb
-    xrrep  r     0.5   97.5   nrep   tail
+    xrrep  r     0.5   21.6   nrep   tail
     xcnb   c     25.8  25.8   nb     vss
-    xcbyp  c     18    18     nc1    tail
+    xcbyp  c     14    14     nc1    tail
     xrp    r     0.5   98.2   senp   cms
     xrn    r     0.5   98.2   senn   cms
     xcp    c     10    10     senp   cms
@@ -79,8 +106,8 @@ set passive_table {
     xrzn   r     2     3      zn     outn
 }
 
-set ports {inp inn outp outn senp senn vref ibias vdd vss}
-set probed {x1p x1n pa pcm cms nb ncas ncs ntail pb pcas}
+set ports {inp inn outp outn senp senn vref ibias pd vdd vss}
+set probed {x1p x1n pa pcm cms nb ncas ncs ntail pb pcas pst tail nc1 en off}
 set out_dir build/layout
 set max_half 85.0
 
@@ -239,21 +266,26 @@ proc centred {sequence} {
 
 set rows {}
 
-# nb filter and the cascode-gate leg
-lappend rows [list passive [list [res_piece xrnb ibias nb] [res_piece xrrep nrep rrep1 3] \
-    [res_piece xrrep rrep1 rrep2 3] [res_piece xrrep rrep2 tail 3]] [list [cap_piece xcnb] [cap_piece xcbyp]]]
+# nb filter
+lappend rows [list passive [list [res_piece xrnb ibias nb]] [list [cap_piece xcnb]]]
 
-# stage-2 sinks, p half left and n half right, wrapped over as many rows as they need
-set unit 10
-set sink_left [fingers xmsp $unit]
-set sink_right [fingers xmsn $unit]
-set per_row [expr {max(1, int($max_half / ([piece_width [lindex $sink_left 0]] + $mos_gap)))}]
-for {set start 0} {$start < [llength $sink_left]} {incr start $per_row} {
-    set last [expr {$start + $per_row - 1}]
-    set left [concat [lrange $sink_left $start $last] [list [dummy_piece xmsp 2]]]
-    set right [concat [lrange $sink_right $start $last] [list [dummy_piece xmsn 2]]]
-    lappend rows [list n $left $right]
+# stage-2 sinks, then the nb charge dummy, p half left and n half right, wrapped over as many
+# rows as they need
+proc wrapped_rows {left_pieces right_pieces dummy} {
+    global rows max_half mos_gap
+    set per_row [expr {max(1, int($max_half / ([piece_width [lindex $left_pieces 0]] + $mos_gap)))}]
+    set count [expr {max([llength $left_pieces], [llength $right_pieces])}]
+    for {set start 0} {$start < $count} {incr start $per_row} {
+        set last [expr {$start + $per_row - 1}]
+        set left [concat [lrange $left_pieces $start $last] [list [dummy_piece $dummy 2]]]
+        set right [concat [lrange $right_pieces $start $last] [list [dummy_piece $dummy 2]]]
+        lappend rows [list n $left $right]
+    }
 }
+wrapped_rows [fingers xmsp 10] [fingers xmsn 10] xmsp
+set charge [fingers xmnb_q 5]
+set half [expr {[llength $charge] / 2}]
+wrapped_rows [lrange $charge 0 [expr {$half - 1}]] [lrange $charge $half end] xmnb_q
 
 # tails, reference and bias legs, in units of the reference's fingers
 set unit [dict get $mos(xmref) ng]
@@ -266,37 +298,47 @@ for {set start 0} {$start < [llength $mirrors]} {incr start $per_row} {
     lappend rows [list n {*}[centred $sequence]]
 }
 
-# NMOS cascodes, the tail cascode split over both sides
+# the replica's resistor and bypass, right below the tail cascode, so that tail and nc1 stay short
+lappend rows [list passive [list [res_piece xrrep nrep tail]] [list [cap_piece xcbyp]]]
+
+# NMOS cascodes, the tail cascode split over both sides, with the bias switches and the
+# cascode-gate replica and the pulls of tail and nc1
 set half_tail [expr {([dict get $mos(xmtail_c) ng] + 1) / 2}]
 lappend rows [list n \
     [concat [fingers xmscp 8] [list [whole xm1cp]] [lrange [fingers xmtail_c $half_tail] 0 0] \
-        [list [whole xmref_cas] [whole xmpb_n_cas] [whole xmnc] [whole xmnt]]] \
+        [list [whole xmtail_sw] [whole xmref_cas] [whole xmref_sw] [whole xmref_pd] \
+            [whole xmpb_n_cas] [whole xmpb_sw] [whole xmnc] [whole xmnc_pd] [whole xmnt] \
+            [whole xmnt_pd]]] \
     [concat [fingers xmscn 8] [list [whole xm1cn]] [lrange [fingers xmtail_c $half_tail] 1 end] \
-        [list [whole xmpc_n_cas] [whole xmcs] [whole xmnt_e]]]]
+        [list [whole xmrep] [whole xmtl_pd] [whole xmnc1_pd] [whole xmpc_n_cas] [whole xmcs] \
+            [whole xmcs_pd] [whole xmnt_e] [whole xmnt_sw] [whole xmst_sw]]]]
 
-# input pair and EA pair, common centroid with dummies
+# input pair, common centroid with dummies, alone in its row
 set pair [concat [list [dummy_piece xm1p 2]] [centroid xm1p xm1n 4] [list [dummy_piece xm1p 2]]]
-set ea [concat [list [dummy_piece xmecm 2]] [centroid xmecm xmerf 2] [list [dummy_piece xmecm 2]]]
-lassign [centred $pair] left right
-lappend rows [list n $left [concat $right $ea]]
+lappend rows [list n {*}[centred $pair]]
 
-# stage-1 loads beside the fixed-share unit and MPA, MPB
+# stage-1 loads beside the fixed-share unit, the replica's source and MPA, MPB
 set loads [interleave [fingers xmfixp 3] [fingers xmfixn 3] [fingers xmpap 2] [fingers xmpan 2] \
-    [fingers xmpb 2] [fingers xmpa 2] [fingers xmpb_cmfb 2]]
+    [fingers xmpb 2] [fingers xmrep_p 2] [fingers xmpa 2] [fingers xmpb_cmfb 2]]
 set loads [concat [list [dummy_piece xmfixp 1]] $loads [list [dummy_piece xmfixp 1]]]
 lappend rows [list p {*}[centred $loads]]
 
 # PMOS cascodes and the bias PMOS
 lappend rows [list p \
-    [list [whole xmcasp] [whole xmpac] [whole xmpb_cas] [whole xmst] \
-        [whole xmnc_p]] \
-    [list [whole xmcasn] [whole xmpbc] [whole xmpc] [whole xmcs_p] \
-        [whole xmnt_p]]]
+    [list [whole xmpa_pu] [whole xmcasp] [whole xmpac] [whole xmpb_cas] [whole xmpb_pu] \
+        [whole xmst] [whole xmpst_pu] [whole xmnc_p]] \
+    [list [whole xmpcm_pu] [whole xmcasn] [whole xmpbc] [whole xmpc] [whole xmpc_pu] \
+        [whole xmcs_p] [whole xmnt_p]]]
 
 # stage 2, the halves mirrored
 lappend rows [list p \
-    [concat [fingers xm2p 7] [list [whole xmbp] [dummy_piece xm2p 2]]] \
-    [concat [fingers xm2n 7] [list [whole xmbn] [dummy_piece xm2n 2]]]]
+    [concat [list [whole xmx1p_pu]] [fingers xm2p 7] [list [whole xmbp] [dummy_piece xm2p 2]]] \
+    [concat [list [whole xmx1n_pu]] [fingers xm2n 7] [list [whole xmbn] [dummy_piece xm2n 2]]]]
+
+# EA pair and its tail switch, right below the CM detector, so that cms stays short
+set ea [concat [list [dummy_piece xmecm 2]] [centroid xmecm xmerf 2] [list [dummy_piece xmecm 2]]]
+lassign [centred $ea] left right
+lappend rows [list n $left [concat $right [list [whole xmetail_sw]]]]
 
 # CM detector resistors in two segments each, ABBA with dummies, its capacitors, then Rz
 # and Cc of each half
@@ -309,13 +351,16 @@ lappend rows [list passive \
     [concat $left [list [res_piece xrzp zp outp] [cap_piece xccp]]] \
     [concat $right [list [res_piece xrzn zn outn] [cap_piece xccn]]]]
 
-# transistors that no row names yet, in a row of their own kind
-foreach type {n p} {
-    set spare {}
-    foreach {name kind w l ng drain gate source} $mos_table {
-        if {$kind eq $type && ![info exists used($name)]} {lappend spare [whole $name]}
+# power-down decode, the pull-up of pd split over both sides
+lappend rows [list p [list [whole xmi1p] [whole xmpu1]] [list [whole xmi2p] [whole xmpu2]]]
+lappend rows [list n [list [whole xmi1n]] [list [whole xmi2n]]]
+
+# every transistor of the table is placed once
+foreach {name kind w l ng drain gate source} $mos_table {
+    if {![info exists used($name)]} {
+        puts stderr "tahr_fda_core.tcl: $name is in no row"
+        quit -noprompt
     }
-    if {[llength $spare] > 0} {lappend rows [list $type {*}[centred $spare]]}
 }
 
 # channel
@@ -323,7 +368,7 @@ foreach type {n p} {
 # distance left of the axis as its n net lies right of it, and the pairs are kept apart
 # by the single nets, so that the halves see the same wiring.
 
-set pairs {x1p x1n outp outn zp zn inp inn d1p d1n sp sn lp ln senp senn rpm rnm ca cb}
+set pairs {x1p x1n outp outn zp zn inp inn d1p d1n sp sn lp ln senp senn rpm rnm ca cb pa pcm}
 set singles {}
 foreach row $rows {
     foreach piece [concat [lindex $row 1] [lindex $row 2]] {
@@ -332,6 +377,11 @@ foreach row $rows {
         }
     }
 }
+# The nets that move with the input CM (tail and the replica leg's) take the outermost columns,
+# away from the matched nets, because a coupling to one half only turns CM into DM. The
+# decode's nets reach every row, so they go there too.
+set late {tail nc1 nrep tailm tails etail etm pd pu en off}
+set singles [concat [lsearch -all -inline -not -regexp $singles "^([join $late |])\$"] $late]
 set slots_left {vss}
 set slots_right {vdd}
 set singles [lsearch -all -inline -not -regexp $singles {^(vss|vdd)$}]

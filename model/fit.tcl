@@ -215,7 +215,14 @@ proc ac_drives {drives} {
 proc open_loop {suffix model} {
     global rsrc cload
     set s $suffix
-    set amplifier [expr {$model eq "tahr_fda_core" ? "xcore" : "nmodel"}]
+    # the transistors' pd pin held low; the model has no pd pin yet
+    if {$model eq "tahr_fda_core"} {
+        set amplifier xcore
+        set pd " 0"
+    } else {
+        set amplifier nmodel
+        set pd ""
+    }
     return "ibias$s vdd ibias$s 20u
 rsp$s sp gp$s $rsrc
 rsn$s sn gn$s $rsrc
@@ -224,7 +231,7 @@ lbp$s fbp$s inp$s 1e3
 lbn$s fbn$s inn$s 1e3
 cbp$s acp inp$s 1
 cbn$s acn inn$s 1
-$amplifier$s inp$s inn$s outp$s outn$s outp$s outn$s vref ibias$s vdd 0 $model
+$amplifier$s inp$s inn$s outp$s outn$s outp$s outn$s vref ibias$s$pd vdd 0 $model
 clp$s outp$s 0 $cload
 cln$s outn$s 0 $cload"
 }
@@ -253,14 +260,15 @@ vsp sp 0 $vicm
 vsn sn 0 $vicm
 rsp sp gp $rsrc
 rsn sn gn $rsrc
-xdut gp gn outp outn vref ibias 0 vdd 0 tahr_fda
+xdut gp gn outp outn vref ibias 0 0 vdd 0 tahr_fda
 clp outp 0 $cload
 cln outn 0 $cload
 .nodeset v(outp)=$vref v(outn)=$vref v(xdut.inp)=0.7 v(xdut.inn)=0.7
 + v(xdut.xcore.x1p)=[expr {$vsup - 0.55}] v(xdut.xcore.x1n)=[expr {$vsup - 0.55}]
 + v(xdut.xcore.pa)=[expr {$vsup - 0.55}] v(xdut.xcore.pcm)=[expr {$vsup - 0.55}]
 + v(ibias)=0.35 v(xdut.xcore.nb)=0.35 v(xdut.xcore.ncas)=0.75
-+ v(xdut.xcore.pb)=[expr {$vsup - 0.55}] v(xdut.xcore.pcas)=[expr {$vsup - 0.85}]
++ v(xdut.xcore.pb)=[expr {$vsup - 0.45}] v(xdut.xcore.pcas)=[expr {$vsup - 0.7}]
++ v(xdut.xcore.en)=$vsup v(xdut.xcore.off)=0 v(xdut.xcore.tail)=0.3 v(xdut.xcore.nc1)=0.9
 .include [file join $root ip tahr_fda.spice]
 .control
 set num_threads=1
@@ -295,9 +303,10 @@ edn inn cm inp cm -1
 voq oq 0 $voq
 vop outp 0 dc $voq ac 0
 eon outn oq outp oq -1
-xcore inp inn outp outn outp outn vref ibias vdd 0 tahr_fda_core
+xcore inp inn outp outn outp outn vref ibias 0 vdd 0 tahr_fda_core
 .nodeset v(xcore.x1p)=$x1q v(xcore.x1n)=$x1q v(xcore.pa)=[expr {$vsup - 0.55}] v(xcore.pcm)=[expr {$vsup - 0.55}]
-+ v(ibias)=0.35 v(xcore.nb)=0.35 v(xcore.ncas)=0.75 v(xcore.pb)=[expr {$vsup - 0.55}] v(xcore.pcas)=[expr {$vsup - 0.85}]
++ v(ibias)=0.35 v(xcore.nb)=0.35 v(xcore.ncas)=0.75 v(xcore.pb)=[expr {$vsup - 0.45}] v(xcore.pcas)=[expr {$vsup - 0.7}]
++ v(xcore.en)=$vsup v(xcore.off)=0 v(xcore.tail)=0.3 v(xcore.nc1)=0.9
 .control
 set num_threads=1
 set wr_singlescale
@@ -328,10 +337,10 @@ $netlist_line
 vdd vdd 0 $vsup
 ibias vdd ibias dc 20u
 vref vref 0 $vref
-xbias ibias vref nb ncas ncs ntail pb pcas vdd 0 fda_bias
-xs1 inp inn x1p x1n pa nb ntail pb pcas vdd 0 fda_stage1
+xbias ibias vref 0 nb ncas ncs ntail pb pcas pst en off vdd 0 fda_bias
+xs1 inp inn x1p x1n pa nb ntail pb pcas tail nc1 en off vdd 0 fda_stage1
 xs2 x1p x1n outp outn pcm nb ncs vdd 0 fda_stage2
-xea cms vref pa pcm nb pcas vdd 0 fda_cmfb
+xea cms vref pa pcm nb pcas en vdd 0 fda_cmfb
 vic cm 0 $vinq
 vdp inp cm dc 0 ac 0
 edn inn cm inp cm -1
@@ -595,7 +604,8 @@ vacn acn 0 dc 0 ac 0.5 180
 .nodeset v(outp)=$voq v(outn)=$voq v(outp_model)=$voq v(outn_model)=$voq
 + v(xcore.x1p)=$x1q v(xcore.x1n)=$x1q v(ibias)=0.35 v(xcore.nb)=0.35 v(xcore.ncas)=0.75
 + v(xcore.pa)=[expr {$vsup - 0.55}] v(xcore.pcm)=[expr {$vsup - 0.55}]
-+ v(xcore.pb)=[expr {$vsup - 0.55}] v(xcore.pcas)=[expr {$vsup - 0.85}]
++ v(xcore.pb)=[expr {$vsup - 0.45}] v(xcore.pcas)=[expr {$vsup - 0.7}]
++ v(xcore.en)=$vsup v(xcore.off)=0 v(xcore.tail)=0.3 v(xcore.nc1)=0.9
 .control
 pre_osdi tahr_fda.osdi
 set num_threads=1

@@ -111,7 +111,7 @@ proc closed_loop {suffix on_model} {
         set amplifier "xfb$s gp$s gn$s inp$s inn$s outp$s outn$s 0 vdd 0 tahr_fda_fb
 nmodel$s inp$s inn$s outp$s outn$s outp$s outn$s vref ibias$s vdd 0 [model_card]"
     } else {
-        set amplifier "xdut$s gp$s gn$s outp$s outn$s vref ibias$s 0 vdd 0 tahr_fda"
+        set amplifier "xdut$s gp$s gn$s outp$s outn$s vref ibias$s 0 0 vdd 0 tahr_fda"
     }
     return "ibias$s vdd ibias$s 20u
 rsp$s sp gp$s $rsrc

@@ -73,6 +73,36 @@ ground, the capacitance by AC at 10 MHz at tt_27c, the pull-down with the pin at
 corners and both supply ends. Those scratch decks are not part of the project, and the figures are
 not checked by a bench.
 
+## Power-down
+
+pd = 1 turns off every current of the vdd pin. The bench current keeps flowing into ibias, where
+an NMOS switch from ibias to nref turns the reference device xmref into a plain diode, so nb stays
+at its on voltage and nothing has to recharge its 2,900 um2 of gate at wake-up. Every copy of nb
+is then stopped by its cascode gate or by a series switch, and every gate and bypass node is
+pulled to a rail, so no node is left to leakage.
+
+| node | pulled to | why |
+|---|---|---|
+| pst, pb, pcas | vdd | the PMOS copies and cascodes off; pb high keeps the replica leg off |
+| pa, pcm, x1p, x1n | vdd | MPA and MPB are diodes only through their cascodes, so path A, path B and stage 2 need pulls of their own |
+| ncas, ncs, ntail | vss | the NMOS cascodes off |
+| nc1, tail | vss | the pair cascodes off, and their bypass parked at a known voltage |
+
+The series switches (2u/0.13u NMOS for each 20 uA, gate on en) stop xmst_n, xmnt_n, xmpb_n and
+the EA tail, whose cascodes cannot be turned off. Always-on switches of the same density sit under
+xmref and the stage-1 tail, so the copies that meet at x1 keep one VDS. Two inverters in the bias
+block decode pd into en (high while running) and off (high in power-down), and two 0.5u/66u PMOS
+in series with their gates at vss pull the pin up, so an open pin means powered down. The pull
+draws 0.09 to 0.16 uA from the pin's driver while pd is low and nothing once it is high. The
+ibias pin still takes the 20 uA bench current in power-down, at nb's on voltage (0.27 to 0.39 V
+over the corners).
+
+Two parts make the wake-up fast (notes/wake-up.md). The replica leg that sets the pair cascodes'
+gate nc1 carries 18 uA into 11.3 kOhm, so nc1 recharges in about 10 ns. A 400u/2u NMOS with its
+gate on nb and its drain and source on off forms a channel as off falls and takes from nb the
+channel charge that the copies hand back when they leave triode, which would otherwise hold nb
+about 50 mV high for a few hundred nanoseconds.
+
 ## Results
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its minimum, typical and
@@ -341,18 +371,20 @@ from -20 to 85 C, and stops with an error outside them.
 | vref | input | output CM reference, 0.6 V, also the reference of the bias replicas |
 | ibias | input | 20 uA bias current drawn from VDD into this pin |
 | gain4 | input | static gain select at CMOS levels on vdd, 1 for a gain of 4; pulled down inside by about 0.1 uA, so an open pin means gain 2 |
+| pd | input | static power-down at CMOS levels on vdd, 1 for power-down; pulled up inside by about 0.1 uA, so an open pin means powered down |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 The subcircuits' port orders:
 
 | cell | ports |
 |---|---|
-| tahr_fda | gp gn outp outn vref ibias gain4 vdd vss |
-| tahr_fda_core | inp inn outp outn senp senn vref ibias vdd vss |
+| tahr_fda | gp gn outp outn vref ibias gain4 pd vdd vss |
+| tahr_fda_core | inp inn outp outn senp senn vref ibias pd vdd vss |
 | tahr_fda_fb | gp gn inp inn outp outn gain4 vdd vss |
 
-Every bench ties gain4 to a defined level. Those with gain-4 rows drive it at {gain4} times vdd,
-and the cl bench can leave it open ({gain4_open} = 1) beside 12 nA of leakage from vdd.
+Every bench ties gain4 and pd to defined levels. Those with gain-4 rows drive gain4 at {gain4}
+times vdd, and the cl bench can leave it open ({gain4_open} = 1) beside 12 nA of leakage from vdd.
+The pd, wake and latch benches drive pd with 100 ps edges, and pd_open leaves both pins open.
 
 ## Layout
 

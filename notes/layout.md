@@ -28,3 +28,14 @@ the block files, and once the core was drawn the benches simulate its extraction
 a block file alone no longer changes what is simulated. Every fault that changes a device now
 patches the block file and the layout script's table together and rebuilds the layout
 (build = "make layout").
+
+## Decode nets beside the matched columns
+The first redraw with power-down put every new transistor (decode, switches and pulls) in two
+rows at the top. The extraction then gave outp 122.2 fF against 86.7 fF on outn, x1p 127.5 fF
+against 113.6 fF, 27 fF from outp to off and 29 fF from x1p to ibias, and 41 fF from pa to pcm.
+Each pulled net and ibias now ran a full-height column, and the columns next to the p nets of the
+matched pairs were other nets than those next to the n nets. Each pull now sits in the row of the
+node that it pulls, next to the channel where that net's track starts, the switches sit in the
+NMOS cascode row, the decode's nets (pd, en, off and the pull-up's inner node) take the outermost
+columns, and pa and pcm are placed as a mirrored pair. The extraction then gives outp and outn
+88.4 and 87.9 fF, x1p and x1n 88.9 and 89.9 fF, and 14.2 fF from pa to pcm.

@@ -24,3 +24,13 @@ too.
 
 After the fix, cl, ol, loop, latch, dc, balance, power and thd find their operating point at all
 five corners and in every mismatch sample of `signoff run signoff/tahr_fda.toml`.
+
+## Power-down decode
+With the pd decode in the core, 9 of 100 mismatch samples of the dc bench lost their operating
+point at tt_27c and 1.32 V, and in the failed iterations en sat at mid-rail. The presets now hold
+en at vdd and off at 0 V, tail at 0.3 V and nc1 at 0.9 V, with pb and pcas nearer their solved
+values (VDD - 0.45 V and VDD - 0.7 V). tail, nc1 and pst are named at the core level, so the
+presets and the power-down bench reach them by one name on the schematic and on the extraction.
+The model bench, which holds the transistors and the model in one deck, then still failed at
+ss_85c and 1.32 V until the model's outputs and inputs were preset too (Vref and 0.7 V). The
+fit's decks carry the same presets.

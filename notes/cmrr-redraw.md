@@ -1,0 +1,39 @@
+# CMRR after the core was redrawn for power-down
+
+## What was seen
+The locked CMRR stretch row (60 dB at 10 MHz in every sample) was met at commit e3e6475, 60.42 dB
+in the worst of 1000 samples. On the core redrawn with power-down the first sign-off run gave
+58.73 dB (ss_m20c, 1.32 V, 8 samples under 60 dB). The schematic with the same circuit gives
+60.74 dB.
+
+## Cause
+Without mismatch the extracted core alone turns CM into DM at -79 dB (75.8 dB of CMRR at ff_85c
+and 1.08 V on the first redraw, against 82.4 dB on the core of commit 0a61248 and 244 dB on the
+schematic). Removing every wiring capacitor brings it back to 236 dB, so the term is the wiring's
+asymmetry between the halves. Making the couplings of one matched pair at a time equal (each p
+net's capacitors set to the mean of its own and its n net's) shows two terms that mostly cancel:
+the summing nodes (inp 11.9 fF against inn 14.2 fF, almost all of it to vss) and the pair drains
+(d1p 30.4 against d1n 34.6 fF). Swapping the columns of inp and inn moved the extra capacitance
+to whichever net sat right of the axis, so it comes with the side of the channel, not with the
+net. The systematic term adds to the random one of the resistors' ratio match, which alone sits
+near 60 dB at the worst of 1000 samples.
+
+## Attempts
+All on the extraction, balance bench, ff_85c and 1.08 V unless named.
+
+| attempt | CMRR without mismatch | worst sample |
+|---|---|---|
+| first redraw (decode nets outermost) | 75.8 dB | 58.73 dB of 1000 (sign-off run), 56.37 dB of 100 here |
+| cascode-gate bypass 0.1 to 0.3 pF, so that nc1 follows the tail more closely | 75.8 dB | 56.37 dB of 100 |
+| the 4 uA replica leg of commit e3e6475 put back | 75.9 dB | 55.42 dB of 100 |
+| the CM-moving nets (tail, nc1, nrep, tailm, tails, etail, etm) in the outermost columns | 78.9 dB | 57.61 dB of 400 (ff_85c and ss_m20c) |
+| as above, with the replica and the pulls of tail and nc1 moved from the pair's row to the cascode row | 79.3 dB | 56.51 dB of 1000, all corners |
+
+The last is the product, with the 0.3 pF bypass kept because nc1 carries about 80 fF of wiring.
+The old replica leg was not kept.
+
+## Fix
+None yet. The row is a stretch row and stays listed in signoff/pending. The repair is a channel
+whose right half mirrors the left in every layer, so that a net's capacitance does not depend on
+its side. That belongs to the layout work of the drawn macro, where the network and its
+summing-node wiring are drawn too.

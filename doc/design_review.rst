@@ -310,7 +310,7 @@ Review of the plan for releases 4 to 6 and of the flat band: power-down
 -----------------------------------------------------------------------
 
 The second step of release 5 adds the pd pin to the core and redraws it. "After" is
-``signoff run signoff/tahr_fda.toml`` at commit RUNCOMMIT on the redrawn core's C-only extraction,
+``signoff run signoff/tahr_fda.toml`` at commit 0a40a0a on the redrawn core's C-only extraction,
 the worst point over the five corners and both supply ends unless a corner is named.
 
 .. list-table::
@@ -336,21 +336,22 @@ the worst point over the five corners and both supply ends unless a corner is na
      - The reference stays on the bench current in power-down, and every copy stops at its
        cascode gate or a series switch. A copy at zero VDS hands channel charge back to nb as it
        wakes, which cost 209 ns at ss_85c on the schematic, so a 400u/2u dummy on off takes that
-       charge (notes/wake-up.md). After: WAKE.
+       charge (notes/wake-up.md). After: 31.5 to 51.8 ns in gain 2 and up to 51.4 ns in
+       gain 4.
      - Project rows wake and gain4_wake (200 ns) with their 100 ns stretch rows, every corner and
        supply, started from the power-down state that a transient reaches.
    * - G5 The planted power-down slip
      - A slip on a bias net with nb at vss changes no current.
      - minor
      - The planted slip leaves out the pull-up of pcm in the block and the layout table. After:
-       FAULT.
+       35.4 uA at tt_27c and 1.32 V against 1 uA.
      - [[fault]] pcm_pullup_missing, fails spec:pd_current.
    * - H1 CM step doublet
      - 34.7 % of CM overshoot at ff_m20c from the detector's capacitive division, with 47 fF of
        wiring on cms.
      - minor
      - The EA pair sits in its own row right below the detector, both centred on the channel.
-       cms falls to 33.4 fF and the overshoot to CMSTEP, still over the 20 % stretch limit
+       cms falls to 33.9 fF and the overshoot from 35.4 to 31.0 %, still over the 20 % stretch limit
        (notes/cm-step-overshoot.md).
      - Stretch row cm_step_overshoot (signoff/pending), and the extraction's cms capacitance in
        the note.
@@ -360,19 +361,20 @@ the worst point over the five corners and both supply ends unless a corner is na
      - In power-down an NMOS from ibias to nref makes xmref a plain diode, and series switches on
        en stop xmst_n, xmnt_n, xmpb_n and the EA tail. Always-on switches of the same density
        sit under xmref and the stage-1 tail, so the copies that meet at x1 keep one VDS. After:
-       PDTT at tt_27c and PDFF at ff_85c and 1.32 V, turn-off OFFNS.
+       0.27 to 0.35 uA at tt_27c and 2.14 uA at ff_85c and 1.32 V, turn-off in 12.0 ns.
      - Project rows pd_current, pd_current_hot and turn_off.
    * - P2 pb falls and turns the replica leg on
      - With pcas up, pb falls to vss and the replica drives nc1 with VSG = VDD.
      - serious
      - pb and pst are pulled to vdd, and ncas, ncs, ntail, nc1 and the tail to vss. After: the
-       worst pulled node is PULLED from its rail.
+       worst pulled node is 0.86 mV from its rail (tail, ff_85c, 1.08 V).
      - Twelve project rows pulled_*, node by node, at every corner and supply.
    * - P3 Wake-up paced by the 4 uA replica
      - nc1 climbs 0.6 V from 4 uA and settles through 65 kOhm, about 100 ns.
      - serious
      - The replica carries 18 uA into 11.3 kOhm with four more tail fingers, which keeps the
-       mean output CM error within 1.1 mV (notes/wake-up.md). After: WAKE.
+       mean output CM error within 1.1 mV (notes/wake-up.md). After: 31.5 to 51.8 ns in gain 2
+       and up to 51.4 ns in gain 4.
      - Project rows wake and gain4_wake with their stretch rows; dc bench, cm_error row.
    * - P4 A start that leakage sets
      - A wake-up bench started from an operating point hides the power-down state.
@@ -384,7 +386,7 @@ the worst point over the five corners and both supply ends unless a corner is na
      - A minimum inverter at mid-rail draws about 20 uA and turns the pulls half on.
      - serious
      - Two 0.5u/66u PMOS in series with their gates at vss pull pd up (0.09 to 0.16 uA from the
-       pin's driver while pd is low), so an open pin means powered down. After: OPENPINS with
+       pin's driver while pd is low), so an open pin means powered down. After: 0.27 to 0.35 uA with
        both pins open.
      - Project row pd_open_pins at tt_27c.
 
@@ -455,6 +457,6 @@ These came up in simulation rather than in review. Each has a note with its caus
      - Each pull beside its node, the decode's nets in the outermost columns (notes/layout.md).
      - pex of the core configuration; the extraction's capacitances in the README.
    * - The redrawn core's wiring turns CM into DM at -79 dB, so the CMRR stretch row fell to
-       CMRRNOW in the worst of 1000 samples.
+       56.51 dB in the worst of 1000 samples.
      - Not fixed; the CM-moving nets moved to the outermost columns (notes/cmrr-redraw.md).
      - Stretch row cmrr (signoff/pending).

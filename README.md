@@ -2,7 +2,8 @@
 
 tahr-fda is a fully differential two-stage amplifier for IHP SG13G2 at 1.2 V. It is the ADC driver
 and post-TIA gain stage of an optical receiver and runs at a closed-loop gain of 2, or 4 with the
-gain4 pin high, with an rppd feedback network. Its output common mode is held at Vref (0.6 V) by a multipath CMFB loop. One
+gain4 pin high, with an rppd feedback network, and the pd pin powers it down. Its output common
+mode is held at Vref (0.6 V) by a multipath CMFB loop. One
 error amplifier compares the averaged outputs with Vref and splits its correction over two paths.
 Path A trims the first-stage PMOS loads, gives the CM loop its DC gain and keeps the amplifier out
 of the latched state that the resistive feedback invites. Path B injects current straight into the
@@ -110,7 +111,7 @@ maximum over the corners, the datasheet's own figures (flatness, step, noise, in
 step), the budgets, the model's parameters and the plots. `make datasheet` writes it from the last
 sign-off runs.
 
-The figures below come from `signoff run signoff/tahr_fda.toml` at commit e3e6475, which ended
+The figures below come from `signoff run signoff/tahr_fda.toml` at commit 0a40a0a, which ended
 SIGNOFF PASS. It simulates the drawn core as its C-only extraction
 (build/signoff/tahr_fda/spec/table.md) with the feedback network, gain switches included, as a
 schematic with estimated wire loads. Each row gives its worst point over the five corners and both
@@ -121,52 +122,52 @@ this file.
 | figure | limit | core extracted | corner and supply | margin | status |
 |---|---|---|---|---|---|
 | closed-loop gain at 1 MHz, typical | 5.8 to 6.2 dB | 6.014 dB | tt_27c, 1.20 V | 0.19 dB | met |
-| closed-loop gain at 1 MHz | 5.8 to 6.2 dB | 5.956 to 6.055 dB | ff_85c, 1.08 V and ss_m20c, 1.32 V | 0.15 dB | met |
-| closed-loop -3 dB bandwidth | at least 80 MHz | 121.6 MHz | ss_85c, 1.08 V | 41.6 MHz | met |
-| open-loop DC gain | at least 50 dB | 57.44 dB | ss_85c, 1.08 V | 7.44 dB | met |
-| DM phase margin | at least 55 deg | 60.11 deg | ff_m20c, 1.32 V | 5.1 deg | met |
-| CM phase margin | at least 50 deg | 58.63 deg | ff_85c, 1.32 V | 8.6 deg | met |
-| recovery from VDD | at most 200 ns | 28.0 ns | ss_85c, 1.32 V | 172.0 ns | met |
-| recovery from ground | at most 200 ns | 24.3 ns | ss_m20c, 1.08 V | 175.7 ns | met |
-| output CM error, mean and 3 sigma | within 15 mV | 8.21 mV | ff_85c, 1.32 V | 6.8 mV | met |
-| input offset, mean and 3 sigma | within 9 mV | 4.14 mV | ss_85c, 1.32 V | 4.9 mV | met |
-| THD at 800 mVpp, 10 MHz | at most -50 dBc | -65.8 dBc | ss_85c, 1.08 V | 15.8 dB | met |
+| closed-loop gain at 1 MHz | 5.8 to 6.2 dB | 5.960 to 6.055 dB | ff_85c, 1.08 V and ss_m20c, 1.32 V | 0.15 dB | met |
+| closed-loop -3 dB bandwidth | at least 80 MHz | 120.3 MHz | ss_85c, 1.08 V | 40.3 MHz | met |
+| open-loop DC gain | at least 50 dB | 59.71 dB | ss_85c, 1.08 V | 9.71 dB | met |
+| DM phase margin | at least 55 deg | 60.07 deg | ff_m20c, 1.32 V | 5.1 deg | met |
+| CM phase margin | at least 50 deg | 58.95 deg | ff_85c, 1.32 V | 9.0 deg | met |
+| recovery from VDD | at most 200 ns | 27.5 ns | ss_85c, 1.32 V | 172.5 ns | met |
+| recovery from ground | at most 200 ns | 23.8 ns | ss_m20c, 1.08 V | 176.2 ns | met |
+| output CM error, mean and 3 sigma | within 15 mV | -8.51 mV | ff_85c, 1.32 V | 6.5 mV | met |
+| input offset, mean and 3 sigma | within 9 mV | 4.40 mV | ss_85c, 1.08 V | 4.6 mV | met |
+| THD at 800 mVpp, 10 MHz | at most -50 dBc | -66.0 dBc | ss_85c, 1.08 V | 16.0 dB | met |
 | THD run's output swing (own row) | 790 to 830 mVpp | 818.5 mV | ss_m20c, 1.32 V | 11.5 mV | met |
-| supply power | at most 3.6 mW | 2.21 mW | tt_27c, 1.20 V | 1.39 mW | met |
-| start-up CM error (own row) | at most 15 mV | 0.67 mV | ss_m20c | 14.3 mV | met |
+| supply power | at most 3.6 mW | 2.23 mW | tt_27c, 1.20 V | 1.37 mW | met |
+| start-up CM error (own row) | at most 15 mV | 0.92 mV | ff_85c | 14.1 mV | met |
 | start-up Vod (own row) | at most 20 mV | under 1 uV | ff_85c | 20 mV | met |
-| -1 dB bandwidth (own row) | at least 65 MHz | 74.9 MHz | ss_85c, 1.08 V | 9.9 MHz | met |
-| -1 dB bandwidth (own stretch row) | at least 80 MHz | 74.9 MHz | ss_85c, 1.08 V | -5.1 MHz | missed (stretch) |
-| -0.1 dB bandwidth (own stretch row) | at least 30 MHz | 25.9 MHz | ss_85c, 1.08 V | -4.1 MHz | missed (stretch) |
-| peaking (own row) | at most 0.5 dB | 0.075 dB | ff_m20c, 1.32 V | 0.43 dB | met |
-| 0.1 % settling, 400 mV step (own row) | at most 15 ns | 10.54 ns | ff_85c, 1.08 V | 4.46 ns | met |
-| 0.1 % settling (own stretch row) | at most 10 ns | 10.54 ns | ff_85c, 1.08 V | -0.54 ns | missed (stretch) |
-| step overshoot (own row) | at most 10 % | 6.63 % | ff_m20c, 1.32 V | 3.4 % | met |
-| recovery after the source CM rises from ground (own row) | at most 200 ns | 24.0 ns | ss_m20c, 1.08 V | 176.0 ns | met |
-| recovery after a dip of the source CM to ground (own row) | at most 200 ns | 24.0 ns | ss_m20c, 1.08 V | 176.0 ns | met |
-| model bandwidth against the extracted transistors | at most 15 % | 2.11 % | ff_85c, 1.32 V | 12.9 % | met |
-| model THD against the transistors, 800 mVpp (own row) | at most 6 dB | 1.69 dB | ss_m20c, 1.32 V | 4.31 dB | met |
-| model fit, worst stage-2 current error (own row) | at most 6 % | 4.81 % (against the schematic blocks) | ss_85c | 1.19 % | met |
-| DM-to-CM at 10 MHz, every sample | at most -40 dB | -49.30 dB | ff_85c, 1.08 V | 9.3 dB | met (stretch) |
-| CMRR at 10 MHz, every sample | at least 60 dB | 60.42 dB | ff_85c, 1.08 V | 0.42 dB | met (stretch), worst of 1000 samples |
+| -1 dB bandwidth (own row) | at least 65 MHz | 73.9 MHz | ss_85c, 1.08 V | 8.9 MHz | met |
+| -1 dB bandwidth (own stretch row) | at least 80 MHz | 73.9 MHz | ss_85c, 1.08 V | -6.1 MHz | missed (stretch) |
+| -0.1 dB bandwidth (own stretch row) | at least 30 MHz | 25.5 MHz | ss_85c, 1.08 V | -4.5 MHz | missed (stretch) |
+| peaking (own row) | at most 0.5 dB | 0.078 dB | ff_m20c, 1.32 V | 0.42 dB | met |
+| 0.1 % settling, 400 mV step (own row) | at most 15 ns | 10.55 ns | ff_85c, 1.08 V | 4.45 ns | met |
+| 0.1 % settling (own stretch row) | at most 10 ns | 10.55 ns | ff_85c, 1.08 V | -0.55 ns | missed (stretch) |
+| step overshoot (own row) | at most 10 % | 6.70 % | ff_m20c, 1.32 V | 3.3 % | met |
+| recovery after the source CM rises from ground (own row) | at most 200 ns | 26.3 ns | ss_m20c, 1.08 V | 173.7 ns | met |
+| recovery after a dip of the source CM to ground (own row) | at most 200 ns | 26.3 ns | ss_m20c, 1.08 V | 173.7 ns | met |
+| model bandwidth against the extracted transistors | at most 15 % | 2.39 % | ff_85c, 1.32 V | 12.6 % | met |
+| model THD against the transistors, 800 mVpp (own row) | at most 6 dB | 0.89 dB | ff_85c, 1.32 V | 5.11 dB | met |
+| model fit, worst stage-2 current error (own row) | at most 6 % | 4.97 % (against the schematic blocks) | ss_85c | 1.03 % | met |
+| DM-to-CM at 10 MHz, every sample | at most -40 dB | -53.32 dB | ff_85c, 1.08 V | 13.3 dB | met (stretch) |
+| CMRR at 10 MHz, every sample | at least 60 dB | 56.51 dB | ff_85c, 1.08 V | -3.49 dB | missed (stretch), worst of 1000 samples, 5 under 60 dB |
 
 In gain 4 (gain4 high) the same run gives the rows below, the project's own, on the same
 benches with the source drive halved where the output swing is held.
 
 | figure, gain 4 | limit | core extracted | corner and supply | margin | status |
 |---|---|---|---|---|---|
-| closed-loop gain at 1 MHz | 11.84 to 12.24 dB | 11.967 to 12.054 dB | ff_85c, 1.08 V and ss_m20c, 1.32 V | 0.13 dB | met |
-| closed-loop -3 dB bandwidth | at least 60 MHz | 87.7 MHz | ss_85c, 1.08 V | 27.7 MHz | met |
-| closed-loop -3 dB bandwidth (stretch) | at least 80 MHz | 87.7 MHz | ss_85c, 1.08 V | 7.7 MHz | met (stretch) |
-| -1 dB bandwidth (stretch) | at least 40 MHz | 48.9 MHz | ss_85c, 1.08 V | 8.9 MHz | met (stretch) |
-| 0.1 % settling, 400 mV step (stretch) | at most 15 ns | 12.09 ns | ss_85c, 1.08 V | 2.91 ns | met (stretch) |
-| DM phase margin | at least 55 deg | 63.49 deg | ff_m20c, 1.32 V | 8.5 deg | met |
-| CM phase margin | at least 50 deg | 61.39 deg | ff_85c, 1.32 V | 11.4 deg | met |
-| THD at 800 mVpp, 10 MHz | at most -50 dBc | -62.2 dBc | ss_85c, 1.08 V | 12.2 dB | met |
+| closed-loop gain at 1 MHz | 11.84 to 12.24 dB | 11.974 to 12.054 dB | ff_85c, 1.08 V and ss_m20c, 1.32 V | 0.13 dB | met |
+| closed-loop -3 dB bandwidth | at least 60 MHz | 86.1 MHz | ss_85c, 1.08 V | 26.1 MHz | met |
+| closed-loop -3 dB bandwidth (stretch) | at least 80 MHz | 86.1 MHz | ss_85c, 1.08 V | 6.1 MHz | met (stretch) |
+| -1 dB bandwidth (stretch) | at least 40 MHz | 47.9 MHz | ss_85c, 1.08 V | 7.9 MHz | met (stretch) |
+| 0.1 % settling, 400 mV step (stretch) | at most 15 ns | 11.87 ns | ss_85c, 1.08 V | 3.13 ns | met (stretch) |
+| DM phase margin | at least 55 deg | 63.54 deg | ff_m20c, 1.32 V | 8.5 deg | met |
+| CM phase margin | at least 50 deg | 61.81 deg | ff_m20c, 1.32 V | 11.8 deg | met |
+| THD at 800 mVpp, 10 MHz | at most -50 dBc | -62.3 dBc | ss_85c, 1.08 V | 12.3 dB | met |
 | THD run's output swing | 790 to 830 mVpp | 815.6 mV | ss_m20c, 1.32 V | 14.4 mV | met |
-| recovery from VDD | at most 200 ns | 27.7 ns | ss_85c, 1.32 V | 172.3 ns | met |
-| recovery from ground | at most 200 ns | 24.6 ns | ss_m20c, 1.08 V | 175.4 ns | met |
-| gain with the gain4 pin open, 12 nA of leakage from vdd | 5.8 to 6.2 dB | 5.956 to 6.055 dB | ff_85c, 1.08 V and ss_m20c, 1.32 V | 0.15 dB | met |
+| recovery from VDD | at most 200 ns | 27.2 ns | ss_85c, 1.32 V | 172.8 ns | met |
+| recovery from ground | at most 200 ns | 24.5 ns | ss_85c, 1.08 V | 175.5 ns | met |
+| gain with the gain4 pin open, 12 nA of leakage from vdd | 5.8 to 6.2 dB | 5.960 to 6.055 dB | ff_85c, 1.08 V and ss_m20c, 1.32 V | 0.15 dB | met |
 
 Each new gain-4 row was seen to fail once on a broken copy at tt_27c and 1.08 V (`signoff sim`
 with gain4 = 1, the 60u switch of commit 8e69f21): the switch gates on the wrong inverter gave
@@ -176,14 +177,49 @@ gave -180 degrees of DM margin, the swapped EA inputs gave -180 degrees of CM ma
 1000 ns from both rails, and the gain-4 THD run driven at the gain-2 amplitude gave -35.6 dBc
 at 1613.6 mVpp.
 
+The power-down rows, the project's own, come from the same run. The pd bench raises pd at 100 ns
+and averages the vdd pin's current over 1.0 to 1.1 us, with the bench current on a supply of its
+own. The wake bench holds power-down through the operating point and 1 us of transient, then lets
+pd fall with a 400 mV differential output waiting at the inputs.
+
+| figure | limit | core extracted | corner and supply | margin | status |
+|---|---|---|---|---|---|
+| vdd pin current in power-down, typical | at most 1 uA | 0.272 to 0.353 uA | tt_27c, 1.08 and 1.32 V | 0.65 uA | met |
+| vdd pin current in power-down, fast and hot | at most 10 uA | 2.14 uA | ff_85c, 1.32 V | 7.86 uA | met |
+| vdd pin current with pd and gain4 open | at most 1 uA | 0.265 to 0.345 uA | tt_27c, 1.08 and 1.32 V | 0.66 uA | met |
+| turn-off, pd rising to 1 % of the on current | at most 100 ns | 12.0 ns | ss_85c, 1.08 V | 88.0 ns | met |
+| pulled nodes from their rails, node by node (twelve rows) | at most 50 mV each | 0.86 mV (tail), 0.49 mV (x1p, x1n), under 0.4 mV for the rest | ff_85c, 1.08 V | 49.1 mV | met |
+| wake-up, gain 2 | at most 200 ns | 51.8 ns | ss_m20c, 1.32 V | 148.2 ns | met |
+| wake-up, gain 2 (stretch) | at most 100 ns | 51.8 ns | ss_m20c, 1.32 V | 48.2 ns | met (stretch) |
+| wake-up, gain 4 | at most 200 ns | 51.4 ns | ss_m20c, 1.32 V | 148.6 ns | met |
+| wake-up, gain 4 (stretch) | at most 100 ns | 51.4 ns | ss_m20c, 1.32 V | 48.6 ns | met (stretch) |
+| wake-up with the outputs started at VDD, no latch | at most 200 ns | 54.7 ns | ss_m20c, 1.32 V | 145.3 ns | met |
+| wake-up with the outputs started at ground, no latch | at most 200 ns | 51.3 ns | ss_m20c, 1.08 V | 148.7 ns | met |
+
+The power-down current includes what the simulator's 1 GOhm shunts from every node to ground
+draw from the nodes held at vdd. With 1 TOhm shunts the same run gives 0.094 uA at tt_27c and
+1.32 V in place of 0.357 uA (a copy of one run folder, run by hand). The pull-up of pd draws 0.09
+to 0.16 uA from the pin's driver while pd is low (pd bench, schematic), and the ibias pin takes
+the 20 uA bench current in power-down at 0.27 to 0.39 V.
+
+Each new power-down row was seen to fail once on a broken copy (`signoff sim`, schematic, tt_27c
+and 1.08 V unless named): with each pull-up or pull-down left out in turn its node's row read
+59.6 mV (tail) to 505 mV (x1p), without the pull-up of pcm the current was 11.2 uA at tt_27c and
+29.5 uA at ff_85c, without the x1 pull-ups turn-off read 1000 ns, without the pd pull-up the
+open-pin case drew 1843 uA at 1.08 V and had no operating point at 1.32 V, without the charge
+dummy the wake-up took 205 ns in gain 2 and 241 ns in gain 4 (ss_85c, 1.08 V, binding and
+stretch rows both missed), and with the EA inputs swapped both rail starts read 1000 ns.
+
 The stretch rows gate nothing, and every missed one is listed in signoff/pending with its note.
 The CMRR is set by the Rf to Rg ratio match and the gain switches (notes/gain-switch-cmrr.md and
-the CMRR budget below), the two bandwidth stretch rows by the spread of gm1/Cc between ss_85c and
+the CMRR budget below), and on the redrawn core the wiring's asymmetry between the halves adds a
+systematic term near -79 dB, which took the worst of 1000 samples from 60.42 to 56.51 dB
+(notes/cmrr-redraw.md). The two bandwidth stretch rows by the spread of gm1/Cc between ss_85c and
 ff_m20c (notes/flat-band-stretch.md), and the 10 ns settling stretch row by the summing node's
 capacitance, which grew with the gain switch (notes/gain-switch-settling.md). The datasheet's own
 stretch rows (noise, input CM range, CM step) run in the same configuration. Of those, the output
-CM overshoot after a Vref step is missed (35.4 % against 20 %, notes/cm-step-overshoot.md), and
-the lowest source CM is 0.594 V at ss_m20c and 1.08 V against 0.6 V, set by the gain switch.
+CM overshoot after a Vref step is missed (31.0 % against 20 %, notes/cm-step-overshoot.md), and
+the lowest source CM is 0.591 V at ss_m20c and 1.08 V against 0.6 V, set by the gain switch.
 
 The model rows compare the model with the extracted core at each point, and the fit row is the model
 against its schematic blocks. The THD sweep on the model shows where the model holds: at ss_m20c and
@@ -199,28 +235,31 @@ label as covering the feedback network, which stays a schematic cell in every be
 rows also run on the extraction, with one mismatch draw a finger.
 
 The extra crossings of `make cross` (every process, supply and temperature, and the passives at
-the opposite end to the MOS devices) are recorded in notes/cross.md. Every binding row is met
-there in both gains, and the lowest margin is the open-loop gain of 57.44 dB at ss, 85 C and
-1.08 V.
+the opposite end to the MOS devices) are recorded in notes/cross.md for the circuit of commit
+e3e6475, before power-down. Every binding row was met there in both gains, and the lowest margin
+was the open-loop gain of 57.44 dB at ss, 85 C and 1.08 V. The cross has not been run on the
+power-down core, and the pd and wake benches are not part of it.
 
 ### Drawn core
 
 | figure | value | run |
 |---|---|---|
-| area | 60,893 um2 (about 202 by 301 um) | `signoff run signoff/tahr_fda_core.toml` at commit 8ef2254, lvs |
-| wiring capacitance | 2,294 fF in all, most of it on vss (1,226 fF) and nb (796 fF) | same run, pex |
-| x1p, x1n | 78.2 and 78.5 fF | summed from the same extraction |
-| outp, outn | 94.3 and 81.1 fF | same |
-| pa, pcm, cms | 58.5, 82.2 and 47.4 fF | same |
-| idle supply current (own row, 1.4 to 2.0 mA) | 1.752 to 1.951 mA over ss_m20c, tt_27c and ff_85c | the same configuration at commit e3e6475, core_idle bench on the gain-4 network in gain 2 |
+| area | 76,637 um2 (about 207 by 370 um) | `signoff run signoff/tahr_fda_core.toml` at commit 0a40a0a, lvs |
+| wiring capacitance | 2,772 fF in all, most of it on vss (1,487 fF) and nb (922 fF) | `signoff extract` of the same layout |
+| x1p, x1n | 88.4 and 89.5 fF | summed from the same extraction |
+| outp, outn | 87.2 and 88.1 fF | same |
+| inp, inn | 11.7 and 14.1 fF | same |
+| pa, pcm, cms | 58.7, 78.1 and 33.9 fF | same |
+| idle supply current (own row, 1.4 to 2.0 mA) | 1.786 to 1.965 mA over ss_m20c, tt_27c and ff_85c | the same configuration at commit 0a40a0a, core_idle bench on the gain-4 network in gain 2 |
 
-The core passes the kit's KLayout DRC deck (density and antenna rules not run) and LVS (60 devices
-and 10 ports). doc/tahr_fda_core.png shows it, written by `make layout-png`.
+The core passes the kit's KLayout DRC deck (density and antenna rules not run) and LVS (86 devices
+and 11 ports). doc/tahr_fda_core.png shows it, written by `make layout-png`.
 
 ## Model
 
-model/tahr_fda.va is a Verilog-A model of the core with the ports of tahr_fda_core, so it can stand
-in for the core beside the product's feedback network. OpenVAF compiles it, and ngspice loads it
+model/tahr_fda.va is a Verilog-A model of the core with the ports that tahr_fda_core had before
+power-down (no pd pin, which the model's next release adds), so it can stand in for the running
+core beside the product's feedback network. OpenVAF compiles it, and ngspice loads it
 with `pre_osdi`. Each corner has its parameters in model/params/CORNER.inc as two model cards,
 tahr_fda_1v08 and tahr_fda_1v32, one for each supply end:
 
@@ -319,7 +358,10 @@ each side (notes/gain-switch-cmrr.md). The locked row asks for every one of 1000
 | stage 2 | every stage-2 device | | 0.004 % | 0.002 % |
 | all devices | | | 0.032 % (70.0 dB) | 0.016 % |
 
-The sign-off run's worst of 1000 samples is 60.42 dB (0.095 %) at ff_85c and 1.08 V.
+The sign-off run's worst of 1000 samples was 60.42 dB (0.095 %) at ff_85c and 1.08 V at commit
+e3e6475. On the core redrawn for power-down it is 56.51 dB at the same point (commit 0a40a0a),
+because the wiring adds a systematic term that these schematic runs do not see
+(notes/cmrr-redraw.md).
 
 ## Getting started
 
@@ -389,19 +431,24 @@ The pd, wake and latch benches drive pd with 100 ps edges, and pd_open leaves bo
 ## Layout
 
 layout/tahr_fda_core.tcl places the kit's Magic generators into one cell from a table of every
-device's size and nets, which must match ip/. Rows run from the nb filter and the stage-2 sinks at
-the bottom through the mirrors, the pairs, the loads and stage 2 to the passives at the top. A
-wiring channel runs down the vertical axis. The p half of stage 2 (devices, sinks, cascodes, Rz
+device's size and nets, which must match ip/. Rows run from the nb filter, the stage-2 sinks and
+the nb charge dummy at the bottom through the mirrors, the cascode-gate leg, the NMOS cascodes
+with the bias switches, the input pair, the loads and stage 2 to the EA pair, the passives (CM
+detector, Rz and Cc) and the power-down decode at the top. The EA pair sits right below the
+detector, both centred, so that cms stays short, and each pull sits in the row of the node that it
+pulls. A wiring channel runs down the vertical axis. The p half of stage 2 (devices, sinks, cascodes, Rz
 and Cc) lies to its left and the n half is mirrored to its right, so matched nets get mirrored
 wiring. Each net has its own Metal3 track beside each row and one Metal4 column in the channel,
-assigned in the script.
+assigned in the script. The nets that move with the input CM (tail and the cascode-gate leg's)
+and the decode's nets take the outermost columns.
 
 | matched group | how it is drawn |
 |---|---|
-| input pair, EA pair | common centroid in one row (ABBA ABBA) with a two-finger dummy at each end |
+| input pair, EA pair | common centroid, each in a row of its own (ABBA ABBA), with a two-finger dummy at each end |
 | tails, reference and bias legs | interleaved in four-finger units over two rows, not a two-dimensional centroid |
 | stage-2 sinks | four rows of their own, halves mirrored, not interleaved with the other mirrors |
-| loads, fixed-share unit, MPA, MPB | interleaved in one PMOS row, the cascodes whole in the next row, mirrored |
+| nb charge dummy | one row below the sinks, in 20 um fingers, split over both halves |
+| loads, fixed-share unit, replica source, MPA, MPB | interleaved in one PMOS row, the cascodes whole in the next row, mirrored |
 | CM detector resistors | each drawn as two 49.1 um segments in series (ABBA), with a dummy segment at each end |
 | taps | a substrate tap strip along every NMOS row and a 1 um n-well tap along every PMOS row, no guard rings |
 
@@ -414,7 +461,7 @@ its own heads.
 |---|---|
 | ip/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | layout/ | the Magic script of the core, the EXTBlock step and the PNG writer |
-| benches/ | ngspice decks cl, ol, loop, latch, dc, thd, power, balance, startup, srccm and core_idle, the datasheet decks response, step, noise, icmr and cmstep, the Tcl post scripts for latch and THD, the model's benches, the term bench and the cross, term and THD-sweep configurations |
+| benches/ | ngspice decks cl, ol, loop, latch, dc, thd, power, balance, startup, srccm, pd, pd_open, wake and core_idle, the datasheet decks response, step, noise, icmr and cmstep, the Tcl post scripts for latch and THD, the model's benches, the term bench and the cross, term and THD-sweep configurations |
 | model/ | the Verilog-A model, its fit and the fitted parameters of every corner (generated by the fit, committed by make model) |
 | signoff/ | the locked limits copy, the amplifier's configuration, the drawn core's configuration and the pending list |
 | tests/ | tests of the post scripts, their generated cases and the planted faults |
@@ -431,7 +478,7 @@ sources drive through 50 Ohm a side at a 0.75 V common mode, and each output car
 | cl | gain_db, bw_mhz | AC from the source, gain at 1 MHz and the -3 dB point, in either gain or with gain4 open |
 | ol | gain_db | loop opened at the amplifier inputs by 1 kH with the drive through 1 F, network in place |
 | loop | pm_dm_deg, pm_cm_deg | voltage and current injection at both outputs, antisymmetric for DM and symmetric for CM; a margin only for a loop whose phase at 1 kHz is within 30 degrees of 0 and whose gain crosses unity, -180 otherwise |
-| latch | from_vdd_ns, from_gnd_ns | outputs started at a rail, 1 us window, CM within 15 mV and Vod within 20 mV to the end |
+| latch | from_vdd_ns, from_gnd_ns | outputs started at a rail, 1 us window, CM within 15 mV and Vod within 20 mV to the end; with {wake} = 1, pd high through the operating point and falling 1 ns after the release |
 | dc | vocm_err_mv, vos_mv | operating point, offset over the noise gain of 3 |
 | thd | thd_dbc, vod_pp_mv | 10 MHz at 800 mVpp, DFT of whole settled periods (thd_post.tcl) |
 | thd4 | thd_dbc, vod_pp_mv | the thd deck in gain 4, with the drive halved, and the transistors' figures alone |
@@ -440,6 +487,9 @@ sources drive through 50 Ohm a side at a 0.75 V common mode, and each output car
 | startup | cm_err_mv, vod_mv | 100 ns ramp of supply, bench current, Vref and sources, state over the last 500 ns of 2 us |
 | srccm | first_ns, second_ns | sources held at ground through the 100 ns supply ramp, ramped to 0.75 V at 1 us, dipped to ground and back; time after each return until the CM stays within 15 mV and Vod within 20 mV, 1000 if never |
 | core_idle | idle_ma | the drawn core alone in closed loop on the product's feedback network, supply current from a transient |
+| pd | pd_ua, off_ns, pulled_*_mv, on_ma, pull_ua, ibias_pd_ua | pd rising at 100 ns with 100 ps edges, the vdd pin's current averaged over 1.0 to 1.1 us with the bench current on its own supply, turn-off as the last fall through 1 % of the on current (1000 if never), each pulled node's distance from its rail at 1.1 us |
+| pd_open | open_ua | pd and gain4 left open, vdd pin current averaged over 0.9 to 1 us of transient |
+| wake | wake_ns | power-down held through the operating point and 1 us, then pd falling with 200 mV of differential drive in gain 2 (100 mV in gain 4); time until the CM stays within 15 mV of Vref and Vod within 0.1 % of its final value, 1000 if the end is off 400 mV by 10 %, off its CM or settles only in the last quarter of the 500 ns window |
 | terms | one figure a budget term | the dc and balance decks with mismatch on one device group at a time (make terms) |
 | fit | fit_residual_pct | model/fit.tcl, once a corner for both supply ends: block sweeps and the extracted core's ports, parameters into build/model/params |
 | model | bw_error_pct, model_bw_mhz, transistor_bw_mhz | the cl bench's closed loop on the model and on the extracted core in one deck |
@@ -456,7 +506,7 @@ notes/operating-point.md.
 
 ## Planted faults
 
-The figures are those of `signoff run signoff/tahr_fda.toml` at commit e3e6475, each the worst
+The figures are those of `signoff run signoff/tahr_fda.toml` at commit 0a40a0a, each the worst
 point of its row.
 
 | fault | slip | caught by |
@@ -464,17 +514,19 @@ point of its row.
 | ea_inputs_swapped | EA inputs swapped in the block and the layout | recover_from_gnd (1000 ns) |
 | ea_inputs_swapped_loop | the same patch | pm_cm (-180 deg) |
 | feedback_crossed | both Rf legs to the output that follows their input | pm_dm (-180 deg) |
-| cc_four_times | each Miller capacitor as four 0.6 pF units, in the block and the layout | bandwidth (28.2 MHz) |
+| cc_four_times | each Miller capacitor as four 0.6 pF units, in the block and the layout | bandwidth (27.8 MHz) |
 | cc_four_times_model | the same patch, with the model refitted | rebuilt (the fitted cc no longer equals the committed) |
 | layout_cc_swapped | Miller capacitors wired to the other half's x1 in the layout only | lvs of the drawn core |
 | gain_switch_polarity | gain switches driven from the first inverter of the gain4 decode | gain4_gain (5.96 dB) |
+| pcm_pullup_missing | the pull-up of pcm left out of the block and the layout, so path B stays on in power-down | pd_current (35.4 uA at tt_27c and 1.32 V) |
 
 ## Later releases
 
 The fourth release, a flat band and fast settling, is built: its rows are the project's own
 (response_bw1, response_peak, step_settle, step_overshoot, recover_source_up and
 recover_source_dip, binding at every corner and supply). The gain of 4 is built in the feedback
-network with its own rows. Power-down, the network and the whole IP drawn as one macro, and the
-model and datasheet of both gains and power-down are listed in signoff/pending until they are
-built. The model is still compared in gain 2 only, and doc/datasheet.md still gives the gain-2
-network of commit 8ef2254, from the runs that it names.
+network with its own rows, and power-down in the core with its own rows and the core redrawn. The
+network and the whole IP drawn as one macro, and the model and datasheet of both gains and
+power-down, are listed in signoff/pending until they are built. The model has no pd pin yet and
+is still compared in gain 2 only, and doc/datasheet.md still gives the gain-2 network of commit
+8ef2254, from the runs that it names.

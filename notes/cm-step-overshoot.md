@@ -38,9 +38,9 @@ alone adds about 12 points.
 ## Redraw with the EA pair beside the detector
 The core redrawn with power-down puts the EA pair in its own row right below the passive row that
 holds the detector, both centred on the channel, where it used to sit at the far end of the input
-pair's row. cms falls from 47.4 fF (the extraction of commit 0a61248) to 33.4 fF, 21.4 fF of it to
+pair's row. cms falls from 47.4 fF (the extraction of commit 0a61248) to 33.9 fF, 21.7 fF of it to
 vss. The cmstep bench's worst overshoot falls from 35.4 % (sign-off run of commit e3e6475) to
-31.9 % (`signoff sim` of the redrawn core, ff_m20c and 1.08 V), still over the 20 % stretch limit.
+31.0 % (sign-off run of commit 0a40a0a, ff_m20c and 1.08 V), still over the 20 % stretch limit.
 The rest of the doublet is the EA gate's own capacitance against the 2 x 150 fF bypass, which the
 schematic alone shows (23.1 % on the schematic of commit b079562, 24.1 % on today's schematic), so
 the row stays missed and listed in signoff/pending.

@@ -38,4 +38,5 @@ matched pairs were other nets than those next to the n nets. Each pull now sits 
 node that it pulls, next to the channel where that net's track starts, the switches sit in the
 NMOS cascode row, the decode's nets (pd, en, off and the pull-up's inner node) take the outermost
 columns, and pa and pcm are placed as a mirrored pair. The extraction then gives outp and outn
-88.4 and 87.9 fF, x1p and x1n 88.9 and 89.9 fF, and 14.2 fF from pa to pcm.
+87.2 and 88.1 fF, x1p and x1n 88.4 and 89.5 fF, and 14.2 fF from pa to pcm. The nets that move
+with the input CM went to the outermost columns later, for the CMRR (notes/cmrr-redraw.md).

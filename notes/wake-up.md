@@ -50,10 +50,13 @@ finger of the 4 uA leg used to give it. 18 uA brings the mean back to -1.02 to +
 corners and supplies (schematic, no mismatch).
 
 The bias block carries a charge dummy, 400u/2u NMOS in 20 um fingers with its gate on nb and its
-drain and source on off. While the amplifier runs, off is low and the dummy is a MOS capacitor on nb. At wake-up off
-falls as the copies' drains rise, a channel forms under the dummy and takes from nb about the charge
-that the copies give back. Both are channel charges of L = 2 um devices at the same gate voltage,
+drain and source on off. While the amplifier runs, off is low and the dummy is a MOS capacitor on
+nb. At wake-up off falls as the copies' drains rise, a channel forms under the dummy and takes
+from nb about the charge that the copies give back. Both are channel charges of L = 2 um devices at the same gate voltage,
 so the balance tracks over the corners. Its gate area is about a quarter of the copies'. Too
 large a dummy is worse than too small a one, because nb then dips, and only the 20 uA bench
 current brings it back up.
 
+The sign-off run of commit 0a40a0a gives 31.5 to 51.8 ns in gain 2 and 31.5 to 51.4 ns in gain
+4 on the extracted core at every corner and supply, and 27.8 to 54.7 ns with the outputs started
+at either rail.

@@ -58,17 +58,17 @@ xmi2n off en  vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * The bench current stays on and xmref turns into a plain diode, so nb holds its charge and
 * every copy is stopped by its cascode gate or by its switch.
 xmref_pd ibias off nref vss sg13_lv_nmos w=2u l=0.13u ng=1
-
-* nb charge balance
-* At wake-up every switched nb copy leaves triode for saturation and hands part of its channel
-* charge back to nb, which only the reference's gm takes away (about 90 ns a time constant at
-* ss_85c). This dummy forms a channel of the same gate as off falls and takes that charge.
-xmnb_q off nb off vss sg13_lv_nmos w=400u l=2u ng=20         ; 20 um fingers, a quarter of the copies' gate area
 xmpst_pu pst  en  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmpb_pu  pb   en  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmpc_pu  pcas en  vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmnc_pd  ncas off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmcs_pd  ncs  off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmnt_pd  ntail off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* nb charge balance
+* At wake-up every switched nb copy leaves triode for saturation and hands part of its channel
+* charge back to nb, which only the reference's gm takes away (about 90 ns a time constant at
+* ss_85c). This dummy forms a channel of the same gate as off falls and takes that charge.
+xmnb_q off nb off vss sg13_lv_nmos w=400u l=2u ng=20         ; 20 um fingers, a quarter of the copies' gate area
 
 .ends fda_bias

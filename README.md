@@ -21,7 +21,7 @@ outputs as a fast feedforward and adds pull-up when the outputs sit at ground.
                   vref (bench)-|  fda_cmfb (EA, MPA,    |<------| fda_cmdet|<- senp, senn
                                |  MPB)                  |       +----------+
                                +------------------------+
- ibias (bench, 20 uA), vref -> fda_bias -> nb, ncas, ncs, ntail, pb, pcas (to every block)
+ ibias (bench, 20 uA), vref, pd -> fda_bias -> nb, ncas, ncs, ntail, pb, pcas, en, off (to all)
 ```
 
 The CM error is small because every current that enters the balance at x1 is copied at one
@@ -380,8 +380,8 @@ make typ check
 
 `make check` is the test command. It runs the tests of the measurement scripts, builds the drawn
 core, fits the model (make fit) and then runs `signoff run` on every configuration in signoff/. CI
-calls it through .ci/run, and a whole run of .ci/run on a clean clone of commit 62ad1c0 with an
-empty HOME took 17 minutes on 8 cores.
+calls it through .ci/run, and a whole run of .ci/run on a clean clone of commit 339758f with an
+empty HOME took 21 minutes on 8 cores.
 
 | target | what it runs |
 |---|---|
@@ -431,16 +431,16 @@ The pd, wake and latch benches drive pd with 100 ps edges, and pd_open leaves bo
 ## Layout
 
 layout/tahr_fda_core.tcl places the kit's Magic generators into one cell from a table of every
-device's size and nets, which must match ip/. Rows run from the nb filter, the stage-2 sinks and
-the nb charge dummy at the bottom through the mirrors, the cascode-gate leg, the NMOS cascodes
-with the bias switches, the input pair, the loads and stage 2 to the EA pair, the passives (CM
-detector, Rz and Cc) and the power-down decode at the top. The EA pair sits right below the
-detector, both centred, so that cms stays short, and each pull sits in the row of the node that it
-pulls. A wiring channel runs down the vertical axis. The p half of stage 2 (devices, sinks, cascodes, Rz
-and Cc) lies to its left and the n half is mirrored to its right, so matched nets get mirrored
-wiring. Each net has its own Metal3 track beside each row and one Metal4 column in the channel,
-assigned in the script. The nets that move with the input CM (tail and the cascode-gate leg's)
-and the decode's nets take the outermost columns.
+device's size and nets, which must match ip/. Rows run from the nb filter, the stage-2 sinks and the
+nb charge dummy at the bottom through the mirrors, the cascode-gate leg, the NMOS cascodes with the
+bias switches, the input pair, the loads and stage 2 to the EA pair, the passives (CM detector, Rz
+and Cc) and the power-down decode at the top. The EA pair sits right below the detector, both
+centred, so that cms stays short, and each pull sits in the row of the node that it pulls. A wiring
+channel runs down the vertical axis. The p half of stage 2 (devices, sinks, cascodes, Rz and Cc)
+lies to its left and the n half is mirrored to its right, so matched nets get mirrored wiring. Each
+net has its own Metal3 track beside each row and one Metal4 column in the channel, assigned in the
+script. The nets that move with the input CM (tail and the cascode-gate leg's) and the decode's nets
+take the outermost columns.
 
 | matched group | how it is drawn |
 |---|---|

@@ -35,11 +35,8 @@ cln outn 0 {cload}
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
 
-save outp outn pd
+save outp outn
 tran 0.2n $&tstop 0 1n
 let vod = v(outp) - v(outn)
 let cm = (v(outp) + v(outn)) / 2
@@ -47,7 +44,6 @@ let last = length(vod) - 1
 let vod_end = vod[last]
 let cm_end_mv = (cm[last] - vref_value) * 1000
 let vod_end_mv = vod_end * 1000
-wrdata wake.txt v(outp) v(outn) v(pd)
 
 * settled: CM within 15 mV of vref and Vod within 0.1 % of its final value, to the end
 let cm_out = abs(cm - vref_value) / 0.015

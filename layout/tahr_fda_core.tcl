@@ -2,9 +2,9 @@
 #
 # Floorplan, bottom to top: the nb filter, the stage-2 sinks, the nb charge dummy, the tails,
 # reference and bias legs interdigitated, the pair cascodes' gate leg, the NMOS cascodes with
-# the bias switches and the replica, the input pair, the stage-1 loads with the fixed-share unit and MPA, MPB,
-# the PMOS cascodes, stage 2, the EA pair, the passives (CM detector, Rz and Cc) and the
-# power-down decode. Every row is split by a wiring channel down the vertical axis, the p half
+# the bias switches and the replica, the input pair, the stage-1 loads with the fixed-share
+# unit and MPA, MPB, the PMOS cascodes, stage 2, the EA pair, the passives (CM detector, Rz and
+# Cc) and the power-down decode. Every row is split by a wiring channel down the vertical axis, the p half
 # of stage 2 (devices, sinks, cascodes, Rz and Cc) to its left and the n half mirrored to its
 # right, so matched nets get mirrored wiring. Nets run on Metal3 tracks above and below each
 # row and on one Metal4 column each in the channel.

@@ -96,7 +96,8 @@ block decode pd into en (high while running) and off (high in power-down), and t
 in series with their gates at vss pull the pin up, so an open pin means powered down. The pull
 draws 0.09 to 0.16 uA from the pin's driver while pd is low and nothing once it is high. The
 ibias pin still takes the 20 uA bench current in power-down, at nb's on voltage (0.27 to 0.39 V
-over the corners).
+over the corners). These three figures come from `signoff sim` of the pd bench on the schematic
+of the circuit of commit 0a40a0a, at every corner and both supply ends.
 
 Two parts make the wake-up fast (notes/wake-up.md). The replica leg that sets the pair cascodes'
 gate nc1 carries 18 uA into 11.3 kOhm, so nc1 recharges in about 10 ns. A 400u/2u NMOS with its

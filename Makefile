@@ -8,6 +8,8 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 
 CORE_CONFIG := signoff/tahr_fda_core.toml
+FB_CONFIG := signoff/tahr_fda_fb.toml
+MACRO_CONFIG := signoff/tahr_fda_macro.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # one process at a supply and temperature of its own
@@ -21,7 +23,7 @@ corner_name_tt := tt_27c
 corner_name_ss := ss_85c
 corner_name_ff := ff_85c
 
-.PHONY: typ corners mc terms cross layout lvs pex layout-png fit model thd-sweep nominal datasheet check measure-test clean
+.PHONY: typ corners mc terms cross layout lvs pex antenna symbol layout-png fit model thd-sweep nominal datasheet check measure-test clean
 
 typ: layout
 	$(SIGNOFF) sim $(CONFIG) cl --corner tt_27c
@@ -129,30 +131,70 @@ nominal: layout
 datasheet:
 	$(TCLSH) doc/datasheet.tcl
 
-# the drawn core: GDS from the Magic script, then EXTBlock over every rppd
+# the drawn cells, the macro last because it reads the other two: GDS from each Magic script,
+# then EXTBlock over every rppd, and the macro's LEF
+LAYOUT_CELLS := tahr_fda_core tahr_fda_fb tahr_fda
+
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/tahr_fda_core.gds
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tahr_fda_core.tcl > build/layout/magic.log 2>&1
-	@test -s build/layout/tahr_fda_core.gds || { tail -n 5 build/layout/magic.log >&2; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py build/layout/tahr_fda_core.gds
+	@for cell in $(LAYOUT_CELLS); do \
+		rm -f build/layout/$$cell.gds; \
+		echo "magic: layout/$$cell.tcl"; \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1; \
+		test -s build/layout/$$cell.gds || { tail -n 5 build/layout/$$cell.log >&2; exit 1; }; \
+		$(PYTHON_EXE) layout/extblock.py build/layout/$$cell.gds || exit 1; \
+	done
+	@test -s build/layout/tahr_fda.lef || { echo "make layout: Magic wrote no LEF" >&2; exit 1; }
 
 lvs: layout
 	$(SIGNOFF) run $(CORE_CONFIG) --only lvs
+	$(SIGNOFF) run $(FB_CONFIG) --only lvs
+	$(SIGNOFF) run $(MACRO_CONFIG) --only lvs
 
-# extraction, then every bench of the amplifier on the extracted core
+# extraction, then every bench of the amplifier on the extracted leaves
 pex: layout
 	$(SIGNOFF) run $(CORE_CONFIG) --only pex,spec
+	$(SIGNOFF) run $(FB_CONFIG) --only pex,spec
 	$(SIGNOFF) run $(CONFIG) --only spec
 
+# the kit's antenna deck, which signoff does not run, on every drawn cell
+antenna: layout
+	PYTHON_EXE=$(PYTHON_EXE) PDK_ROOT=$(PDK_ROOT) $(TCLSH) layout/antenna.tcl $(LAYOUT_CELLS)
+
+# the xschem symbol, netlisted with its testbench and simulated on the schematic in both gains
+XSCHEM  ?= xschem
+NGSPICE ?= ngspice
+SYMBOL_RUN := build/symbol
+KIT_OSDI = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+
+# xschem exits with 0 on a missing symbol or a broken rcfile, so its log and netlist are read.
+# The kit's spiceinit depends on PDK and on the folder that ngspice starts in, and the run folder
+# gets its own with the OSDI models instead.
+symbol:
+	rm -rf $(SYMBOL_RUN)
+	mkdir -p $(SYMBOL_RUN)
+	PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem \
+		$(XSCHEM) -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
+		-o $(SYMBOL_RUN) -l $(SYMBOL_RUN)/xschem.log xschem/tahr_fda_test.sch \
+		&& test -s $(SYMBOL_RUN)/tahr_fda_test.spice && ! grep -qi error $(SYMBOL_RUN)/xschem.log \
+		&& ! grep -q 'IS MISSING' $(SYMBOL_RUN)/tahr_fda_test.spice \
+		|| { cat $(SYMBOL_RUN)/xschem.log; echo "make symbol: no clean netlist" >&2; exit 1; }
+	{ echo 'set num_threads=1'; \
+		for model in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi '$(KIT_OSDI)/$$model.osdi'"; done; } \
+		> $(SYMBOL_RUN)/.spiceinit
+	cd $(SYMBOL_RUN) && SPICE_USERINIT_DIR=. $(NGSPICE) -b tahr_fda_test.spice > ngspice.log 2>&1 \
+		|| { tail -n 20 ngspice.log; exit 1; }
+	$(TCLSH) xschem/check.tcl $(SYMBOL_RUN)/ngspice.log
+
+# the core and the whole macro, for the README
 layout-png: layout
-	$(PYTHON_EXE) layout/plot.py
+	@for cell in tahr_fda_core tahr_fda; do $(PYTHON_EXE) layout/plot.py $$cell || exit 1; done
 
 # every configuration in signoff/, the included limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The rebuilt check runs ahead of the benches, so the fit is made first.
-check: measure-test layout fit
+check: measure-test layout antenna symbol fit
 	@echo "open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 

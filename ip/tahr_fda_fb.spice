@@ -21,8 +21,6 @@ xrsn sn outp vss rppd w=5.6u l=170.8u b=0
 * within 0.1 dB down to a source CM of 0.6 V at ss_m20c.
 xmsp sp g4 inp inp sg13_lv_pmos w=70u l=0.13u ng=28  ; 52 to 113 Ohm, 99 fF on
 xmsn sn g4 inn inn sg13_lv_pmos w=70u l=0.13u ng=28
-xwsp inp vss cparasitic c=30f               ; switch wiring and its n-well, estimated
-xwsn inn vss cparasitic c=30f
 
 * Cf on the switched legs only
 * In gain 2 it leads the summing-node pole. Gain 4 has margin to spare, so there it leaves with
@@ -31,10 +29,10 @@ xcsp sp outn cap_cmim w=9.05u l=9.05u       ; 124 fF, Rf Cf 0.5 ns in gain 2
 xcsn sn outp cap_cmim w=9.05u l=9.05u
 
 * gain4 decode, pin pulled down so that an open pin means gain 2
-xmpd1 gain4 vdd pd1  vss sg13_lv_nmos w=0.15u l=50u ng=1   ; four in series, about 0.1 uA
-xmpd2 pd1   vdd pd2  vss sg13_lv_nmos w=0.15u l=50u ng=1
-xmpd3 pd2   vdd pd3  vss sg13_lv_nmos w=0.15u l=50u ng=1
-xmpd4 pd3   vdd vss  vss sg13_lv_nmos w=0.15u l=50u ng=1
+* The generator's gate strap comes within 0.12 um of the contacts of a 0.15 um finger, so
+* the pull is drawn at 0.3 um and twice the current.
+xmpd1 gain4 vdd pd1  vss sg13_lv_nmos w=0.3u l=100u ng=1   ; two in series, about 0.2 uA
+xmpd2 pd1   vdd vss  vss sg13_lv_nmos w=0.3u l=100u ng=1
 xmi1p g4b gain4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmi1n g4b gain4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi2p g4  g4b   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     ; switch gates high in gain 4

@@ -1,12 +1,13 @@
-# Writes doc/tahr_fda_core.png from build/layout/tahr_fda_core.gds: $PYTHON_EXE layout/plot.py
+# Writes doc/CELL.png from build/layout/CELL.gds: $PYTHON_EXE layout/plot.py CELL
 import os
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
-gds = "build/layout/tahr_fda_core.gds"
-png = "doc/tahr_fda_core.png"
+cell = sys.argv[1] if len(sys.argv) > 1 else "tahr_fda_core"
+gds = f"build/layout/{cell}.gds"
+png = f"doc/{cell}.png"
 layer_properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 if not os.path.exists(gds):

@@ -420,48 +420,7 @@ foreach net $nets {
 
 # drawing
 
-proc rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-# Vias are 0.2 um squares. Odd metals run across and even metals up and down, and each
-# metal gets its 0.05 um end cap along its own direction.
-set metal_above {via1 m2 via2 m3 via3 m4 via4 m5}
-set metal_below {via1 m1 via2 m2 via3 m3 via4 m4}
-proc via {type x y} {
-    global metal_above metal_below
-    foreach layer [list [dict get $metal_below $type] [dict get $metal_above $type]] {
-        if {$layer eq "m1"} {
-            # Metal1 must enclose Via1 by 0.01 um, corners included
-            rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-        } elseif {$layer in {m3 m5}} {
-            rect $layer [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
-        } else {
-            rect $layer [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-        }
-    }
-    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# stacked vias, with pads large enough for the minimum area of the metals between
-proc stack {x y types} {
-    global metal_above metal_below
-    set touched {}
-    foreach type $types {
-        via $type $x $y
-        lappend touched [dict get $metal_below $type] [dict get $metal_above $type]
-    }
-    foreach layer [lsort -unique $touched] {
-        if {[llength [lsearch -all $touched $layer]] > 1} {
-            rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        }
-    }
-}
-
-proc m2_stub {x y0 y1} {
-    rect m2 [expr {$x - 0.1}] [expr {min($y0, $y1)}] [expr {$x + 0.1}] [expr {max($y0, $y1)}]
-}
+source [file join [file dirname [info script]] metal.tcl]
 
 # a drop onto a track: Metal2 from y_from to the track, Via2, and the track's reach noted
 proc to_track {net zone x y_from} {
@@ -526,17 +485,9 @@ proc wire_piece {piece x y_device} {
             to_track [dict get $piece top] above $centre [expr {$y_device + [dict get $piece l] + 0.7}]
         }
         c {
-            # bottom plate: a Metal5 tab below the plate, then vias down to Metal2
-            set xb [expr {$x + 1.0}]
-            rect m5 [expr {$xb - 0.3}] [expr {$y_device - 1.0}] [expr {$xb + 0.3}] [expr {$y_device + 0.1}]
-            stack $xb [expr {$y_device - 0.7}] {via4 via3 via2}
-            to_track [dict get $piece second] below $xb [expr {$y_device - 0.7}]
-            # top plate: a TopMetal1 tab past the bottom plate, TopVia1 onto a Metal5 island
-            set xt [expr {$x + [dict get $piece w] - 0.42}]
-            rect m6 [expr {$xt - 0.82}] [expr {$y_device - 2.6}] [expr {$xt + 0.82}] [expr {$y_device + 1.6}]
-            rect via5 [expr {$xt - 0.31}] [expr {$y_device - 2.21}] [expr {$xt + 0.31}] [expr {$y_device - 1.59}]
-            stack $xt [expr {$y_device - 1.9}] {via4 via3 via2}
-            to_track [dict get $piece first] below $xt [expr {$y_device - 1.9}]
+            lassign [mim_taps $x $y_device [dict get $piece w]] xb yb xt yt
+            to_track [dict get $piece second] below $xb $yb
+            to_track [dict get $piece first] below $xt $yt
         }
     }
 }

@@ -1,9 +1,11 @@
-# Tests of the latch and THD measurement scripts
+# Tests of the latch and THD measurement scripts, the antenna report reader and the symbol check
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set latch_script [file join $root benches latch_post.tcl]
 set thd_script [file join $root benches thd_post.tcl]
+set antenna_script [file join $root layout antenna.tcl]
+set symbol_script [file join $root xschem check.tcl]
 set tclsh [info nameofexecutable]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure_test.[pid]]
 
@@ -332,9 +334,57 @@ case thd_wrong_argument_count {
     expect_failure [run [list $thd_script]] usage
 }
 
+# ---- Antenna reports --------------------------------------------------------
+
+proc antenna {file} {
+    global antenna_script
+    return [run [list $antenna_script -report [case_file $file]]]
+}
+
+case antenna_clean_report {
+    set result [antenna antenna_clean.lyrdb]
+    if {[dict get $result code] != 0} {error "exit [dict get $result code]: [dict get $result stderr]"}
+    near violations [dict get [figures $result violations] violations] 0 0
+}
+
+foreach {name file pattern} {
+    antenna_two_violations  antenna_two.lyrdb      "2 violations"
+    antenna_cut_report      antenna_cut.lyrdb      "not a whole report"
+    antenna_no_rules        antenna_no_rules.lyrdb "lists no rule"
+    antenna_missing_report  no_such_file.lyrdb     "no report"
+} {
+    case $name [list expect_failure_of [list antenna $file] $pattern]
+}
+
+case antenna_no_cell {
+    expect_failure [run [list $antenna_script]] usage
+}
+
+# ---- Symbol check -----------------------------------------------------------
+
+proc symbol {file} {
+    global symbol_script
+    return [run [list $symbol_script [case_file $file]]]
+}
+
+case symbol_good_run {
+    set result [symbol symbol_good.log]
+    if {[dict get $result code] != 0} {error "exit [dict get $result code]: [dict get $result stderr]"}
+}
+
+foreach {name file pattern} {
+    symbol_outputs_swapped symbol_swapped.log      "phase2_deg = 179.379"
+    symbol_pins_crossed    symbol_pins_crossed.log "gain4_db = -0.999"
+    symbol_missing_figure  symbol_no_gain4.log     "gain4_db is missing"
+    symbol_garbled_figure  symbol_garbled.log      "gain2_db is not a number"
+    symbol_missing_log     no_such_file.log        "cannot read"
+} {
+    case $name [list expect_failure_of [list symbol $file] $pattern]
+}
+
 # Case scope with shared settings
 proc run_case {body} {
-    global cases latch_script thd_script tau20_ns tau30_ns dm_slow_ns known_thd
+    global cases latch_script thd_script antenna_script symbol_script tau20_ns tau30_ns dm_slow_ns known_thd
     eval $body
 }
 

@@ -70,7 +70,7 @@ proc garble {rows index column text} {
 # We delete stale *.txt files first so the folder holds only what this script
 # writes. Every case is described at its writer here because the wrdata
 # header cannot carry a comment.
-foreach stale [glob -nocomplain -directory $folder *.txt] {
+foreach stale [glob -nocomplain -directory $folder *.txt *.lyrdb *.log] {
     file delete $stale
 }
 
@@ -283,3 +283,52 @@ foreach row $thd_known {
     lappend rows [lrange $row 0 1]
 }
 write_file thd_no_outn.txt {time v(outp)} $rows
+
+# ---- Antenna reports, as KLayout's report database ---------------------------
+
+proc write_text {name text} {
+    global folder
+    set channel [open [file join $folder $name] w]
+    fconfigure $channel -translation lf
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc report {items} {
+    set text "<?xml version=\"1.0\" encoding=\"utf-8\"?>\n<report-database>\n <categories>\n"
+    foreach rule {Ant.a Ant.b_Metal1} {
+        append text "  <category>\n   <name>$rule</name>\n  </category>\n"
+    }
+    append text " </categories>\n <items>\n"
+    foreach rule $items {
+        append text "  <item>\n   <category>'$rule'</category>\n   <cell>tahr_fda</cell>\n  </item>\n"
+    }
+    return "$text </items>\n</report-database>\n"
+}
+
+write_text antenna_clean.lyrdb [report {}]
+write_text antenna_two.lyrdb [report {Ant.a Ant.b_Metal1}]
+
+# cut off after the first item
+set text [report {Ant.a Ant.b_Metal1}]
+write_text antenna_cut.lyrdb [string range $text 0 [string first </item> $text]]
+
+# a deck that checked no rule
+write_text antenna_no_rules.lyrdb [regsub -all {  <category>.*?</category>\n} [report {}] ""]
+
+# ---- ngspice logs of the symbol's testbench ----------------------------------
+
+proc symbol_log {gain2 phase2 gain4 phase4} {
+    return "Circuit: tahr_fda closed-loop testbench\n\ngain2_db = $gain2\nphase2_deg = $phase2\ngain4_db = $gain4\nphase4_deg = $phase4\n"
+}
+
+write_text symbol_good.log [symbol_log 6.014 -0.621 12.031 -0.757]
+
+# outputs swapped: the gain holds and the phase turns by 180 degrees
+write_text symbol_swapped.log [symbol_log 6.014 179.379 12.031 179.243]
+
+# gain4 and pd swapped: gain 4 never selected and the amplifier powered down
+write_text symbol_pins_crossed.log [symbol_log 6.014 -0.621 -0.999 176.674]
+
+write_text symbol_no_gain4.log [string map {"gain4_db = 12.031\n" ""} [symbol_log 6.014 -0.621 12.031 -0.757]]
+write_text symbol_garbled.log [symbol_log 6.0l4 -0.621 12.031 -0.757]

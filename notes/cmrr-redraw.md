@@ -37,3 +37,9 @@ None yet. The row is a stretch row and stays listed in signoff/pending. The repa
 whose right half mirrors the left in every layer, so that a net's capacitance does not depend on
 its side. That belongs to the layout work of the drawn macro, where the network and its
 summing-node wiring are drawn too.
+
+## With the network drawn
+The drawn feedback network is mirrored about the same axis, and its summing nodes carry the same
+wiring (93.6 fF each on the first drawing). On the sign-off run with both leaves extracted the worst
+of 1000 samples is 58.52 dB at ff_85c and 1.08 V, 2 samples under 60 dB. The core's channel is not
+redrawn, so the row stays listed.

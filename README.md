@@ -54,25 +54,26 @@ Cf (124 fF) sits across the switched leg only. In gain 2 it leads the summing-no
 the closed switch. In gain 4 the loop, with a feedback factor of 1/5, has margin to spare, and Cf
 leaves with its leg, so it puts no pole in the gain-4 response (notes/gain-switch-settling.md).
 
-Two inverters decode the gain4 pin and drive the switch gates, high in gain 4. Four 0.15u/50u
-NMOS in series with their gates on vdd pull the pin down with about 0.1 uA (71 to 186 nA over the
+Two inverters decode the gain4 pin and drive the switch gates, high in gain 4. Two 0.3u/100u NMOS
+in series with their gates on vdd pull the pin down with about 0.2 uA (149 to 456 nA over the
 corners with the pin at vdd), so an open pin means gain 2. The pin draws that current from its
-driver only while it is high.
+driver only while it is high. The pull was planned as four 0.15u/50u devices, but the kit's
+generator draws a 0.15 um finger with its gate strap 0.12 um from the contacts (M1.b).
 
 | quantity | value |
 |---|---|
-| Rg | 1.95 kOhm, 16u/119.8u |
-| Rf legs | 8 kOhm, 5.6u/172.4u, and 7.93 kOhm, 5.6u/170.8u, with the switch |
+| Rg | 1.95 kOhm, 16u/119.8u, drawn as two 59.9 um segments |
+| Rf legs | 8 kOhm, 5.6u/172.4u, and 7.93 kOhm, 5.6u/170.8u, with the switch, each drawn as two segments |
 | switch | 70u/0.13u PMOS, 99 fF on the summing node when closed, 51 fF open |
-| estimated switch wiring and well | 30 fF a summing node |
+| switch and wiring on a summing node, extracted | 62.7 to 68.4 fF in gain 2 |
 | Cf | 124 fF across the switched leg |
-| gain4 pull-down | four 0.15u/50u NMOS in series, about 0.1 uA |
+| gain4 pull-down | two 0.3u/100u NMOS in series, about 0.2 uA |
 
 The switch's on-resistance and capacitance and the pull-down's current come from single-device
 ngspice runs on the kit's schematic models (the switch between 0.710 and 0.711 V with its gate at
 ground, the capacitance by AC at 10 MHz at tt_27c, the pull-down with the pin at vdd), at the five
 corners and both supply ends. Those scratch decks are not part of the project, and the figures are
-not checked by a bench.
+not checked by a bench. The extracted figure is the fb bench's row on the drawn network (below).
 
 ## Power-down
 
@@ -112,63 +113,67 @@ maximum over the corners, the datasheet's own figures (flatness, step, noise, in
 step), the budgets, the model's parameters and the plots. `make datasheet` writes it from the last
 sign-off runs.
 
-The figures below come from `signoff run signoff/tahr_fda.toml` at commit 0a40a0a, which ended
-SIGNOFF PASS. It simulates the drawn core as its C-only extraction
-(build/signoff/tahr_fda/spec/table.md) with the feedback network, gain switches included, as a
-schematic with estimated wire loads. Each row gives its worst point over the five corners and both
-supply ends, and its margin. Mismatch rows use 100 fixed-seed samples at every corner and supply.
+The figures below come from `signoff run signoff/tahr_fda.toml` at commit 579773f, which ended
+SIGNOFF PASS. It simulates the drawn core and the drawn feedback network, gain switches included,
+each as its C-only extraction (build/signoff/tahr_fda/spec/table.md). Each row gives its worst
+point over the five corners and both supply ends, and its margin. Mismatch rows use 100 fixed-seed samples at every corner and supply.
 The figures of the first circuit's schematic are in doc/design_review.rst and in the history of
 this file.
 
 | figure | limit | core extracted | corner and supply | margin | status |
 |---|---|---|---|---|---|
-| closed-loop gain at 1 MHz, typical | 5.8 to 6.2 dB | 6.014 dB | tt_27c, 1.20 V | 0.19 dB | met |
-| closed-loop gain at 1 MHz | 5.8 to 6.2 dB | 5.960 to 6.055 dB | ff_85c, 1.08 V and ss_m20c, 1.32 V | 0.15 dB | met |
-| closed-loop -3 dB bandwidth | at least 80 MHz | 120.3 MHz | ss_85c, 1.08 V | 40.3 MHz | met |
-| open-loop DC gain | at least 50 dB | 59.71 dB | ss_85c, 1.08 V | 9.71 dB | met |
-| DM phase margin | at least 55 deg | 60.07 deg | ff_m20c, 1.32 V | 5.1 deg | met |
-| CM phase margin | at least 50 deg | 58.95 deg | ff_85c, 1.32 V | 9.0 deg | met |
+| closed-loop gain at 1 MHz, typical | 5.8 to 6.2 dB | 6.009 dB | tt_27c, 1.20 V | 0.19 dB | met |
+| closed-loop gain at 1 MHz | 5.8 to 6.2 dB | 5.955 to 6.050 dB | ff_85c, 1.08 V and ss_m20c, 1.32 V | 0.15 dB | met |
+| closed-loop -3 dB bandwidth | at least 80 MHz | 121.7 MHz | ss_85c, 1.08 V | 41.7 MHz | met |
+| open-loop DC gain | at least 50 dB | 59.72 dB | ss_85c, 1.08 V | 9.72 dB | met |
+| DM phase margin | at least 55 deg | 60.88 deg | ff_m20c, 1.32 V | 5.9 deg | met |
+| CM phase margin | at least 50 deg | 58.85 deg | ff_85c, 1.32 V | 8.8 deg | met |
 | recovery from VDD | at most 200 ns | 27.5 ns | ss_85c, 1.32 V | 172.5 ns | met |
 | recovery from ground | at most 200 ns | 23.8 ns | ss_m20c, 1.08 V | 176.2 ns | met |
 | output CM error, mean and 3 sigma | within 15 mV | -8.51 mV | ff_85c, 1.32 V | 6.5 mV | met |
 | input offset, mean and 3 sigma | within 9 mV | 4.40 mV | ss_85c, 1.08 V | 4.6 mV | met |
 | THD at 800 mVpp, 10 MHz | at most -50 dBc | -66.0 dBc | ss_85c, 1.08 V | 16.0 dB | met |
-| THD run's output swing (own row) | 790 to 830 mVpp | 818.5 mV | ss_m20c, 1.32 V | 11.5 mV | met |
+| THD run's output swing (own row) | 790 to 830 mVpp | 818.0 mV | ss_m20c, 1.32 V | 12.0 mV | met |
 | supply power | at most 3.6 mW | 2.23 mW | tt_27c, 1.20 V | 1.37 mW | met |
 | start-up CM error (own row) | at most 15 mV | 0.92 mV | ff_85c | 14.1 mV | met |
 | start-up Vod (own row) | at most 20 mV | under 1 uV | ff_85c | 20 mV | met |
-| -1 dB bandwidth (own row) | at least 65 MHz | 73.9 MHz | ss_85c, 1.08 V | 8.9 MHz | met |
-| -1 dB bandwidth (own stretch row) | at least 80 MHz | 73.9 MHz | ss_85c, 1.08 V | -6.1 MHz | missed (stretch) |
-| -0.1 dB bandwidth (own stretch row) | at least 30 MHz | 25.5 MHz | ss_85c, 1.08 V | -4.5 MHz | missed (stretch) |
-| peaking (own row) | at most 0.5 dB | 0.078 dB | ff_m20c, 1.32 V | 0.42 dB | met |
-| 0.1 % settling, 400 mV step (own row) | at most 15 ns | 10.55 ns | ff_85c, 1.08 V | 4.45 ns | met |
-| 0.1 % settling (own stretch row) | at most 10 ns | 10.55 ns | ff_85c, 1.08 V | -0.55 ns | missed (stretch) |
-| step overshoot (own row) | at most 10 % | 6.70 % | ff_m20c, 1.32 V | 3.3 % | met |
+| -1 dB bandwidth (own row) | at least 65 MHz | 74.0 MHz | ss_85c, 1.08 V | 9.0 MHz | met |
+| -1 dB bandwidth (own stretch row) | at least 80 MHz | 74.0 MHz | ss_85c, 1.08 V | -6.0 MHz | missed (stretch) |
+| -0.1 dB bandwidth (own stretch row) | at least 30 MHz | 25.1 MHz | ss_85c, 1.08 V | -4.9 MHz | missed (stretch) |
+| peaking (own row) | at most 0.5 dB | 0.077 dB | ff_m20c, 1.32 V | 0.42 dB | met |
+| 0.1 % settling, 400 mV step (own row) | at most 15 ns | 10.36 ns | ff_85c, 1.08 V | 4.64 ns | met |
+| 0.1 % settling (own stretch row) | at most 10 ns | 10.36 ns | ff_85c, 1.08 V | -0.36 ns | missed (stretch) |
+| step overshoot (own row) | at most 10 % | 6.58 % | ff_m20c, 1.32 V | 3.4 % | met |
 | recovery after the source CM rises from ground (own row) | at most 200 ns | 26.3 ns | ss_m20c, 1.08 V | 173.7 ns | met |
 | recovery after a dip of the source CM to ground (own row) | at most 200 ns | 26.3 ns | ss_m20c, 1.08 V | 173.7 ns | met |
-| model bandwidth against the extracted transistors | at most 15 % | 2.39 % | ff_85c, 1.32 V | 12.6 % | met |
+| model bandwidth against the extracted transistors | at most 15 % | 2.49 % | ff_85c, 1.32 V | 12.5 % | met |
 | model THD against the transistors, 800 mVpp (own row) | at most 6 dB | 0.89 dB | ff_85c, 1.32 V | 5.11 dB | met |
 | model fit, worst stage-2 current error (own row) | at most 6 % | 4.97 % (against the schematic blocks) | ss_85c | 1.03 % | met |
 | DM-to-CM at 10 MHz, every sample | at most -40 dB | -53.32 dB | ff_85c, 1.08 V | 13.3 dB | met (stretch) |
-| CMRR at 10 MHz, every sample | at least 60 dB | 56.51 dB | ff_85c, 1.08 V | -3.49 dB | missed (stretch), worst of 1000 samples, 5 under 60 dB |
+| CMRR at 10 MHz, every sample | at least 60 dB | 58.52 dB | ff_85c, 1.08 V | -1.48 dB | missed (stretch), worst of 1000 samples, 2 under 60 dB |
 
 In gain 4 (gain4 high) the same run gives the rows below, the project's own, on the same
 benches with the source drive halved where the output swing is held.
 
 | figure, gain 4 | limit | core extracted | corner and supply | margin | status |
 |---|---|---|---|---|---|
-| closed-loop gain at 1 MHz | 11.84 to 12.24 dB | 11.974 to 12.054 dB | ff_85c, 1.08 V and ss_m20c, 1.32 V | 0.13 dB | met |
-| closed-loop -3 dB bandwidth | at least 60 MHz | 86.1 MHz | ss_85c, 1.08 V | 26.1 MHz | met |
-| closed-loop -3 dB bandwidth (stretch) | at least 80 MHz | 86.1 MHz | ss_85c, 1.08 V | 6.1 MHz | met (stretch) |
-| -1 dB bandwidth (stretch) | at least 40 MHz | 47.9 MHz | ss_85c, 1.08 V | 7.9 MHz | met (stretch) |
-| 0.1 % settling, 400 mV step (stretch) | at most 15 ns | 11.87 ns | ss_85c, 1.08 V | 3.13 ns | met (stretch) |
-| DM phase margin | at least 55 deg | 63.54 deg | ff_m20c, 1.32 V | 8.5 deg | met |
-| CM phase margin | at least 50 deg | 61.81 deg | ff_m20c, 1.32 V | 11.8 deg | met |
+| closed-loop gain at 1 MHz | 11.84 to 12.24 dB | 11.969 to 12.049 dB | ff_85c, 1.08 V and ss_85c, 1.32 V | 0.13 dB | met |
+| closed-loop -3 dB bandwidth | at least 60 MHz | 81.0 MHz | ss_85c, 1.08 V | 21.0 MHz | met |
+| closed-loop -3 dB bandwidth (stretch) | at least 80 MHz | 81.0 MHz | ss_85c, 1.08 V | 1.0 MHz | met (stretch) |
+| -1 dB bandwidth (stretch) | at least 40 MHz | 41.8 MHz | ss_85c, 1.08 V | 1.8 MHz | met (stretch) |
+| 0.1 % settling, 400 mV step (stretch) | at most 15 ns | 16.76 ns | ss_85c, 1.08 V | -1.76 ns | missed (stretch) |
+| DM phase margin | at least 55 deg | 65.57 deg | ff_m20c, 1.32 V | 10.6 deg | met |
+| CM phase margin | at least 50 deg | 61.49 deg | ff_m20c, 1.32 V | 11.5 deg | met |
 | THD at 800 mVpp, 10 MHz | at most -50 dBc | -62.3 dBc | ss_85c, 1.08 V | 12.3 dB | met |
-| THD run's output swing | 790 to 830 mVpp | 815.6 mV | ss_m20c, 1.32 V | 14.4 mV | met |
-| recovery from VDD | at most 200 ns | 27.2 ns | ss_85c, 1.32 V | 172.8 ns | met |
+| THD run's output swing | 790 to 830 mVpp | 805.9 mV | ff_85c, 1.08 V | 15.9 mV | met |
+| recovery from VDD | at most 200 ns | 27.1 ns | ss_85c, 1.32 V | 172.9 ns | met |
 | recovery from ground | at most 200 ns | 24.5 ns | ss_85c, 1.08 V | 175.5 ns | met |
-| gain with the gain4 pin open, 12 nA of leakage from vdd | 5.8 to 6.2 dB | 5.960 to 6.055 dB | ff_85c, 1.08 V and ss_m20c, 1.32 V | 0.15 dB | met |
+| gain with the gain4 pin open, 12 nA of leakage from vdd | 5.8 to 6.2 dB | 5.955 to 6.050 dB | ff_85c, 1.08 V and ss_m20c, 1.32 V | 0.15 dB | met |
+
+The drawn network cost the gain-4 rows against the schematic network of commit 0a40a0a: the -3 dB
+bandwidth fell from 86.1 to 81.0 MHz, the -1 dB bandwidth from 47.9 to 41.8 MHz, and the settling
+rose from 11.87 to 16.76 ns, now over its 15 ns stretch. The open switch and its wiring couple the
+summing node to a node that lags the output (notes/network-layout.md).
 
 Each new gain-4 row was seen to fail once on a broken copy at tt_27c and 1.08 V (`signoff sim`
 with gain4 = 1, the 60u switch of commit 8e69f21): the switch gates on the wrong inverter gave
@@ -185,9 +190,9 @@ pd fall with a 400 mV differential output waiting at the inputs.
 
 | figure | limit | core extracted | corner and supply | margin | status |
 |---|---|---|---|---|---|
-| vdd pin current in power-down, typical | at most 1 uA | 0.272 to 0.353 uA | tt_27c, 1.08 and 1.32 V | 0.65 uA | met |
-| vdd pin current in power-down, fast and hot | at most 10 uA | 2.14 uA | ff_85c, 1.32 V | 7.86 uA | met |
-| vdd pin current with pd and gain4 open | at most 1 uA | 0.265 to 0.345 uA | tt_27c, 1.08 and 1.32 V | 0.66 uA | met |
+| vdd pin current in power-down, typical | at most 1 uA | 0.274 to 0.366 uA | tt_27c, 1.08 and 1.32 V | 0.63 uA | met |
+| vdd pin current in power-down, fast and hot | at most 10 uA | 2.23 uA | ff_85c, 1.32 V | 7.77 uA | met |
+| vdd pin current with pd and gain4 open | at most 1 uA | 0.267 to 0.358 uA | tt_27c, 1.08 and 1.32 V | 0.64 uA | met |
 | turn-off, pd rising to 1 % of the on current | at most 100 ns | 12.0 ns | ss_85c, 1.08 V | 88.0 ns | met |
 | pulled nodes from their rails, node by node (twelve rows) | at most 50 mV each | 0.86 mV (tail), 0.49 mV (x1p, x1n), under 0.4 mV for the rest | ff_85c, 1.08 V | 49.1 mV | met |
 | wake-up, gain 2 | at most 200 ns | 51.8 ns | ss_m20c, 1.32 V | 148.2 ns | met |
@@ -195,11 +200,11 @@ pd fall with a 400 mV differential output waiting at the inputs.
 | wake-up, gain 4 | at most 200 ns | 51.4 ns | ss_m20c, 1.32 V | 148.6 ns | met |
 | wake-up, gain 4 (stretch) | at most 100 ns | 51.4 ns | ss_m20c, 1.32 V | 48.6 ns | met (stretch) |
 | wake-up with the outputs started at VDD, no latch | at most 200 ns | 54.7 ns | ss_m20c, 1.32 V | 145.3 ns | met |
-| wake-up with the outputs started at ground, no latch | at most 200 ns | 51.3 ns | ss_m20c, 1.08 V | 148.7 ns | met |
+| wake-up with the outputs started at ground, no latch | at most 200 ns | 51.4 ns | ss_m20c, 1.08 V | 148.6 ns | met |
 
 The power-down current includes what the simulator's 1 GOhm shunts from every node to ground
-draw from the nodes held at vdd. With 1 TOhm shunts the same run gives 0.094 uA at tt_27c and
-1.32 V in place of 0.357 uA (a copy of one run folder, run by hand). The pull-up of pd draws 0.09
+draw from the nodes held at vdd. With 1 TOhm shunts a run of commit 0a40a0a gave 0.094 uA at
+tt_27c and 1.32 V in place of 0.357 uA (a copy of one run folder, run by hand). The pull-up of pd draws 0.09
 to 0.16 uA from the pin's driver while pd is low (pd bench, schematic), and the ibias pin takes
 the 20 uA bench current in power-down at 0.27 to 0.39 V.
 
@@ -214,10 +219,12 @@ stretch rows both missed), and with the EA inputs swapped both rail starts read 
 The stretch rows gate nothing, and every missed one is listed in signoff/pending with its note.
 The CMRR is set by the Rf to Rg ratio match and the gain switches (notes/gain-switch-cmrr.md and
 the CMRR budget below), and on the redrawn core the wiring's asymmetry between the halves adds a
-systematic term near -79 dB, which took the worst of 1000 samples from 60.42 to 56.51 dB
-(notes/cmrr-redraw.md). The two bandwidth stretch rows by the spread of gm1/Cc between ss_85c and
-ff_m20c (notes/flat-band-stretch.md), and the 10 ns settling stretch row by the summing node's
-capacitance, which grew with the gain switch (notes/gain-switch-settling.md). The datasheet's own
+systematic term near -79 dB, which took the worst of 1000 samples from 60.42 to 56.51 dB. The
+mirrored drawing of the network brought it back to 58.52 dB (notes/cmrr-redraw.md). The two
+bandwidth stretch rows are set by the spread of gm1/Cc between ss_85c and ff_m20c
+(notes/flat-band-stretch.md), the 10 ns settling stretch row by the summing node's capacitance,
+which grew with the gain switch (notes/gain-switch-settling.md), and the gain-4 settling stretch
+row by the open switch's coupling (notes/network-layout.md). The datasheet's own
 stretch rows (noise, input CM range, CM step) run in the same configuration. Of those, the output
 CM overshoot after a Vref step is missed (31.0 % against 20 %, notes/cm-step-overshoot.md), and
 the lowest source CM is 0.591 V at ss_m20c and 1.08 V against 0.6 V, set by the gain switch.
@@ -230,10 +237,10 @@ mVpp and 22.2 dB under them at 1600 mVpp, where the transistors distort far more
 output terms are fitted over 0.3 V a side and it has no capacitance that varies with voltage.
 doc/datasheet.md carries the curves.
 
-The sign-off command labels every row of this configuration "met on the schematic", also in
-values.csv, although each bench's cells.spice holds the core "extracted by Magic". We read the
-label as covering the feedback network, which stays a schematic cell in every bench. The mismatch
-rows also run on the extraction, with one mismatch draw a finger.
+With both leaves drawn the sign-off command labels the rows "met" and values.csv names their
+netlist "configured", and each bench's cells.spice holds the core and the network "extracted by
+Magic". Only the fit row, which runs the schematic blocks, reads "met on the schematic". The
+mismatch rows also run on the extraction, with one mismatch draw a finger or resistor segment.
 
 The extra crossings of `make cross` (every process, supply and temperature, and the passives at
 the opposite end to the MOS devices) are recorded in notes/cross.md for the circuit of commit
@@ -255,6 +262,42 @@ power-down core, and the pd and wake benches are not part of it.
 
 The core passes the kit's KLayout DRC deck (density and antenna rules not run) and LVS (86 devices
 and 11 ports). doc/tahr_fda_core.png shows it, written by `make layout-png`.
+
+### Drawn network and macro
+
+| figure | value | run |
+|---|---|---|
+| network area | 27,766 um2 (about 212 by 131 um) | `signoff run signoff/tahr_fda_fb.toml` at commit 579773f, lvs (16 devices after merging, 9 ports) |
+| network wiring | 1,262 fF in all | the same run, pex |
+| Rf over Rs + Rg, gain 2 (own row, 5.92 to 6.12 dB) | 5.986 to 6.055 dB | the same run, fb bench at tt_27c, ss_m20c and ff_85c |
+| Rf over Rs + Rg, gain 4 (own row, 11.94 to 12.14 dB) | 12.014 to 12.055 dB | same |
+| capacitance that the switch and its wiring add to a summing node, gain 2 (own row, at most 150 fF) | 62.7 to 68.4 fF | same |
+| inp to sp, outn and g4, extracted | 18.3, 5.7 and 4.0 fF | a flat Magic extraction of the same layout, read by hand |
+| macro area | 109,632 um2 (211.78 by 517.67 um) | `signoff run signoff/tahr_fda_macro.toml` at commit 579773f, lvs (102 devices, 10 ports) and lef |
+| macro wiring | 4,232 fF in all | the same run, pex |
+| closed-loop gain at 1 MHz, gain 2, whole macro (own row, 5.8 to 6.2 dB) | 5.972 to 6.041 dB | the same run, cl bench at tt_27c, ss_85c and ff_m20c, both supply ends |
+| closed-loop -3 dB bandwidth, gain 2, whole macro (own row, at least 80 MHz) | 125.1 MHz at ss_85c and 1.08 V | same |
+
+The network and the macro pass the kit's KLayout DRC deck and LVS, and signoff's LEF check finds
+10 pins and no metal outside a pin or an obstruction. The network's own layout slip
+(fb_rf_leg_crossed) is refused by LVS.
+
+signoff does not check antennas, so `make antenna` runs the kit's KLayout antenna deck
+(run_drc.py with --antenna_only, one thread) on the core, the network and the macro, and fails
+on a missing or incomplete report or on any violation. All three have no violation of the deck's
+31 rules (make antenna at commit 579773f). The kit's density rules are not run on any cell, because
+signoff runs them only on finished tiles (density = true) and the macro is placed inside a chip.
+The specification asks for a script of our own for LU.b and the wide-line spacing rules. It is
+not written, because signoff's DRC runs the kit's main deck with its maximal rule set, whose
+latch-up rule LU.b and metal spacing rules (M1.e, M1.f and the MetalN ones) cover both.
+
+`make symbol` netlists xschem/tahr_fda_test.sch, which places the symbol with a 50 Ohm source a
+side and 500 fF loads, and runs it in ngspice on the schematic at tt and 27 C. It gives 6.014 dB
+at a phase of -0.6 degrees in gain 2 and 12.031 dB at -0.8 degrees in gain 4. xschem/check.tcl
+holds the gains to the closed-loop rows' limits and the phases within 90 degrees, because swapped
+outputs or inputs leave the gain in dB as it is. On broken copies of the symbol the check failed:
+outp and outn swapped gave 179.4 degrees, gp and gn swapped the same, and gain4 and pd swapped
+gave -1.0 dB in gain 4.
 
 ## Model
 
@@ -361,14 +404,14 @@ each side (notes/gain-switch-cmrr.md). The locked row asks for every one of 1000
 
 The sign-off run's worst of 1000 samples was 60.42 dB (0.095 %) at ff_85c and 1.08 V at commit
 e3e6475. On the core redrawn for power-down it is 56.51 dB at the same point (commit 0a40a0a),
-because the wiring adds a systematic term that these schematic runs do not see
-(notes/cmrr-redraw.md).
+because the wiring adds a systematic term that these schematic runs do not see, and 58.52 dB with
+the network drawn as well (commit 579773f, notes/cmrr-redraw.md).
 
 ## Getting started
 
-The project needs the sign-off command `signoff`, ngspice, OpenVAF, Magic, tclsh with tcllib, GNU
-make, gawk, patch, a Python with the klayout module (PYTHON_EXE, else python3) and the IHP SG13G2
-kit under PDK_ROOT. `make datasheet` also needs gnuplot, which CI does not run.
+The project needs the sign-off command `signoff`, ngspice, OpenVAF, Magic, xschem, tclsh with
+tcllib, GNU make, gawk, patch, a Python with the klayout module (PYTHON_EXE, else python3) and the
+IHP SG13G2 kit under PDK_ROOT. `make datasheet` also needs gnuplot, which CI does not run.
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. While rows are pending the run
 ends SIGNOFF OPEN.
 
@@ -379,8 +422,9 @@ apt-get install -y make tcl tcllib gawk patch gnuplot-nox    # as root, else thr
 make typ check
 ```
 
-`make check` is the test command. It runs the tests of the measurement scripts, builds the drawn
-core, fits the model (make fit) and then runs `signoff run` on every configuration in signoff/. CI
+`make check` is the test command. It runs the tests of the measurement scripts, builds the three
+drawn cells, runs the antenna check and the symbol's testbench, fits the model (make fit) and then
+runs `signoff run` on every configuration in signoff/. CI
 calls it through .ci/run, and a whole run of .ci/run on a clean clone of commit 339758f with an
 empty HOME took 21 minutes on 8 cores.
 
@@ -391,10 +435,12 @@ empty HOME took 21 minutes on 8 cores.
 | make mc | dc and balance benches with 100 fixed-seed mismatch samples at typical |
 | make terms | the error budget terms above, on the schematic (about 3 minutes on 8 cores) |
 | make cross | cl, ol, loop, latch, thd, thd4, response, step and srccm over the whole cross of notes/cross.md, in both gains, on the extracted core (about 23 minutes on 8 cores) |
-| make layout | build/layout/tahr_fda_core.gds from layout/tahr_fda_core.tcl, with EXTBlock added over the rppd |
-| make lvs | LVS of the drawn core against its schematic, by `signoff run signoff/tahr_fda_core.toml --only lvs` |
-| make pex | the C-only extraction with the core's own row, then every row of the amplifier on the extraction |
-| make layout-png | doc/tahr_fda_core.png |
+| make layout | build/layout/tahr_fda_core.gds, tahr_fda_fb.gds and tahr_fda.gds from their scripts in layout/, with EXTBlock added over the rppd, and the macro's LEF build/layout/tahr_fda.lef |
+| make lvs | LVS of the core, the network and the macro, by `signoff run ... --only lvs` on their configurations |
+| make pex | the C-only extractions with the core's and the network's own rows, then every row of the amplifier on the extractions |
+| make antenna | the kit's KLayout antenna deck on the three drawn cells, reports under build/antenna |
+| make symbol | the xschem testbench netlisted by xschem and run in ngspice in both gains, under build/symbol |
+| make layout-png | doc/tahr_fda_core.png and doc/tahr_fda.png |
 | make fit | the model's parameters from the block runs at every corner, into build/model/params |
 | make model | make fit, then the parameters copied to model/params, where the model bench and CI read them |
 | make thd-sweep | THD at 10 MHz on the model from 200 to 1600 mVpp at 1.08 V and every corner, with four transistor points at ss_m20c, into build/thd_sweep/thd_sweep.csv (about 5 minutes, most of it one long transistor run) |
@@ -413,7 +459,7 @@ from -20 to 85 C, and stops with an error outside them.
 | outp, outn | output | differential outputs, 500 fF sampler load each |
 | vref | input | output CM reference, 0.6 V, also the reference of the bias replicas |
 | ibias | input | 20 uA bias current drawn from VDD into this pin |
-| gain4 | input | static gain select at CMOS levels on vdd, 1 for a gain of 4; pulled down inside by about 0.1 uA, so an open pin means gain 2 |
+| gain4 | input | static gain select at CMOS levels on vdd, 1 for a gain of 4; pulled down inside by about 0.2 uA, so an open pin means gain 2 |
 | pd | input | static power-down at CMOS levels on vdd, 1 for power-down; pulled up inside by about 0.1 uA, so an open pin means powered down |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -428,6 +474,39 @@ The subcircuits' port orders:
 Every bench ties gain4 and pd to defined levels. Those with gain-4 rows drive gain4 at {gain4}
 times vdd, and the cl bench can leave it open ({gain4_open} = 1) beside 12 nA of leakage from vdd.
 The pd, wake and latch benches drive pd with 100 ps edges, and pd_open leaves both pins open.
+
+## Macro
+
+tahr_fda is one drawn cell of 211.78 by 517.67 um (109,630 um2), the core on top of the feedback
+network. Inputs and gain4 leave at the bottom edge, the outputs, vref, ibias and pd at the top
+edge, and the supplies at the sides. Positions are measured from the lower left corner.
+
+| pin | layer | side | position |
+|---|---|---|---|
+| gp | Metal4, 0.4 um | bottom | x = 43.1 um |
+| gn | Metal4, 0.4 um | bottom | x = 168.7 um |
+| gain4 | Metal4, 0.2 um | bottom | x = 102.9 um |
+| pd | Metal4, 0.2 um | top | x = 89.7 um |
+| outp | Metal4, 0.2 um | top | x = 102.9 um |
+| ibias | Metal4, 0.2 um | top | x = 103.5 um |
+| outn | Metal4, 0.2 um | top | x = 107.1 um |
+| vref | Metal4, 0.2 um | top | x = 112.5 um |
+| vss | Metal5, 4 um bar | left | y = 135.2 to 139.2 um |
+| vdd | Metal5, 4 um bar | right | y = 140.2 to 144.2 um |
+
+| view | where |
+|---|---|
+| SPICE | ip/tahr_fda.spice with the block files under it |
+| extracted netlist | build/extracted/tahr_fda.spice, from `signoff extract signoff/tahr_fda_macro.toml tahr_fda` |
+| GDS | build/layout/tahr_fda.gds, from `make layout` |
+| LEF | build/layout/tahr_fda.lef, written by Magic in `make layout` (pins and one obstruction a layer) |
+| symbol | xschem/tahr_fda.sym, with its testbench xschem/tahr_fda_test.sch |
+
+The GDS and LEF are built, never committed. doc/tahr_fda.png shows the macro, written by
+`make layout-png`. xschem finds the symbol through XSCHEM_USER_LIBRARY_PATH set to the xschem/
+folder, as `make symbol` does, or when started inside that folder.
+
+![tahr_fda](doc/tahr_fda.png)
 
 ## Layout
 
@@ -456,16 +535,34 @@ take the outermost columns.
 The detector's split segments simulate a little high in the extraction, because each segment has
 its own heads.
 
+layout/tahr_fda_fb.tcl draws the feedback network the same way, with the p half left of a channel
+and the n half mirrored to its right. Each half's Rg, Rf and switched leg are two series segments
+each in one row, D A B C C B A D (Rg A, Rf B, switched leg C, 5.6 um dummies D at both ends), so
+the three legs of a half share one centroid and a gradient leaves their ratio alone. The legs' ends
+sit at the top of the row, next to the switch row above, and their middle nodes at the bottom, so
+the summing-node and output columns are only about 25 um long. The gain switch sits right beside
+the channel in a well of its own, tied at its outer end, with Cf beyond it. The gain4 pull-down and
+the two inverters take two rows at the bottom, and gp, gn and gain4 leave the cell at its bottom
+edge on Metal4 (notes/network-layout.md).
+
+layout/tahr_fda.tcl reads both leaves back from their GDS, places the core 14 um above the network
+on a common axis (0.9 um apart, so that no network column lands on a core column that runs into the
+gap) and joins them in the gap: inp, inn, outp and outn on Metal3 jogs, vss and vdd on two 4 um
+Metal5 bars from edge to edge. The sense pins are joined to the outputs just above the core, and
+every port is labelled on metal at the cell boundary. layout/metal.tcl holds the via and wire
+pieces that the three scripts share.
+
 ## Files
 
 | path | contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, with the reason for each size beside the device |
-| layout/ | the Magic script of the core, the EXTBlock step and the PNG writer |
+| layout/ | the Magic scripts of the core, the network and the macro, their shared wire pieces, the EXTBlock step, the antenna check and the PNG writer |
+| xschem/ | the symbol of tahr_fda, its testbench and the testbench's check |
 | benches/ | ngspice decks cl, ol, loop, latch, dc, thd, power, balance, startup, srccm, pd, pd_open, wake and core_idle, the datasheet decks response, step, noise, icmr and cmstep, the Tcl post scripts for latch and THD, the model's benches, the term bench and the cross, term and THD-sweep configurations |
 | model/ | the Verilog-A model, its fit and the fitted parameters of every corner (generated by the fit, committed by make model) |
-| signoff/ | the locked limits copy, the amplifier's configuration, the drawn core's configuration and the pending list |
-| tests/ | tests of the post scripts, their generated cases and the planted faults |
+| signoff/ | the locked limits copy, the amplifier's configuration, the configurations of the drawn core, the drawn network and the macro, and the pending list |
+| tests/ | tests of the post scripts, the antenna report reader and the symbol check, their generated cases, and the planted faults |
 | notes/ | design failures met on the way, with cause and fix, and the cross runs |
 | doc/ | the review findings and what covers each, the layout picture, and the datasheet with its generator, template and plot scripts |
 
@@ -488,6 +585,7 @@ sources drive through 50 Ohm a side at a 0.75 V common mode, and each output car
 | startup | cm_err_mv, vod_mv | 100 ns ramp of supply, bench current, Vref and sources, state over the last 500 ns of 2 us |
 | srccm | first_ns, second_ns | sources held at ground through the 100 ns supply ramp, ramped to 0.75 V at 1 us, dipped to ground and back; time after each return until the CM stays within 15 mV and Vod within 20 mV, 1000 if never |
 | core_idle | idle_ma | the drawn core alone in closed loop on the product's feedback network, supply current from a transient |
+| fb | ratio_db, sum_ff, ref_ff, added_ff | the network alone with its summing nodes, sources and outputs held at their closed-loop levels: Rf over Rs + Rg from the two legs' currents at 1 kHz, and the summing node's capacitance at 10 MHz less that of the kit's resistors and Cf alone |
 | pd | pd_ua, off_ns, pulled_*_mv, on_ma, pull_ua, ibias_pd_ua | pd rising at 100 ns with 100 ps edges, the vdd pin's current averaged over 1.0 to 1.1 us with the bench current on its own supply, turn-off as the last fall through 1 % of the on current (1000 if never), each pulled node's distance from its rail at 1.1 us |
 | pd_open | open_ua | pd and gain4 left open, vdd pin current averaged over 0.9 to 1 us of transient |
 | wake | wake_ns | power-down held through the operating point and 1 us, then pd falling with 200 mV of differential drive in gain 2 (100 mV in gain 4); time until the CM stays within 15 mV of Vref and Vod within 0.1 % of its final value, 1000 if the end is off 400 mV by 10 %, off its CM or settles only in the last quarter of the 500 ns window |
@@ -507,18 +605,20 @@ notes/operating-point.md.
 
 ## Planted faults
 
-The figures are those of `signoff run signoff/tahr_fda.toml` at commit 0a40a0a, each the worst
-point of its row.
+The figures are those of `signoff run` on each configuration at commit 579773f, each the worst
+point of its row. Every fault that changes a drawn block patches its file in ip/ and its layout
+script together and rebuilds the layout.
 
 | fault | slip | caught by |
 |---|---|---|
 | ea_inputs_swapped | EA inputs swapped in the block and the layout | recover_from_gnd (1000 ns) |
 | ea_inputs_swapped_loop | the same patch | pm_cm (-180 deg) |
-| feedback_crossed | both Rf legs to the output that follows their input | pm_dm (-180 deg) |
+| feedback_crossed | both Rf legs to the output that follows their input, in the network's file and its layout | pm_dm (-180 deg) |
 | cc_four_times | each Miller capacitor as four 0.6 pF units, in the block and the layout | bandwidth (27.8 MHz) |
 | cc_four_times_model | the same patch, with the model refitted | rebuilt (the fitted cc no longer equals the committed) |
 | layout_cc_swapped | Miller capacitors wired to the other half's x1 in the layout only | lvs of the drawn core |
-| gain_switch_polarity | gain switches driven from the first inverter of the gain4 decode | gain4_gain (5.96 dB) |
+| fb_rf_leg_crossed | the first segment of each Rf drawn onto the other half's summing node, in the layout only | lvs of the drawn network |
+| gain_switch_polarity | gain switches driven from the first inverter of the gain4 decode, in the network's file and its layout | gain4_gain (5.95 dB) |
 | pcm_pullup_missing | the pull-up of pcm left out of the block and the layout, so path B stays on in power-down | pd_current (35.4 uA at tt_27c and 1.32 V) |
 
 ## Later releases
@@ -526,8 +626,8 @@ point of its row.
 The fourth release, a flat band and fast settling, is built: its rows are the project's own
 (response_bw1, response_peak, step_settle, step_overshoot, recover_source_up and
 recover_source_dip, binding at every corner and supply). The gain of 4 is built in the feedback
-network with its own rows, and power-down in the core with its own rows and the core redrawn. The
-network and the whole IP drawn as one macro, and the model and datasheet of both gains and
-power-down, are listed in signoff/pending until they are built. The model has no pd pin yet and
-is still compared in gain 2 only, and doc/datasheet.md still gives the gain-2 network of commit
-8ef2254, from the runs that it names.
+network with its own rows, power-down in the core with its own rows, and the network and the whole
+IP are drawn as one macro with its LEF, symbol and antenna check. The model and datasheet of both
+gains, power-down and the macro are listed in signoff/pending until they are built. The model has
+no pd pin yet and is still compared in gain 2 only, and doc/datasheet.md still gives the gain-2
+network of commit 8ef2254, from the runs that it names.

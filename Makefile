@@ -138,7 +138,7 @@ LAYOUT_CELLS := tahr_fda_core tahr_fda_fb tahr_fda
 layout:
 	mkdir -p build/layout
 	@for cell in $(LAYOUT_CELLS); do \
-		rm -f build/layout/$$cell.gds; \
+		rm -f build/layout/$$cell.gds build/layout/$$cell.lef; \
 		echo "magic: layout/$$cell.tcl"; \
 		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1; \
 		test -s build/layout/$$cell.gds || { tail -n 5 build/layout/$$cell.log >&2; exit 1; }; \

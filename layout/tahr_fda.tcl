@@ -28,8 +28,14 @@ proc pins {cell nets} {
     select top cell
     set found {}
     foreach net $nets {
+        # findlabel leaves the box where it was when it finds nothing
+        box -1000um -1000um -1000um -1000um
         findlabel $net
         lassign [box values] x y
+        if {$x == -1000} {
+            puts stderr "tahr_fda.tcl: $cell has no label $net"
+            quit -noprompt
+        }
         dict set found $net [list $x $y]
     }
     return $found

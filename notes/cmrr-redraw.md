@@ -43,3 +43,19 @@ The drawn feedback network is mirrored about the same axis, and its summing node
 wiring (93.6 fF each on the first drawing). On the sign-off run with both leaves extracted the worst
 of 1000 samples is 58.52 dB at ff_85c and 1.08 V, 2 samples under 60 dB. The core's channel is not
 redrawn, so the row stays listed.
+
+Two more attempts on the core's channel, each a scratch layout extracted by `signoff extract`
+(DRC and LVS passed on the first), no CMRR run:
+
+| attempt | inp, inn | d1p, d1n | to vss (inp, inn) |
+|---|---|---|---|
+| the product | 11.7, 14.1 fF | 30.5, 35.4 fF | 4.45, 7.33 fF |
+| every single net given a column on each side, mirrored and joined by each of its tracks (core 224.9 by 378.8 um) | 14.5, 18.1 fF | 33.9, 38.2 fF | 4.85, 9.34 fF |
+| as above, with each pair's n net given its track level before the p net | 19.2, 13.9 fF | 39.8, 33.2 fF | 10.36, 4.33 fF |
+
+So the extra capacitance does not come with the side of the channel after all but with the track
+level: the two nets of a pair whose tracks overlap get two levels, and the one that is given its
+level second carries about 4 fF more to vss. The earlier column swap moved both the columns and
+the level order. The repair is a crossover that gives each net of a pair the lower level on one
+side of the axis and the upper level on the other, which the script's level allocation cannot
+draw today. The mirrored single columns were not kept.

@@ -462,7 +462,7 @@ These came up in simulation rather than in review. Each has a note with its caus
      - Stretch row cmrr (signoff/pending).
    * - The first drawing of the feedback network put 48.8 fF between inp and sp and 17.6 fF
        between inp and outn, a capacitor across Rf in gain 4, and the gain-4 bandwidth fell to
-       70.0 MHz at ss_85c and 1.08 V.
+       70.0 MHz at ss_85c and 1.08 V (extracted, ``signoff sim`` of the cl bench).
      - Short drain and source stubs at the switch, the legs' ends at the top of the array so
        that the summing-node columns stay short (notes/network-layout.md).
      - gain4_bandwidth and its stretch row; fb_summing_node_cap in the network's configuration.

@@ -146,20 +146,20 @@ proc pin {net layer x0 y0 x1 y1} {
     port make $index
     incr index
 }
-foreach net {gp gn} {
-    lassign [dict get $fb_pin $net] x
-    pin $net m4 [expr {$x - 0.2}] [lindex $fb_box 1] [expr {$x + 0.2}] [expr {[lindex $fb_box 1] + 0.6}]
+foreach net {gp gn outp outn vref ibias gain4 pd} {
+    if {$net in {gp gn gain4}} {
+        # the network's own Metal4 at the bottom edge
+        lassign [dict get $fb_pin $net] x
+        set half [expr {$net eq "gain4" ? 0.1 : 0.2}]
+        set y_low [lindex $fb_box 1]
+        pin $net m4 [expr {$x - $half}] $y_low [expr {$x + $half}] [expr {$y_low + 0.6}]
+    } else {
+        # the core's column carried up to the top edge
+        lassign [core_at $net] x y
+        rect m4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $y_edge
+        pin $net m4 [expr {$x - 0.1}] [expr {$y_edge - 0.6}] [expr {$x + 0.1}] $y_edge
+    }
 }
-foreach net {outp outn vref ibias} {
-    lassign [core_at $net] x y
-    rect m4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $y_edge
-    pin $net m4 [expr {$x - 0.1}] [expr {$y_edge - 0.6}] [expr {$x + 0.1}] $y_edge
-}
-lassign [dict get $fb_pin gain4] x
-pin gain4 m4 [expr {$x - 0.1}] [lindex $fb_box 1] [expr {$x + 0.1}] [expr {[lindex $fb_box 1] + 0.6}]
-lassign [core_at pd] x y
-rect m4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $y_edge
-pin pd m4 [expr {$x - 0.1}] [expr {$y_edge - 0.6}] [expr {$x + 0.1}] $y_edge
 lassign $bar(vdd) y0 y1
 pin vdd m5 [expr {$x_right - 2.0}] $y0 $x_right $y1
 lassign $bar(vss) y0 y1

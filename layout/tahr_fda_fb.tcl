@@ -70,17 +70,14 @@ set array_half [list \
     [res 41.2 5.6 85.4 smp outn] [res 48.0 5.6 86.2 fmp outn] [res 54.8 16 59.9 gmp gp] \
     [res 72.0 5.6 86.2 vss vss]]
 
-# gain switch (odd columns on the summing node, which then carries 14 of the 29), the tie of
-# its well and Cf
+# gain switch (columns alternate sp and inp and end on sp, so the summing node carries 14 of
+# the 29), the tie of its well and Cf
 # The well sits on the summing node, so it covers the switch alone and is tied at its outer
 # end, and no track runs over it.
 set switch_half [list \
-    [mos p 3.6 70 0.13 28 g4 [lrepeat 14 sp inp]] \
+    [mos p 3.6 70 0.13 28 g4 [concat [lrepeat 14 sp inp] sp]] \
     [list t 19.4 1.0 0 1 {} {inp}] \
     [list c 21.6 9.05 9.05 1 {} {outn sp}]]
-
-# The switch's columns alternate sp, inp and end on sp.
-lset switch_half 0 6 [concat [lindex $switch_half 0 6] sp]
 
 proc mirrored {pieces} {
     global p_to_n
@@ -154,14 +151,14 @@ proc drops {piece x y} {
     switch $kind {
         n - p {
             set step [expr {$l + 0.38}]
-            set centre [expr {$x + [piece_width $piece] / 2.0}]
+            set first [expr {$x + [piece_width $piece] / 2.0 - $nf * $step / 2.0}]
             set top [expr {$y + double($w) / $nf + 0.3}]
             # clear of the gate strap, which reaches under the end contacts of a long gate
             set clear [expr {double($w) / $nf < 0.5 ? 0.1 : 0.0}]
-            lappend result [list below $gate [expr {$centre + ($nf / 2 + 0.5 - $nf / 2.0) * $step}] [expr {$y + 0.2}]]
+            lappend result [list below $gate [expr {$first + ($nf / 2 + 0.5) * $step}] [expr {$y + 0.2}]]
             set k 0
             foreach net $nets {
-                set x_column [expr {$centre + ($k - $nf / 2.0) * $step}]
+                set x_column [expr {$first + $k * $step}]
                 rect m1 [expr {$x_column - 0.1}] [expr {$top - 0.2 + $clear}] [expr {$x_column + 0.1}] [expr {$top + 0.5}]
                 via via1 $x_column [expr {$top + 0.35}]
                 lappend result [list above $net $x_column [expr {$top + 0.35}]]
@@ -238,11 +235,16 @@ foreach row $rows {
     array unset span
     foreach {piece x side} $placed {
         lassign $piece type u w l nf gate nets
-        set ends [list [list below $gate [expr {$x + [piece_width $piece] / 2.0}]]]
-        if {$type eq "r"} {set ends [list [list below [lindex $nets 0] $x] [list above [lindex $nets 1] $x]]}
-        if {$type eq "c"} {set ends [list [list below [lindex $nets 0] $x] [list below [lindex $nets 1] $x]]}
-        if {$type eq "t"} {set ends [list [list above [lindex $nets 0] $x]]}
-        if {$type in {n p}} {foreach net $nets {lappend ends [list above $net $x] [list above $net [expr {$x + [piece_width $piece]}]]}}
+        set x_far [expr {$x + [piece_width $piece]}]
+        switch $type {
+            n - p {
+                set ends [list [list below $gate [expr {($x + $x_far) / 2.0}]]]
+                foreach net $nets {lappend ends [list above $net $x] [list above $net $x_far]}
+            }
+            r {set ends [list [list below [lindex $nets 0] $x] [list above [lindex $nets 1] $x]]}
+            c {set ends [list [list below [lindex $nets 0] $x] [list below [lindex $nets 1] $x]]}
+            t {set ends [list [list above [lindex $nets 0] $x]]}
+        }
         foreach end $ends {
             lassign $end zone net x_end
             if {$net eq "" || $net in {gp gn}} continue
@@ -339,7 +341,6 @@ set y_edge [expr {$y - 1.0}]
 
 # columns, the pins at the edges
 set ports {gp gn inp inn outp outn gain4 vdd vss}
-set index 1
 foreach net {inp inn outp outn vdd vss} {
     rect m4 [expr {$column($net) - 0.1}] [expr {$column_low($net) - 0.15}] [expr {$column($net) + 0.1}] $y_edge
     set pin($net) [list $column($net) $y_edge]
@@ -353,6 +354,7 @@ foreach {net x y_drop} $pin_drops {
     rect m4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] [expr {$y_drop + 0.2}]
     set pin($net) [list $x 0]
 }
+set index 1
 foreach net $ports {
     lassign $pin($net) x y_pin
     box ${x}um ${y_pin}um ${x}um ${y_pin}um

@@ -2,8 +2,9 @@
 
 ## Summing-node coupling
 The first drawing of tahr_fda_fb passed DRC and LVS, and with it every gain-2 row held, but the
-gain-4 bandwidth fell from 86.1 MHz (schematic network) to 70.0 MHz at ss_85c and 1.08 V, under
-the 80 MHz stretch. The extraction gave inp 48.8 fF to sp, 17.6 fF to outn and 17.4 fF to g4. In
+gain-4 bandwidth fell from 86.1 MHz (schematic network, sign-off run of commit 0a40a0a) to
+70.0 MHz at ss_85c and 1.08 V (`signoff sim` of the cl bench on the extracted core and network),
+under the 80 MHz stretch. The extraction gave inp 48.8 fF to sp, 17.6 fF to outn and 17.4 fF to g4. In
 gain 4 the switch is open and sp follows outn through Cf, so the first two act as a capacitor
 across Rf. Deleting those capacitors from the extracted netlist by hand gave 82.9 MHz (inp to sp
 alone) and 90.0 MHz (both).
@@ -29,6 +30,7 @@ but it changed the coupling by under 2 fF.
 | the gain4 pull-down was four 0.15u/50u NMOS; for a finger under 0.3 um the generator's gate strap comes within 0.12 um of the end contacts (M1.b) | two 0.3u/100u in series, about 0.2 uA from a driven pin |
 | a 100 um gate's strap also runs under the end contact columns, 0.145 um from our own Metal1 column | the column starts 0.1 um higher on fingers under 0.5 um |
 | the generator draws the diffusion of a 0.15 um finger 0.06 um longer than the formula for wider ones | no longer needed once the pull-down is 0.3 um wide |
+| Magic's findlabel leaves the box where it was and says nothing when a label is missing, so the macro first read every core port at one place | the macro script parks the box off the cell before each lookup and stops if it is still there |
 
 ## Gain-4 settling
 The gain-4 settling stretch row (0.1 % of a 400 mV step within 15 ns) was met at 11.87 ns with

@@ -16,7 +16,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= tt
 VDD    ?= 1.20
 T      ?= 27
-CORNER_BENCHES := cl ol loop latch thd power
+CORNER_BENCHES := cl ol loop latch thd power model
 
 # the process corner that carries the resistor and capacitor corners with it
 corner_name_tt := tt_27c
@@ -40,7 +40,6 @@ corners: layout
 
 # fixed seeds, 100 samples at typical
 mc: layout
-	$(SIGNOFF) sim $(CONFIG) dc --corner tt_27c --samples 100
 	$(SIGNOFF) sim $(CONFIG) balance --corner tt_27c --samples 100
 
 JOBS ?= $(shell nproc)
@@ -102,7 +101,7 @@ thd-sweep: layout
 # every bench behind the datasheet's rows at tt_27c and 1.20 V, the datasheet's typical column
 # The input hashes are taken before and after the benches and kept only when they agree, so that
 # the datasheet can tie the run to a commit. The fit is left out because it writes build/model/params.
-NOMINAL_BENCHES := cl ol loop latch dc balance thd power model startup response step srccm noise icmr cmstep
+NOMINAL_BENCHES := cl ol loop latch balance thd power model startup response step srccm noise icmr cmstep
 NOMINAL_INPUTS  := benches ip layout model signoff
 
 nominal: layout

@@ -1,4 +1,4 @@
-* tahr-fda DM-to-CM conversion and CMRR at 10 MHz
+* tahr-fda output CM error, input offset, DM-to-CM conversion and CMRR
 .include ../ip/tahr_fda_core.spice
 .include ../ip/tahr_fda.spice
 
@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 20u
 vref vref 0 {vref}
 
-* source, DM drive first
+* both sources at the input common mode, DM drive first
 vsp sp 0 dc {vicm} ac 0.5
 vsn sn 0 dc {vicm} ac 0.5 180
 rsp sp gp {rsrc}
@@ -18,8 +18,16 @@ cln outn 0 {cload}
 
 .include closed_loop_start.spice
 
+.csparam vref_value = {vref}
+
 .control
 set num_threads=1
+
+* operating point, offset referred to the input through the noise gain of 3
+op
+let vocm_err_mv = ((v(outp) + v(outn)) / 2 - vref_value) * 1000
+let vos_mv = (v(outp) - v(outn)) / 3 * 1000
+print vocm_err_mv vos_mv
 
 * DM drive
 ac lin 1 10e6 10e6

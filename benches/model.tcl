@@ -1,23 +1,23 @@
 #!/usr/bin/env tclsh
-# Closed-loop bandwidth of the Verilog-A model against the extracted transistors
+# The Verilog-A model beside the extracted transistors: closed-loop bandwidth in either gain, or
+# with the argument pd the vdd pin current in power-down
 
 source [file join [file dirname [info script]] .. model spice.tcl]
 
-set params [model_setup]
-if {$params eq ""} {
-    fail "no fitted parameters for $corner in model/params; run make model"
-}
+set card [model_setup]
+set gain4 [expr {[info exists env(SIGNOFF_GAIN4)] ? $env(SIGNOFF_GAIN4) : 0}]
 
-# the cl bench's closed loop twice, once on the transistors and once on the model
-set deck "[deck_head {closed loop on the extracted transistors and on the model} $params]
-vdd vdd 0 $vdd
+switch -- $argv {
+    "" {
+        # the cl bench's closed loop twice, once on the transistors and once on the model
+        set deck "[deck_head {closed loop on the extracted transistors and on the model} $card]
 vref vref 0 $vref
 vsp sp 0 dc $vicm ac 0.5
 vsn sn 0 dc $vicm ac 0.5 180
 
-[closed_loop {} 0]
+[closed_loop {} 0 $gain4]
 
-[closed_loop _model 1]
+[closed_loop _model 1 $gain4]
 
 .include [file join $root benches closed_loop_start.spice]
 .nodeset v(outp_model)=$vref v(outn_model)=$vref v(inp_model)=0.7 v(inn_model)=0.7
@@ -40,10 +40,47 @@ print gain_db gain_model_db bw bw_model
 .endc
 .end
 "
-set values [printed [simulate model $deck] {gain_db gain_model_db bw bw_model}]
-set transistors [dict get $values bw]
-set model [dict get $values bw_model]
-puts [format "transistor_bw_mhz = %.2f" [expr {$transistors / 1e6}]]
-puts [format "model_bw_mhz = %.2f" [expr {$model / 1e6}]]
-puts [format "model_gain_db = %.3f" [dict get $values gain_model_db]]
-puts [format "bw_error_pct = %.2f" [expr {100.0 * abs($model - $transistors) / $transistors}]]
+        set values [printed [simulate model $deck] {gain_db gain_model_db bw bw_model}]
+        set transistors [dict get $values bw]
+        set model [dict get $values bw_model]
+        puts [format "transistor_bw_mhz = %.2f" [expr {$transistors / 1e6}]]
+        puts [format "model_bw_mhz = %.2f" [expr {$model / 1e6}]]
+        puts [format "model_gain_db = %.3f" [dict get $values gain_model_db]]
+        puts [format "bw_error_pct = %.2f" [expr {100.0 * abs($model - $transistors) / $transistors}]]
+    }
+    pd {
+        # both copies powered down, each vdd pin on its own supply and the bench current on another
+        set deck "[deck_head {power-down on the extracted transistors and on the model} $card]
+vref vref 0 $vref
+vsp sp 0 $vicm
+vsn sn 0 $vicm
+
+[closed_loop {} 0 0 1]
+
+[closed_loop _model 1 0 1]
+
+.control
+pre_osdi tahr_fda.osdi
+set num_threads=1
+option numdgt=8
+op
+let transistor_pd = -i(vdd)
+let model_pd = -i(vdd_model)
+print transistor_pd model_pd
+.endc
+.end
+"
+        set values [printed [simulate model_pd $deck] {transistor_pd model_pd}]
+        set transistors [dict get $values transistor_pd]
+        set model [dict get $values model_pd]
+        if {!($transistors > 0)} {
+            fail "the transistors draw $transistors A from vdd in power-down"
+        }
+        puts [format "transistor_pd_ua = %.4f" [expr {$transistors * 1e6}]]
+        puts [format "model_pd_ua = %.4f" [expr {$model * 1e6}]]
+        puts [format "pd_error_pct = %.2f" [expr {100.0 * abs($model - $transistors) / $transistors}]]
+    }
+    default {
+        fail "usage: tclsh benches/model.tcl \[pd\]"
+    }
+}

@@ -35,7 +35,6 @@ proc thd_run {name amplitude on_model} {
         set start ".include [file join $root benches closed_loop_start.spice]"
     }
     set deck "[deck_head {harmonic distortion at 10 MHz} $params]
-vdd vdd 0 $vdd
 vref vref 0 $vref
 vsp sp 0 dc $vicm sin($vicm $amplitude $frequency 0 0 0)
 vsn sn 0 dc $vicm sin($vicm $amplitude $frequency 0 0 180)
@@ -81,34 +80,17 @@ if {![file exists $env(SIGNOFF_HEADER)]} {
 
 set params [model_setup]
 
-# The fit covers the corners of the sign-off at their own temperatures; elsewhere (the cross
-# runs) only the transistors' figures are printed.
-set fitted 0
-if {$params ne ""} {
-    if {![regexp {, (-?[0-9.]+) C;} [lindex [split [read_text $params] \n] 0] -> fit_temp]} {
-        fail "$params: its first line names no temperature"
-    }
-    set fitted [expr {$fit_temp == $env(SIGNOFF_TEMP)}]
-}
-
 switch -- $argv {
     "" {
         set transistors [thd_of [file join $run_dir thd.txt]]
         puts [format "thd_dbc = %.2f" [dict get $transistors thd_dbc]]
         puts [format "vod_pp_mv = %.1f" [dict get $transistors vod_pp_mv]]
-        if {!$fitted} {
-            puts stderr "model_thd: no model parameters for $corner at $env(SIGNOFF_TEMP) C, so the model is not run"
-            exit 0
-        }
         set model [thd_run model [source_amplitude 800] 1]
         puts [format "model_thd_dbc = %.2f" [dict get $model thd_dbc]]
         puts [format "model_vod_pp_mv = %.1f" [dict get $model vod_pp_mv]]
         puts [format "thd_diff_db = %.2f" [expr {abs([dict get $model thd_dbc] - [dict get $transistors thd_dbc])}]]
     }
     sweep {
-        if {!$fitted} {
-            fail "no model parameters for $corner at $env(SIGNOFF_TEMP) C"
-        }
         foreach vod_mv $sweep_mv {
             set result [thd_run model_$vod_mv [source_amplitude $vod_mv] 1]
             puts [format "model_thd_%d_dbc = %.2f" $vod_mv [dict get $result thd_dbc]]

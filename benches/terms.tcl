@@ -3,8 +3,8 @@
 
 # figure groups: the bench deck that each runs and the figure that it reads
 set groups {
-    vocm  benches/dc.sp       vocm_err_mv
-    vos   benches/dc.sp       vos_mv
+    vocm  benches/balance.sp  vocm_err_mv
+    vos   benches/balance.sp  vos_mv
     dmcm  benches/balance.sp  dmcm_db
     cmrr  benches/balance.sp  cmrr_db
 }

@@ -1,4 +1,5 @@
-// tahr-fda core, behavioural model with the ports of tahr_fda_core
+// tahr-fda core, behavioural model with the ports of tahr_fda_core; power-down is a static state, and the
+// wake-up and turn-off transients are not modelled
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -9,9 +10,9 @@
 // second-stage drive of an x1 excursion u, gm2 u - kq u^2 near zero
 `define DRIVE(u) (abs(theta) > 1e-6 ? gm2 / theta * (1 - exp(-theta * `SOFT(u, ulim))) : gm2 * `SOFT(u, ulim))
 
-module tahr_fda_va(inp, inn, outp, outn, senp, senn, vref, ibias, vdd, vss);
-    inout inp, inn, outp, outn, senp, senn, vref, ibias, vdd, vss;
-    electrical inp, inn, outp, outn, senp, senn, vref, ibias, vdd, vss;
+module tahr_fda_va(inp, inn, outp, outn, senp, senn, vref, ibias, pd, vdd, vss);
+    inout inp, inn, outp, outn, senp, senn, vref, ibias, pd, vdd, vss;
+    electrical inp, inn, outp, outn, senp, senn, vref, ibias, pd, vdd, vss;
     electrical x1p, x1n, zp, zn, cms, path_a, path_b, lag_p, lag_n;
 
     // input pair
@@ -66,13 +67,17 @@ module tahr_fda_va(inp, inn, outp, outn, senp, senn, vref, ibias, vdd, vss);
 
     // supply and bias pin
     parameter real idd = 1.6e-3 from [0:inf);       // VDD current without the bias pin's
+    parameter real idd_pd = 0.3e-6 from [0:inf);    // VDD current in power-down
     parameter real ibq = 20e-6 from (0:inf);       // bias pin current of the fit
     parameter real vib = 0.35 from (0:inf);         // bias pin voltage at ibq
     parameter real rib = 4e3 from (0:inf);
 
-    real vid, dvop, dvon, up, un, err, stage1, theta, drive_p, drive_n, fp, fn;
+    real on, vid, dvop, dvon, up, un, err, stage1, theta, drive_p, drive_n, fp, fn;
 
     analog begin
+        // 1 running, 0 powered down, switching at half the supply
+        on = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * V(vdd, vss)) / 0.02));
+
         // first stage
         vid = V(inp, inn) + vos;
         stage1 = 0.5 * itail * tanh(gm1 * vid / itail + h3 * pow(gm1 * vid / itail, 3));
@@ -81,13 +86,13 @@ module tahr_fda_va(inp, inn, outp, outn, senp, senn, vref, ibias, vdd, vss);
         I(inp, x1p) <+ cgd1 * ddt(V(inp, x1p));
         I(inn, x1n) <+ cgd1 * ddt(V(inn, x1n));
 
-        // x1, with path A's share of the loads
+        // x1, with path A's share of the loads; pulled to vdd in power-down
         up = V(x1p, vss) - (V(vdd, vss) - vsg2);
         un = V(x1n, vss) - (V(vdd, vss) - vsg2);
-        I(x1p, vss) <+ g1 * up + stage1 - i1q - ilima * V(path_a, vss) + c1 * ddt(V(x1p, vss))
-            - 0.5 * cm1 * ddt(V(inp, inn));
-        I(x1n, vss) <+ g1 * un - stage1 - i1q - ilima * V(path_a, vss) + c1 * ddt(V(x1n, vss))
-            + 0.5 * cm1 * ddt(V(inp, inn));
+        I(x1p, vss) <+ on * (g1 * up + stage1 - i1q - ilima * V(path_a, vss)) + (1 - on) * g1 * V(x1p, vdd)
+            + c1 * ddt(V(x1p, vss)) - 0.5 * cm1 * ddt(V(inp, inn));
+        I(x1n, vss) <+ on * (g1 * un - stage1 - i1q - ilima * V(path_a, vss)) + (1 - on) * g1 * V(x1n, vdd)
+            + c1 * ddt(V(x1n, vss)) + 0.5 * cm1 * ddt(V(inp, inn));
 
         // x1 as the second stage sees it, behind the non-dominant pole
         I(lag_p, vss) <+ V(lag_p, vss) - V(x1p, vss) + ddt(V(lag_p, vss)) / (2 * `M_PI * fnd);
@@ -108,9 +113,10 @@ module tahr_fda_va(inp, inn, outp, outn, senp, senn, vref, ibias, vdd, vss);
         fn = -drive_n * (1 + a1 * `SOFT(dvon, olim) + a2 * pow(`SOFT(dvon, olim), 2))
             - gds2 * (dvon + pow(`SOFT(dvon, olim), 2) * (b1 + b2 * `SOFT(dvon, olim)));
 
-        I(outp, vss) <+ -(i2q + fp + ilimb * V(path_b, vss)) + co * ddt(V(outp, vss))
+        // In power-down the outputs are left to the network.
+        I(outp, vss) <+ -on * (i2q + fp + ilimb * V(path_b, vss)) + co * ddt(V(outp, vss))
             - 0.5 * cm2 * ddt(V(x1p, x1n));
-        I(outn, vss) <+ -(i2q + fn + ilimb * V(path_b, vss)) + co * ddt(V(outn, vss))
+        I(outn, vss) <+ -on * (i2q + fn + ilimb * V(path_b, vss)) + co * ddt(V(outn, vss))
             + 0.5 * cm2 * ddt(V(x1p, x1n));
         I(x1p, outp) <+ cgd2 * ddt(V(x1p, outp));
         I(x1n, outn) <+ cgd2 * ddt(V(x1n, outn));
@@ -139,8 +145,8 @@ module tahr_fda_va(inp, inn, outp, outn, senp, senn, vref, ibias, vdd, vss);
         I(vss, outp) <+ 1e-15 * (limexp(V(vss, outp) / $vt) - 1);
         I(vss, outn) <+ 1e-15 * (limexp(V(vss, outn) / $vt) - 1);
 
-        // supply and bias pin
-        I(vdd, vss) <+ idd;
+        // Supply and bias pin. The bench current still flows into ibias in power-down.
+        I(vdd, vss) <+ on * idd + (1 - on) * idd_pd;
         I(ibias, vss) <+ (V(ibias, vss) - vib) / rib + ibq;
     end
 endmodule

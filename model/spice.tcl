@@ -1,5 +1,7 @@
 # Shared by the model's fit and benches: run settings, ngspice runs and their output
 
+source [file join [file dirname [info script]] card.tcl]
+
 set tool [file rootname [file tail $argv0]]
 
 proc fail {message} {
@@ -73,123 +75,15 @@ proc printed {text names} {
     return $values
 }
 
-# Fitted cards in model/params: a dict of process, temperature and supply to the card's
-# parameters, in the order of the card
-proc fitted_cards {} {
-    global root
-    set fitted [dict create]
-    foreach path [lsort [glob -nocomplain [file join $root model params *.inc]]] {
-        set lines [split [read_text $path] \n]
-        if {![regexp {\(process (\w+), (-?[0-9.]+) C\)} [lindex $lines 0] -> process temp]} {
-            fail "$path: its first line names no process and temperature"
-        }
-        set supply ""
-        foreach line [lrange $lines 1 end] {
-            if {[regexp {^\.model tahr_fda_(\d)v(\d\d) tahr_fda_va$} $line -> volts hundredths]} {
-                set supply $volts.$hundredths
-            } elseif {[regexp {^\+ (\w+)=(\S+)$} $line -> name value] && $supply ne ""} {
-                dict set fitted $process $temp $supply $name $value
-            } elseif {[string trim $line] ne ""} {
-                fail "$path: unexpected line '$line'"
-            }
-        }
-    }
-    return $fitted
-}
-
-# The supply current in power-down is leakage, which grows exponentially with temperature, so it
-# is interpolated in its logarithm.
-set log_parameters {idd_pd}
-
-proc scaled {name value} {
-    global log_parameters
-    if {$name ni $log_parameters} {
-        return $value
-    }
-    if {!($value > 0)} {
-        fail "$name is interpolated in its logarithm but was fitted at $value"
-    }
-    return [expr {log($value)}]
-}
-
-proc unscaled {name value} {
-    global log_parameters
-    return [expr {$name in $log_parameters ? exp($value) : $value}]
-}
-
-proc blend {name low high fraction} {
-    set low [scaled $name $low]
-    return [unscaled $name [expr {$low + $fraction * ([scaled $name $high] - $low)}]]
-}
-
-# Parameters of one process and supply at a temperature. Between two fitted temperatures each
-# parameter is linear, outside them the nearest pair is extended. A process fitted at one
-# temperature takes the mean slope of the processes fitted at two or more.
-proc at_temperature {fitted process temp supply} {
-    set temps [lsort -real [dict keys [dict get $fitted $process]]]
-    set params [dict create]
-    if {[llength $temps] >= 2} {
-        set index 0
-        while {$index < [llength $temps] - 2 && $temp > [lindex $temps [expr {$index + 1}]]} {
-            incr index
-        }
-        set low [lindex $temps $index]
-        set high [lindex $temps [expr {$index + 1}]]
-        set fraction [expr {($temp - $low) / double($high - $low)}]
-        dict for {name value} [dict get $fitted $process $low $supply] {
-            dict set params $name [blend $name $value [dict get $fitted $process $high $supply $name] $fraction]
-        }
-        return $params
-    }
-
-    set others {}
-    foreach other [dict keys $fitted] {
-        if {$other ne $process && [dict size [dict get $fitted $other]] >= 2} {
-            lappend others $other
-        }
-    }
-    if {$others eq ""} {
-        fail "process $process is fitted at one temperature and no other process at two"
-    }
-    set fitted_temp [lindex $temps 0]
-    dict for {name value} [dict get $fitted $process $fitted_temp $supply] {
-        set slope 0.0
-        foreach other $others {
-            set other_temps [lsort -real [dict keys [dict get $fitted $other]]]
-            set low [lindex $other_temps 0]
-            set high [lindex $other_temps end]
-            set rise [expr {[scaled $name [dict get $fitted $other $high $supply $name]]
-                    - [scaled $name [dict get $fitted $other $low $supply $name]]}]
-            set slope [expr {$slope + $rise / double($high - $low) / [llength $others]}]
-        }
-        dict set params $name [unscaled $name [expr {[scaled $name $value] + $slope * ($temp - $fitted_temp)}]]
-    }
-    return $params
-}
-
-# The model card of this run's process, temperature and supply, interpolated between the two
-# supply ends. The model is compiled into the run folder too. Returns the card's file.
+# The model card of this run's process, temperature and supply, and the model compiled into the
+# run folder. Returns the card's file.
 proc model_setup {} {
     global root run_dir process temp vdd
-    set fitted [fitted_cards]
-    if {![dict exists $fitted $process]} {
-        fail "no fitted parameters for process $process in model/params; run make model"
-    }
-    set supplies [lsort -real [dict keys [dict get $fitted $process [lindex [dict keys [dict get $fitted $process]] 0]]]]
-    if {[llength $supplies] != 2} {
-        fail "model/params has cards for [llength $supplies] supplies of process $process, not 2"
-    }
-    lassign $supplies low high
-    set fraction [expr {($vdd - $low) / ($high - $low)}]
-    set at_low [at_temperature $fitted $process $temp $low]
-    set at_high [at_temperature $fitted $process $temp $high]
-    set card ".model tahr_fda_here tahr_fda_va\n"
-    dict for {name value} $at_low {
-        append card "+ $name=[format %.6g [blend $name $value [dict get $at_high $name] $fraction]]\n"
+    if {[catch {model_card [file join $root model params] $process $temp $vdd} card]} {
+        fail $card
     }
     set path [file join $run_dir model_card.inc]
-    write_text $path "* tahr_fda_va at process $process, $temp C and $vdd V, interpolated from model/params\n$card"
-
+    write_text $path $card
     if {[catch {exec openvaf [file join $root model tahr_fda.va] -o [file join $run_dir tahr_fda.osdi] 2>@1} message]} {
         fail "openvaf: $message"
     }

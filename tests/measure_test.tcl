@@ -1,4 +1,5 @@
-# Tests of the latch and THD measurement scripts, the antenna report reader and the symbol check
+# Tests of the latch and THD measurement scripts, the antenna report reader, the symbol check and
+# the model's card interpolation
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
@@ -6,6 +7,7 @@ set latch_script [file join $root benches latch_post.tcl]
 set thd_script [file join $root benches thd_post.tcl]
 set antenna_script [file join $root layout antenna.tcl]
 set symbol_script [file join $root xschem check.tcl]
+set card_script [file join $root model card.tcl]
 set tclsh [info nameofexecutable]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure_test.[pid]]
 
@@ -382,9 +384,57 @@ foreach {name file pattern} {
     case $name [list expect_failure_of [list symbol $file] $pattern]
 }
 
+# ---- Model cards --------------------------------------------------------------
+
+proc card {process temp vdd {folder card_params}} {
+    global card_script
+    return [run [list $card_script $process $temp $vdd [case_file $folder]]]
+}
+
+# the card that a runner command prints, checked against expected values to a relative tolerance
+proc card_values {command expected} {
+    set result [{*}$command]
+    if {[dict get $result code] != 0} {
+        error "exit [dict get $result code]: [dict get $result stderr]"
+    }
+    set values [dict create]
+    foreach {line name value} [regexp -all -inline -line {^\+ (\w+)=(\S+)$} [dict get $result stdout]] {
+        dict set values $name $value
+    }
+    if {[lsort [dict keys $values]] ne [lsort [dict keys $expected]]} {
+        error "card has [dict keys $values], expected [dict keys $expected]"
+    }
+    dict for {name value} $expected {
+        near $name [dict get $values $name] $value [expr {1e-5 * abs($value)}]
+    }
+}
+
+# The cases' fits: gm1 1 and 2 (ss, -20 C), 3 and 4 (ss, 85 C), 5 and 6 (ff, -20 C), 9 and 10
+# (ff, 85 C), 4 and 5 (tt, 27 C) at 1.08 and 1.32 V, and idd_pd in decades.
+foreach {name process temp vdd gm1 idd_pd} {
+    card_fitted_point     ss -20  1.08 1.0       1e-7
+    card_supply_order     tt 27   1.32 5.0       2e-6
+    card_between_corners  ss 32.5 1.20 2.5       1.414214e-6
+    card_one_temperature  tt 85   1.08 5.657143  1.272810e-5
+} {
+    case $name [list card_values [list card $process $temp $vdd] [list gm1 $gm1 idd_pd $idd_pd]]
+}
+
+foreach {name arguments pattern} {
+    card_garbled_file    {tt 27 1.08 card_garbled}  "names no process"
+    card_unknown_process {sf 27 1.08}               "no fitted parameters for process sf"
+    card_missing_folder  {tt 27 1.08 no_such_dir}   "no fitted parameters"
+} {
+    case $name [list expect_failure_of [list card {*}$arguments] $pattern]
+}
+
+case card_wrong_argument_count {
+    expect_failure [run [list $card_script tt 27]] usage
+}
+
 # Case scope with shared settings
 proc run_case {body} {
-    global cases latch_script thd_script antenna_script symbol_script tau20_ns tau30_ns dm_slow_ns known_thd
+    global cases latch_script thd_script antenna_script symbol_script card_script tau20_ns tau30_ns dm_slow_ns known_thd
     eval $body
 }
 

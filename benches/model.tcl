@@ -49,30 +49,7 @@ print gain_db gain_model_db bw bw_model
         puts [format "bw_error_pct = %.2f" [expr {100.0 * abs($model - $transistors) / $transistors}]]
     }
     pd {
-        # both copies powered down, each vdd pin on its own supply and the bench current on another
-        set deck "[deck_head {power-down on the extracted transistors and on the model} $card]
-vref vref 0 $vref
-vsp sp 0 $vicm
-vsn sn 0 $vicm
-
-[closed_loop {} 0 0 1]
-
-[closed_loop _model 1 0 1]
-
-.control
-pre_osdi tahr_fda.osdi
-set num_threads=1
-option numdgt=8
-op
-let transistor_pd = -i(vdd)
-let model_pd = -i(vdd_model)
-print transistor_pd model_pd
-.endc
-.end
-"
-        set values [printed [simulate model_pd $deck] {transistor_pd model_pd}]
-        set transistors [dict get $values transistor_pd]
-        set model [dict get $values model_pd]
+        lassign [powered_down model_pd $card] transistors model
         if {!($transistors > 0)} {
             fail "the transistors draw $transistors A from vdd in power-down"
         }

@@ -229,6 +229,17 @@ clp$s outp$s 0 $cload
 cln$s outn$s 0 $cload"
 }
 
+# a model card of the parameters' present values
+proc card {name} {
+    global parameter_names
+    set text ".model $name tahr_fda_va\n"
+    foreach parameter $parameter_names {
+        upvar #0 $parameter value
+        append text "+ $parameter=[format %.4g $value]\n"
+    }
+    return $text
+}
+
 if {[catch {exec openvaf [file join $root model tahr_fda.va] -o tahr_fda.osdi 2>@1} message]} {
     fail "openvaf: $message"
 }
@@ -579,10 +590,7 @@ wrdata bias_pin.txt v(ibias)
     # loop's -3 dB point.
     set fnd 1e15
     set idd_pd 0
-    set trial ".model tahr_fda_trial tahr_fda_va\n"
-    foreach name $parameter_names {
-        append trial "+ $name=[format %.4g [set $name]]\n"
-    }
+    set trial [card tahr_fda_trial]
     set deck "* open loop of the extracted core and of the model, loaded by the network
 $header_line
 $netlist_line
@@ -625,41 +633,15 @@ wrdata open_loop.txt loop loop_model
 
     # Power-down: the transistors' vdd pin current less what the model's closed loop draws
     # without a supply current of its own (the network, the junctions and the node shunts)
-    set card ".model tahr_fda_here tahr_fda_va\n"
-    foreach name $parameter_names {
-        append card "+ $name=[format %.4g [set $name]]\n"
-    }
+    write_text card_here_$tag.inc [card tahr_fda_here]
     set vdd $vsup  ;# the supply of closed_loop
-    set deck "* closed loop of the extracted core and of the model, powered down
-$header_line
-$netlist_line
-$card
-.include [file join $root ip tahr_fda.spice]
-vref vref 0 $vref
-vsp sp 0 $vicm
-vsn sn 0 $vicm
-[closed_loop {} 0 0 1]
-[closed_loop _model 1 0 1]
-.control
-pre_osdi tahr_fda.osdi
-set num_threads=1
-option numdgt=10
-op
-print i(vdd) i(vdd_model)
-.endc
-.end
-"
-    set currents [printed [simulate pd_$tag $deck] {i(vdd) i(vdd_model)}]
-    set idd_pd [expr {[dict get $currents i(vdd_model)] - [dict get $currents i(vdd)]}]
+    lassign [powered_down pd_$tag card_here_$tag.inc] transistors model
+    set idd_pd [expr {$transistors - $model}]
     if {!($idd_pd > 0)} {
         fail "power-down at $vsup V: the model's closed loop draws more than the transistors' ([format %.4g $idd_pd] A left)"
     }
 
-    set card ".model tahr_fda_$tag tahr_fda_va\n"
-    foreach name $parameter_names {
-        append card "+ $name=[format %.4g [set $name]]\n"
-    }
-    lappend models $card
+    lappend models [card tahr_fda_$tag]
 }
 file mkdir $out_dir
 set path [file join $out_dir $corner.inc]

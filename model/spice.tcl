@@ -124,3 +124,29 @@ $amplifier
 clp$s outp$s 0 $cload
 cln$s outn$s 0 $cload"
 }
+
+# Both closed loops powered down, each vdd pin on a supply of its own and the bench currents on
+# others. Returns the two vdd pin currents, transistors first.
+proc powered_down {name card_file} {
+    global vref vicm
+    set deck "[deck_head {closed loops of the extracted core and of the model, powered down} $card_file]
+vref vref 0 $vref
+vsp sp 0 $vicm
+vsn sn 0 $vicm
+
+[closed_loop {} 0 0 1]
+
+[closed_loop _model 1 0 1]
+
+.control
+pre_osdi tahr_fda.osdi
+set num_threads=1
+option numdgt=10
+op
+print i(vdd) i(vdd_model)
+.endc
+.end
+"
+    set currents [printed [simulate $name $deck] {i(vdd) i(vdd_model)}]
+    return [list [expr {-[dict get $currents i(vdd)]}] [expr {-[dict get $currents i(vdd_model)]}]]
+}

@@ -307,15 +307,17 @@ gave -1.0 dB in gain 4.
 
 ## Model
 
-model/tahr_fda.va is a Verilog-A model of the core with the ports that tahr_fda_core had before
-power-down (no pd pin, which the model's next release adds), so it can stand in for the running
-core beside the product's feedback network. OpenVAF compiles it, and ngspice loads it
-with `pre_osdi`. Each corner has its parameters in model/params/CORNER.inc as two model cards,
-tahr_fda_1v08 and tahr_fda_1v32, one for each supply end:
+model/tahr_fda.va is a Verilog-A model of the core with the ports of tahr_fda_core, so it stands in
+for the core beside the product's feedback network in either gain. OpenVAF compiles it, and
+ngspice loads it with `pre_osdi`. `tclsh model/card.tcl PROCESS TEMP VDD` prints its model card,
+tahr_fda_here, at any process (tt, ss or ff), temperature and supply of the range:
 
 ```
-.include model/params/tt_27c.inc
-nmodel inp inn outp outn outp outn vref ibias vdd 0 tahr_fda_1v08
+tclsh model/card.tcl ss -20 1.08 > card.inc
+```
+```
+.include card.inc
+nmodel inp inn outp outn outp outn vref ibias pd vdd 0 tahr_fda_here
 ```
 
 The model is a two-stage Miller amplifier written out node by node. The pair's differential
@@ -327,14 +329,56 @@ feeds path A into x1 and path B into the outputs, each a tanh behind its own pol
 current and the bias pin are carried too. The model has no noise, no mismatch, no dependence on the
 bias current and no recovery from the rails beyond junction diodes at the outputs.
 
-model/fit.tcl runs as the fit bench at every corner. It takes the operating point from the
-extracted closed loop, holds x1, the outputs and cms of the schematic blocks there, and reads the
-transconductances, conductances, Cc, Rz, the path gains and poles and the nonlinear terms from
-differential DC sweeps and admittances. The capacitances of x1, the outputs and the inputs come from
-the extracted core's own port admittances, and the non-dominant pole from the phase of its loaded
-open loop. The fit writes build/model/params, and the rebuilt check holds model/params equal to
-it, so a circuit change that moves the model fails CI until `make model` is run and committed.
-notes/model-fit.md records what went wrong on the way.
+Power-down is a static state. With pd above half the supply the pair, stage 2 and both CM paths
+carry no current, x1 is parked at vdd, the outputs are left to the network, and the vdd pin draws
+the fitted power-down current. The bias pin keeps its bench current, as the transistors' does.
+The wake-up and turn-off transients are not modelled, so the model answers for the settled states
+only. The gain switch and its decode live in tahr_fda_fb, which the model benches place as
+transistors, so one model serves both gains.
+
+model/fit.tcl runs as the fit bench at every corner, at both supply ends. It takes the operating
+point from the extracted closed loop, holds x1, the outputs and cms of the schematic blocks there,
+and reads the transconductances, conductances, Cc, Rz, the path gains and poles and the nonlinear
+terms from differential DC sweeps and admittances. The capacitances of x1, the outputs and the
+inputs come from the extracted core's own port admittances, and the non-dominant pole from the
+phase of its loaded open loop. The power-down current is what the extracted closed loop draws from
+vdd with pd high, less what the model's closed loop draws without it (the network, the junctions
+and the simulator's node shunts). The fit writes build/model/params, one file a corner with a
+card for each supply end, and the rebuilt check holds model/params equal to it, so a circuit
+change that moves the model fails CI until `make model` is run and committed. notes/model-fit.md
+records what went wrong on the way.
+
+model/card.tcl interpolates between those fitted points. Each parameter is linear in the supply
+between 1.08 and 1.32 V and linear in temperature between the two fitted temperatures of ss and
+ff (-20 and 85 C). tt is fitted at 27 C only, so it takes the mean temperature slope of ss and ff.
+The power-down current is leakage, which grows exponentially with temperature, so it is
+interpolated in its logarithm. The model benches and the THD bench's model half call it at their
+own process, temperature and supply, so `make corners` runs the model at any point of the range.
+
+| row (model against the extracted transistors) | limit | worst | where |
+|---|---|---|---|
+| closed-loop -3 dB bandwidth, gain 2, five corners and both supplies (locked) | at most 15 % | RUN_MB | |
+| the same over tt, ss and ff at -20, 27 and 85 C and 1.08, 1.20 and 1.32 V (own row) | at most 15 % | RUN_MBR | |
+| closed-loop -3 dB bandwidth, gain 4, five corners and both supplies (own row) | at most 15 % | RUN_MB4 | |
+| vdd pin current in power-down, tt_27c and ff_85c, both supplies (own row) | at most 20 % | RUN_MPD | |
+| THD at 800 mVpp and 10 MHz, five corners and both supplies (own row) | at most 6 dB | RUN_MTHD | |
+
+Each new model row was seen to fail once on a broken copy (`signoff sim`, scratch copies of the
+project): the model's network left in gain 2 while the transistors ran in gain 4 gave 47.35 % at
+tt_27c and 1.08 V, the temperature interpolation run backwards (each fitted temperature taking
+the other's parameters, and tt's slope reversed) gave 28.62 % at tt, 85 C and 1.08 V, and the
+pd pin ignored by the model gave 1830 uA against 0.263 uA at tt_27c and 1.08 V. The tests of
+model/card.tcl (tests/measure_test.tcl on generated fits) failed with the supply ends swapped.
+
+The specification's example `make corners CORNER=ss VDD=1.08 T=-20` runs cl, ol, loop, latch, thd,
+power and the model bench at ss, -20 C and 1.08 V, with the model's figures beside the
+transistors'. From a clean clone of commit RUN_CORNERS_COMMIT it ended with exit 0 after 3 minutes
+on 8 cores, the layout build included. Its rows, with the gain-4 and wake variants that the same
+benches carry:
+
+```
+RUN_CORNERS_OUTPUT
+```
 
 ## Error budgets
 
@@ -360,8 +404,8 @@ error over G_A = gm_EA/2, about 0.76 mS here. The terms add as variances.
 | the rest, mostly the ntail leg | | | 0.20 mV | 0.50 mV |
 | all devices | | 2.24 mV | 2.38 mV | 0.78 mV |
 
-The mean of every term is the nominal error (0.51 mV) plus a small second-order shift. The dc
-bench's cm_error row gives 2.37 mV of sigma for all devices together at this corner on the
+The mean of every term is the nominal error (0.51 mV) plus a small second-order shift. The
+cm_error row gives 2.37 mV of sigma for all devices together at this corner on the
 extracted core (7.11 mV at 3 sigma).
 
 Input offset, referred through the noise gain of 3.
@@ -437,8 +481,8 @@ empty HOME took 25 minutes on 8 cores.
 | target | what it runs |
 |---|---|
 | make typ | closed loop at typical: gain, bandwidth and output CM |
-| make corners CORNER=ss VDD=1.08 T=-20 | cl, ol, loop, latch, thd and power at one process, supply and temperature |
-| make mc | dc and balance benches with 100 fixed-seed mismatch samples at typical |
+| make corners CORNER=ss VDD=1.08 T=-20 | cl, ol, loop, latch, thd, power and model at one process, supply and temperature, the model beside the transistors |
+| make mc | the balance bench with 100 fixed-seed mismatch samples at typical |
 | make terms | the error budget terms above, on the schematic (about 3 minutes on 8 cores) |
 | make cross | cl, ol, loop, latch, thd, thd4, response, step and srccm over the whole cross of notes/cross.md, in both gains, on the extracted core (about 23 minutes on 8 cores) |
 | make layout | build/layout/tahr_fda_core.gds, tahr_fda_fb.gds and tahr_fda.gds from their scripts in layout/, with EXTBlock added over the rppd, and the macro's LEF build/layout/tahr_fda.lef |
@@ -565,8 +609,8 @@ pieces that the three scripts share.
 | ip/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | layout/ | the Magic scripts of the core, the network and the macro, their shared wire pieces, the EXTBlock step, the antenna check and the PNG writer |
 | xschem/ | the symbol of tahr_fda, its testbench and the testbench's check |
-| benches/ | ngspice decks cl, ol, loop, latch, dc, thd, power, balance, startup, srccm, pd, pd_open, wake, core_idle and fb, the datasheet decks response, step, noise, icmr and cmstep, the Tcl post scripts for latch and THD, the model's benches, the term bench and the cross, term and THD-sweep configurations |
-| model/ | the Verilog-A model, its fit and the fitted parameters of every corner (generated by the fit, committed by make model) |
+| benches/ | ngspice decks cl, ol, loop, latch, thd, power, balance, startup, srccm, pd, pd_open, wake, core_idle and fb, the datasheet decks response, step, noise, icmr and cmstep, the Tcl post scripts for latch and THD, the model's benches, the term bench and the cross, term and THD-sweep configurations |
+| model/ | the Verilog-A model, its fit, the fitted parameters of every corner (generated by the fit, committed by make model) and the card interpolation between them |
 | signoff/ | the locked limits copy, the amplifier's configuration, the configurations of the drawn core, the drawn network and the macro, and the pending list |
 | tests/ | tests of the post scripts, the antenna report reader and the symbol check, their generated cases, and the planted faults |
 | notes/ | design failures met on the way, with cause and fix, and the cross runs |
@@ -583,11 +627,10 @@ sources drive through 50 Ohm a side at a 0.75 V common mode, and each output car
 | ol | gain_db | loop opened at the amplifier inputs by 1 kH with the drive through 1 F, network in place |
 | loop | pm_dm_deg, pm_cm_deg | voltage and current injection at both outputs, antisymmetric for DM and symmetric for CM; a margin only for a loop whose phase at 1 kHz is within 30 degrees of 0 and whose gain crosses unity, -180 otherwise |
 | latch | from_vdd_ns, from_gnd_ns | outputs started at a rail, 1 us window, CM within 15 mV and Vod within 20 mV to the end; with {wake} = 1, pd high through the operating point and falling 1 ns after the release |
-| dc | vocm_err_mv, vos_mv | operating point, offset over the noise gain of 3 |
 | thd | thd_dbc, vod_pp_mv | 10 MHz at 800 mVpp, DFT of whole settled periods (thd_post.tcl) |
 | thd4 | thd_dbc, vod_pp_mv | the thd deck in gain 4, with the drive halved, and the transistors' figures alone |
 | power | power_mw | supply current averaged over 200 ns of a transient |
-| balance | dmcm_db, cmrr_db | AC at 10 MHz with DM and then CM drive, rppd mismatch included |
+| balance | vocm_err_mv, vos_mv, dmcm_db, cmrr_db | one run a mismatch sample: the operating point with both sources at the input CM (the offset over the noise gain of 3), then AC at 10 MHz with DM and then CM drive, rppd mismatch included |
 | startup | cm_err_mv, vod_mv | 100 ns ramp of supply, bench current, Vref and sources, state over the last 500 ns of 2 us |
 | srccm | first_ns, second_ns | sources held at ground through the 100 ns supply ramp, ramped to 0.75 V at 1 us, dipped to ground and back; time after each return until the CM stays within 15 mV and Vod within 20 mV, 1000 if never |
 | core_idle | idle_ma | the drawn core alone in closed loop on the product's feedback network, supply current from a transient |
@@ -595,9 +638,10 @@ sources drive through 50 Ohm a side at a 0.75 V common mode, and each output car
 | pd | pd_ua, off_ns, pulled_*_mv, on_ma, pull_ua, ibias_pd_ua | pd rising at 100 ns with 100 ps edges, the vdd pin's current averaged over 1.0 to 1.1 us with the bench current on its own supply, turn-off as the last fall through 1 % of the on current (1000 if never), each pulled node's distance from its rail at 1.1 us |
 | pd_open | open_ua | pd and gain4 left open, vdd pin current averaged over 0.9 to 1 us of transient |
 | wake | wake_ns | power-down held through the operating point and 1 us, then pd falling with 200 mV of differential drive in gain 2 (100 mV in gain 4); time until the CM stays within 15 mV of Vref and Vod within 0.1 % of its final value, 1000 if the end is off 400 mV by 10 %, off its CM or settles only in the last quarter of the 500 ns window |
-| terms | one figure a budget term | the dc and balance decks with mismatch on one device group at a time (make terms) |
+| terms | one figure a budget term | the balance deck with mismatch on one device group at a time (make terms) |
 | fit | fit_residual_pct | model/fit.tcl, once a corner for both supply ends: block sweeps and the extracted core's ports, parameters into build/model/params |
-| model | bw_error_pct, model_bw_mhz, transistor_bw_mhz | the cl bench's closed loop on the model and on the extracted core in one deck |
+| model | bw_error_pct, model_bw_mhz, transistor_bw_mhz | the cl bench's closed loop on the model and on the extracted core in one deck, in either gain, with the model's card at the run's process, temperature and supply |
+| model_pd | pd_error_pct, model_pd_ua, transistor_pd_ua | both closed loops powered down, each vdd pin on a supply of its own, operating point |
 | thd, model half | model_thd_dbc, model_vod_pp_mv, thd_diff_db | the thd bench's post, benches/model_thd.tcl, reads the transistors' THD and then runs the same transient on the model |
 | response | bw01_mhz, bw1_mhz, bw3_mhz, peak_db | closed-loop AC, first downward crossings of the 1 MHz gain less 0.1, 1 and 3 dB |
 | step | settle_ns, overshoot_pct | 400 mV output step with 100 ps source edges, 0.1 % band |
@@ -633,7 +677,9 @@ The fourth release, a flat band and fast settling, is built: its rows are the pr
 (response_bw1, response_peak, step_settle, step_overshoot, recover_source_up and
 recover_source_dip, binding at every corner and supply). The gain of 4 is built in the feedback
 network with its own rows, power-down in the core with its own rows, and the network and the whole
-IP are drawn as one macro with its LEF, symbol and antenna check. The model and datasheet of both
-gains, power-down and the macro are listed in signoff/pending until they are built. The model has
-no pd pin yet and is still compared in gain 2 only, and doc/datasheet.md still gives the gain-2
-network of commit 8ef2254, from the runs that it names.
+IP are drawn as one macro with its LEF, symbol and antenna check. The model serves both gains and
+power-down at every process, temperature and supply of the range. The datasheet of both gains,
+power-down and the macro is listed in signoff/pending until it is built: doc/datasheet.md still
+gives the gain-2 network of commit 8ef2254, from the runs that it names, and `make datasheet`
+has not been run since the dc bench left (its CM error plot reads the cm_error row's bench, now
+balance).

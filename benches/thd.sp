@@ -30,8 +30,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* ten periods, resampled on a uniform 0.5 ns grid for the DFT
-tran 0.1n 1u 0 0.1n
+* four and a half periods on a uniform 0.1 ns grid for the DFT
+* Keep the window at 0.43 us or more. thd_post needs three whole periods after its first 30 %,
+* although the output has settled within the first period.
+tran 0.1n 0.45u 0 0.1n
 linearize v(outp) v(outn)
 wrdata thd.txt v(outp) v(outn)
 .endc

@@ -35,7 +35,8 @@ Findings
      - serious
      - Tail, EA tail, fixed-share and MPA mirrors are sized for about 0.7 percent each and the
        reference leg runs its bottom device at the tail VDS. The budget names each term.
-     - dc bench, cm_error row with 100 samples at every corner. Worst 13.69 mV at ff_m20c at 1.32 V.
+     - cm_error row (the dc bench until release 7, the balance bench since) with 100 samples at
+       every corner. Worst 13.69 mV at ff_m20c at 1.32 V.
        The README budget table gives the hand and simulated sigma of each term (make terms, on the
        schematic and outside CI, open item budget_terms_in_ci in signoff/pending).
    * - R3 Open-loop gain at ff_85c at 1.32 V
@@ -375,7 +376,8 @@ the worst point over the five corners and both supply ends unless a corner is na
      - The replica carries 18 uA into 11.3 kOhm with four more tail fingers, which keeps the
        mean output CM error within 1.1 mV (notes/wake-up.md). After: 31.5 to 51.8 ns in gain 2
        and up to 51.4 ns in gain 4.
-     - Project rows wake and gain4_wake with their stretch rows; dc bench, cm_error row.
+     - Project rows wake and gain4_wake with their stretch rows; cm_error row (the dc bench until
+       release 7, the balance bench since).
    * - P4 A start that leakage sets
      - A wake-up bench started from an operating point hides the power-down state.
      - minor
@@ -389,6 +391,61 @@ the worst point over the five corners and both supply ends unless a corner is na
        pin's driver while pd is low), so an open pin means powered down. After: 0.27 to 0.35 uA with
        both pins open.
      - Project row pd_open_pins at tt_27c.
+
+Review of the modes and the macro: the model over the range
+-----------------------------------------------------------
+
+The landed gain of 4, power-down and macro were reviewed from their netlists, notes and sign-off
+waveforms and from runs outside the project (J1 to J6), and the plan of release 7 by hand
+analysis (K1 to K4). Release 7 lands in four steps. The first, the model of both modes over the
+whole range with one balance bench for the mismatch rows, answers J5, J6 and the first part of
+K4 below. "After" is ``signoff run signoff/tahr_fda.toml`` at commit RUN_COMMIT on the extracted
+core and network. J1 to J4 and K1 to K3 belong to the later steps and are not answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, with the figure after
+     - Covered by
+   * - J5 CI time spent setting up netlists
+     - A clean-clone run of .ci/run took 1386 s. The dc and balance benches ran the same 1000
+       mismatch samples twice (3,970 s of simulator time, most of it loading the kit's models for
+       the extracted instances), and the two 1 us THD benches took 2,040 s.
+     - serious
+     - The balance bench prints the CM error and the offset from its operating point before its
+       two AC runs, so each sample runs once and the dc bench is gone. The locked rows cm_error
+       and input_offset now read balance. The THD transients are 0.45 us, three periods after the
+       skipped 30 %, which moved every THD figure by at most 0.01 dB and 0.0 mV at the worst point
+       of each row (notes/thd-window.md). After: RUN_CI_TIME on a clean clone.
+     - Locked rows cm_error, input_offset, dm_to_cm and cmrr on one bench at every corner and
+       supply; the README's CI time.
+   * - J6 make corners fails off the five fitted corners
+     - ``make corners CORNER=ss VDD=1.08 T=-20`` ended with Error 1, because the thd bench's model
+       half found no parameters for ss at -20 C under the ss_85c corner.
+     - serious
+     - model/card.tcl writes the model card at any process, temperature and supply. Every
+       parameter is linear in the supply between the two fitted ends and in temperature between
+       the fitted temperatures, tt takes the mean temperature slope of ss and ff, and the
+       power-down current is interpolated in its logarithm. The model has a pd pin (a static
+       state), and the gain switch stays in the network beside it. After: the example ends with
+       exit 0 from a clean clone (its output in the README); the model's bandwidth is within
+       RUN_MBR of the transistors over the 27 points of the cross, RUN_MB4 in gain 4, and its
+       power-down current within RUN_MPD.
+     - Project rows model_bandwidth_range (tt, ss and ff at -20, 27 and 85 C and 1.08, 1.20 and
+       1.32 V), model_bandwidth_gain4 and model_pd_current; the locked model_bandwidth row; the
+       tests of model/card.tcl in tests/measure_test.tcl.
+   * - K4 CI time after release 7
+     - Dropping dc alone leaves CI near 19 minutes, and release 7 adds supply runs, 1 pF loop
+       runs, a bias-off wake-up and extracted Cc switches.
+     - serious
+     - This step: dc gone and the THD windows cut, as for J5. The later steps keep the supply run
+       on the balance samples, draw the Cc switches with few wide fingers and run the bias-off
+       wake-up at the slow corners only.
+     - The README's CI time of a clean-clone run, measured after each step.
 
 Findings met while designing
 ----------------------------
@@ -420,7 +477,8 @@ These came up in simulation rather than in review. Each has a note with its caus
      - ol bench, dc_gain row. Worst 57.4 dB at ss_85c at 1.08 V.
    * - The cascode replica current shifted the mean output CM error to -1.77 mV.
      - Replica leg cut to 4 uA and one more tail finger (notes/cascode-bias-cm-mean.md).
-     - dc bench, cm_error row with 100 samples at every corner.
+     - cm_error row (the dc bench until release 7, the balance bench since) with 100 samples at
+       every corner.
    * - Cc at 0.7 pF met 80 MHz at ss_85c but left 56.6 degrees and 0.5 dB of peaking at
        ff_m20c.
      - Cc 0.6 pF, Cf across Rf and a wider, shorter stage 2 (notes/ff-cold-margin.md).

@@ -3,8 +3,8 @@
 #   tclsh model/card.tcl PROCESS TEMP VDD [FOLDER] > card.inc     e.g. tclsh model/card.tcl ss -20 1.08
 # FOLDER holds the fitted cards, model/params by default.
 
-# Fitted cards in model/params: a dict of process, temperature and supply to the card's
-# parameters, in the order of the card
+# Fitted cards in a folder: a dict of process, temperature and supply to the card's parameters,
+# in the order of the card
 proc fitted_cards {folder} {
     set fitted [dict create]
     foreach path [lsort [glob -nocomplain [file join $folder *.inc]]] {
@@ -98,17 +98,30 @@ proc at_temperature {fitted process temp supply} {
     return $params
 }
 
-# The card, named tahr_fda_here, with every parameter interpolated between the two supply ends
+# The card, named tahr_fda_here, with every parameter interpolated between the two supply ends.
+# The range is that of the fit: its coldest to its hottest temperature and its two supplies.
 proc model_card {folder process temp vdd} {
     set fitted [fitted_cards $folder]
     if {![dict exists $fitted $process]} {
         error "no fitted parameters for process $process in $folder; run make model"
     }
-    set supplies [lsort -real [dict keys [dict get $fitted $process [lindex [dict keys [dict get $fitted $process]] 0]]]]
+    set temps {}
+    dict for {name by_temp} $fitted {
+        lappend temps {*}[dict keys $by_temp]
+    }
+    set temps [lsort -real $temps]
+    if {$temp < [lindex $temps 0] || $temp > [lindex $temps end]} {
+        error "$temp C is outside the fitted range of [lindex $temps 0] to [lindex $temps end] C"
+    }
+    set by_temp [dict get $fitted $process]
+    set supplies [lsort -real [dict keys [dict get $by_temp [lindex [dict keys $by_temp] 0]]]]
     if {[llength $supplies] != 2} {
         error "$folder has cards for [llength $supplies] supplies of process $process, not 2"
     }
     lassign $supplies low high
+    if {$vdd < $low - 1e-9 || $vdd > $high + 1e-9} {
+        error "$vdd V is outside the fitted range of $low to $high V"
+    }
     set fraction [expr {($vdd - $low) / ($high - $low)}]
     set at_low [at_temperature $fitted $process $temp $low]
     set at_high [at_temperature $fitted $process $temp $high]

@@ -424,6 +424,8 @@ foreach {name arguments pattern} {
     card_garbled_file    {tt 27 1.08 card_garbled}  "names no process"
     card_unknown_process {sf 27 1.08}               "no fitted parameters for process sf"
     card_missing_folder  {tt 27 1.08 no_such_dir}   "no fitted parameters"
+    card_too_hot         {ss 86 1.20}               "outside the fitted range of -20 to 85 C"
+    card_supply_too_low  {ff 27 1.07}               "outside the fitted range of 1.08 to 1.32 V"
 } {
     case $name [list expect_failure_of [list card {*}$arguments] $pattern]
 }

@@ -399,8 +399,8 @@ The landed gain of 4, power-down and macro were reviewed from their netlists, no
 waveforms and from runs outside the project (J1 to J6), and the plan of release 7 by hand
 analysis (K1 to K4). Release 7 lands in four steps. The first, the model of both modes over the
 whole range with one balance bench for the mismatch rows, answers J5, J6 and the first part of
-K4 below. "After" is ``signoff run signoff/tahr_fda.toml`` at commit RUN_COMMIT on the extracted
-core and network. J1 to J4 and K1 to K3 belong to the later steps and are not answered here.
+K4 below. "After" is ``signoff run signoff/tahr_fda.toml`` in the .ci/run of commit af0f290 on a
+clean clone, on the extracted core and network. J1 to J4 and K1 to K3 belong to the later steps and are not answered here.
 
 .. list-table::
    :header-rows: 1
@@ -420,7 +420,7 @@ core and network. J1 to J4 and K1 to K3 belong to the later steps and are not an
        two AC runs, so each sample runs once and the dc bench is gone. The locked rows cm_error
        and input_offset now read balance. The THD transients are 0.45 us, three periods after the
        skipped 30 %, which moved every THD figure by at most 0.01 dB and 0.0 mV at the worst point
-       of each row (notes/thd-window.md). After: RUN_CI_TIME on a clean clone.
+       of each row (notes/thd-window.md). After: 1018 s (17 minutes) for the whole .ci/run on a clean clone.
      - Locked rows cm_error, input_offset, dm_to_cm and cmrr on one bench at every corner and
        supply; the README's CI time.
    * - J6 make corners fails off the five fitted corners
@@ -433,8 +433,8 @@ core and network. J1 to J4 and K1 to K3 belong to the later steps and are not an
        power-down current is interpolated in its logarithm. The model has a pd pin (a static
        state), and the gain switch stays in the network beside it. After: the example ends with
        exit 0 from a clean clone (its output in the README); the model's bandwidth is within
-       RUN_MBR of the transistors over the 27 points of the cross, RUN_MB4 in gain 4, and its
-       power-down current within RUN_MPD.
+       2.67 % of the transistors over the 27 points of the cross and 3.31 % in gain 4, and its
+       power-down current within 0.02 %.
      - Project rows model_bandwidth_range (tt, ss and ff at -20, 27 and 85 C and 1.08, 1.20 and
        1.32 V), model_bandwidth_gain4 and model_pd_current; the locked model_bandwidth row; the
        tests of model/card.tcl in tests/measure_test.tcl.

@@ -113,10 +113,14 @@ maximum over the corners, the datasheet's own figures (flatness, step, noise, in
 step), the budgets, the model's parameters and the plots. `make datasheet` writes it from the last
 sign-off runs.
 
-The figures below come from `signoff run signoff/tahr_fda.toml` at commit 579773f, which ended
-SIGNOFF PASS. It simulates the drawn core and the drawn feedback network, gain switches included,
-each as its C-only extraction (build/signoff/tahr_fda/spec/table.md). Each row gives its worst
-point over the five corners and both supply ends, and its margin. Mismatch rows use 100 fixed-seed samples at every corner and supply.
+The figures below come from `signoff run signoff/tahr_fda.toml` in the .ci/run of commit af0f290
+on a clean clone, which ended SIGNOFF PASS. It simulates the drawn core and the drawn feedback
+network, gain switches included, each as its C-only extraction (its table is
+build/signoff/tahr_fda/spec/table.md). Each row gives its worst point over the five corners and
+both supply ends, and its margin. Mismatch rows use 100 fixed-seed samples at every corner and
+supply, and one balance run a sample gives all four of them. Every figure equals that of the run
+of commit 579773f at the precision given here, and each THD figure moved by at most 0.01 dB with
+the shorter THD window (notes/thd-window.md).
 The figures of the first circuit's schematic are in doc/design_review.rst and in the history of
 this file.
 
@@ -354,14 +358,18 @@ ff (-20 and 85 C). tt is fitted at 27 C only, so it takes the mean temperature s
 The power-down current is leakage, which grows exponentially with temperature, so it is
 interpolated in its logarithm. The model benches and the THD bench's model half call it at their
 own process, temperature and supply, so `make corners` runs the model at any point of the range.
+The card is refused outside the fitted range (-20 to 85 C, 1.08 to 1.32 V).
+
+The model rows below come from the .ci/run of commit af0f290 on a clean clone, which ended SIGNOFF
+PASS on every configuration. Each gives its worst point.
 
 | row (model against the extracted transistors) | limit | worst | where |
 |---|---|---|---|
-| closed-loop -3 dB bandwidth, gain 2, five corners and both supplies (locked) | at most 15 % | RUN_MB | |
-| the same over tt, ss and ff at -20, 27 and 85 C and 1.08, 1.20 and 1.32 V (own row) | at most 15 % | RUN_MBR | |
-| closed-loop -3 dB bandwidth, gain 4, five corners and both supplies (own row) | at most 15 % | RUN_MB4 | |
-| vdd pin current in power-down, tt_27c and ff_85c, both supplies (own row) | at most 20 % | RUN_MPD | |
-| THD at 800 mVpp and 10 MHz, five corners and both supplies (own row) | at most 6 dB | RUN_MTHD | |
+| closed-loop -3 dB bandwidth, gain 2, five corners and both supplies (locked) | at most 15 % | 2.49 % | ff_85c, 1.32 V |
+| the same over tt, ss and ff at -20, 27 and 85 C and 1.08, 1.20 and 1.32 V (own row) | at most 15 % | 2.67 % | ff, 27 C, 1.32 V |
+| closed-loop -3 dB bandwidth, gain 4, five corners and both supplies (own row) | at most 15 % | 3.31 % | ff_85c, 1.08 V |
+| vdd pin current in power-down, tt_27c and ff_85c, both supplies (own row) | at most 20 % | 0.02 % | ff_85c, 1.08 V |
+| THD at 800 mVpp and 10 MHz, five corners and both supplies (own row) | at most 6 dB | 0.89 dB | ff_85c, 1.32 V |
 
 Each new model row was seen to fail once on a broken copy (`signoff sim`, scratch copies of the
 project): the model's network left in gain 2 while the transistors ran in gain 4 gave 47.35 % at
@@ -371,13 +379,27 @@ pd pin ignored by the model gave 1830 uA against 0.263 uA at tt_27c and 1.08 V. 
 model/card.tcl (tests/measure_test.tcl on generated fits) failed with the supply ends swapped.
 
 The specification's example `make corners CORNER=ss VDD=1.08 T=-20` runs cl, ol, loop, latch, thd,
-power and the model bench at ss, -20 C and 1.08 V, with the model's figures beside the
-transistors'. From a clean clone of commit RUN_CORNERS_COMMIT it ended with exit 0 after 3 minutes
-on 8 cores, the layout build included. Its rows, with the gain-4 and wake variants that the same
-benches carry:
+power and the model bench at ss, -20 C and 1.08 V. The process names the corner whose models and
+passives it takes (ss_85c, with the slow resistors and capacitors), and the temperature and supply
+override that corner's own. From a clean clone of commit 9bd7f5d with an empty HOME it ended with
+exit 0 after 2 minutes on 8 cores, the layout build included, and every row judged on it was met.
+The benches printed these lines (the loop lines are shortened to their margins), with the model's
+figures beside the transistors' in the thd and model lines:
 
 ```
-RUN_CORNERS_OUTPUT
+cl ss_85c temp=-20.0 vdd=1.08: vocm_mv=0.76021, gain_db=6.0439, bw=1.5126e+08, bw_mhz=151.26
+cl ss_85c gain4=1 temp=-20.0 vdd=1.08: vocm_mv=1.3008, gain_db=12.038, bw=1.1365e+08, bw_mhz=113.65
+cl ss_85c gain4_open=1 temp=-20.0 vdd=1.08: vocm_mv=0.76021, gain_db=6.0439, bw=1.5126e+08, bw_mhz=151.26
+ol ss_85c temp=-20.0 vdd=1.08: gain_db=68.964, stage1_db=42.433
+loop ss_85c temp=-20.0 vdd=1.08: ... pm_dm_deg=69.761, pm_cm_deg=66.897
+loop ss_85c gain4=1 temp=-20.0 vdd=1.08: ... pm_dm_deg=70.796, pm_cm_deg=69.217
+latch ss_85c temp=-20.0 vdd=1.08: from_vdd_ns=19.08, from_gnd_ns=23.75
+latch ss_85c gain4=1 temp=-20.0 vdd=1.08: from_vdd_ns=20.4, from_gnd_ns=24.19
+latch ss_85c temp=-20.0 vdd=1.08 wake=1: from_vdd_ns=51.99, from_gnd_ns=51.37
+thd ss_85c temp=-20.0 vdd=1.08: thd_dbc=-73.25, vod_pp_mv=817.4, model_thd_dbc=-73.47, model_vod_pp_mv=817.4, thd_diff_db=0.22
+power ss_85c temp=-20.0 vdd=1.08: supply_current=-0.0017858, supply_ma=1.7858, power_mw=1.9287
+model ss_85c temp=-20.0 vdd=1.08: transistor_bw_mhz=151.26, model_bw_mhz=152.84, model_gain_db=6.044, bw_error_pct=1.04
+model ss_85c gain4=1 temp=-20.0 vdd=1.08: transistor_bw_mhz=113.65, model_bw_mhz=115.8, model_gain_db=12.041, bw_error_pct=1.9
 ```
 
 ## Error budgets
@@ -404,9 +426,13 @@ error over G_A = gm_EA/2, about 0.76 mS here. The terms add as variances.
 | the rest, mostly the ntail leg | | | 0.20 mV | 0.50 mV |
 | all devices | | 2.24 mV | 2.38 mV | 0.78 mV |
 
-The mean of every term is the nominal error (0.51 mV) plus a small second-order shift. The
-cm_error row gives 2.37 mV of sigma for all devices together at this corner on the
-extracted core (7.11 mV at 3 sigma).
+The mean of every term is the nominal error (0.51 mV) plus a small second-order shift. The table
+keeps the runs of commit e3e6475. `make terms` ran again at commit 6bb4231, on the power-down core
+with the CM error and offset read from the balance deck. It gave 2.69 mV of CM error sigma for all
+devices against 2.38 mV (the fixed share 1.47 against 1.33 mV) and 1.41 mV of offset sigma for all
+devices against 1.56 mV, with every other CM error and offset term within 0.02 mV of the tables.
+The cm_error row gives 2.37 mV of sigma for all devices together at this corner on the extracted
+core (7.11 mV at 3 sigma).
 
 Input offset, referred through the noise gain of 3.
 
@@ -475,8 +501,10 @@ make typ check
 `make check` is the test command. It runs the tests of the measurement scripts, builds the three
 drawn cells, runs the antenna check and the symbol's testbench, fits the model (make fit) and then
 runs `signoff run` on every configuration in signoff/. CI
-calls it through .ci/run, and a whole run of .ci/run on a clean clone of commit f8648e0 with an
-empty HOME took 25 minutes on 8 cores.
+calls it through .ci/run, and a whole run of .ci/run on a clean clone of commit af0f290 with an
+empty HOME took 1018 s (17 minutes) on 8 cores, 753 s of it the amplifier's rows and 173 s its
+planted faults. The earlier run of commit f8648e0 took 25 minutes, before the dc bench left and
+the THD windows were cut.
 
 | target | what it runs |
 |---|---|
@@ -612,7 +640,7 @@ pieces that the three scripts share.
 | benches/ | ngspice decks cl, ol, loop, latch, thd, power, balance, startup, srccm, pd, pd_open, wake, core_idle and fb, the datasheet decks response, step, noise, icmr and cmstep, the Tcl post scripts for latch and THD, the model's benches, the term bench and the cross, term and THD-sweep configurations |
 | model/ | the Verilog-A model, its fit, the fitted parameters of every corner (generated by the fit, committed by make model) and the card interpolation between them |
 | signoff/ | the locked limits copy, the amplifier's configuration, the configurations of the drawn core, the drawn network and the macro, and the pending list |
-| tests/ | tests of the post scripts, the antenna report reader and the symbol check, their generated cases, and the planted faults |
+| tests/ | tests of the post scripts, the antenna report reader, the symbol check and the model card interpolation, their generated cases, and the planted faults |
 | notes/ | design failures met on the way, with cause and fix, and the cross runs |
 | doc/ | the review findings and what covers each, the layout picture, and the datasheet with its generator, template and plot scripts |
 
@@ -627,7 +655,7 @@ sources drive through 50 Ohm a side at a 0.75 V common mode, and each output car
 | ol | gain_db | loop opened at the amplifier inputs by 1 kH with the drive through 1 F, network in place |
 | loop | pm_dm_deg, pm_cm_deg | voltage and current injection at both outputs, antisymmetric for DM and symmetric for CM; a margin only for a loop whose phase at 1 kHz is within 30 degrees of 0 and whose gain crosses unity, -180 otherwise |
 | latch | from_vdd_ns, from_gnd_ns | outputs started at a rail, 1 us window, CM within 15 mV and Vod within 20 mV to the end; with {wake} = 1, pd high through the operating point and falling 1 ns after the release |
-| thd | thd_dbc, vod_pp_mv | 10 MHz at 800 mVpp, DFT of whole settled periods (thd_post.tcl) |
+| thd | thd_dbc, vod_pp_mv | 10 MHz at 800 mVpp for 0.45 us, DFT of the three whole periods after the first 30 % (thd_post.tcl) |
 | thd4 | thd_dbc, vod_pp_mv | the thd deck in gain 4, with the drive halved, and the transistors' figures alone |
 | power | power_mw | supply current averaged over 200 ns of a transient |
 | balance | vocm_err_mv, vos_mv, dmcm_db, cmrr_db | one run a mismatch sample: the operating point with both sources at the input CM (the offset over the noise gain of 3), then AC at 10 MHz with DM and then CM drive, rppd mismatch included |
@@ -655,9 +683,11 @@ notes/operating-point.md.
 
 ## Planted faults
 
-The figures are those of `signoff run` on each configuration at commit 579773f, each the worst
-point of its row. Every fault that changes a drawn block patches its file in ip/ and its layout
-script together and rebuilds the layout.
+The figures are those of `signoff run` on each configuration in the .ci/run of commit af0f290,
+each the worst point of its row, and equal those of commit 579773f. Every fault that changes a
+drawn block patches its file in ip/ and its layout script together and rebuilds the layout. The
+cc_four_times_model fault refits the model with the changed Miller capacitors, so it keeps moving
+the fitted parameters (model/params/ff_85c.inc differed first).
 
 | fault | slip | caught by |
 |---|---|---|

@@ -44,4 +44,6 @@ The new window also shortens `make thd-sweep`, which calls thd_run. Its run at s
 with both windows and took 4 min 6 s in place of 9 min 24 s. The other corners of the sweep were
 not run.
 
-A whole sign-off run with the new window has not been made.
+The .ci/run of commit af0f290 on a clean clone, the first whole sign-off with the new window, gave
+the same worst points: -66.02 dBc, 818.0 mV, -65.78 dBc, 0.89 dB, -62.31 dBc and 805.9 mV. Its
+amplifier rows took 753 s on 8 cores.

@@ -57,9 +57,8 @@ sim_failed = [ $(2) -gt 1 ] || ! grep -q '^Not a sign-off' $(1) \
 # The gain-4 rows sweep gain4 on these benches themselves, and thd4 carries the gain-4 THD.
 CROSS_BENCHES := cl ol loop latch thd thd4 response step srccm
 
-# The model rows can only be measured where model/params has the corner's own temperature, so
-# those two are let go unmeasured and listed.
-CROSS_UNMODELLED := model_thd|model_thd_diff
+# The model's card is interpolated at every point, so no row may go unmeasured.
+CROSS_UNMODELLED :=
 
 cross: layout
 	@mkdir -p build/cross
@@ -81,12 +80,15 @@ cross: layout
 	done
 	@grep -E '^(row|Not a sign-off)' build/cross/cross.log
 
-# the model's parameters from the block runs at every corner, then committed by make model
 ALL_CORNERS := tt_27c,ss_85c,ss_m20c,ff_m20c,ff_85c
+
+# the model's parameters from the block runs of each process at the temperatures of the
+# fit_residual row, then committed by make model
+FIT_CORNERS := tt_27c,ss_85c,ff_85c
 
 fit: layout
 	rm -rf build/model/params
-	$(SIGNOFF) sim $(CONFIG) fit --corner $(ALL_CORNERS) -j $(JOBS) --out build/model/fit
+	$(SIGNOFF) sim $(CONFIG) fit --corner $(FIT_CORNERS) -j $(JOBS) --out build/model/fit
 
 model: fit
 	mkdir -p model/params

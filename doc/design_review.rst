@@ -429,7 +429,7 @@ clean clone, on the extracted core and network. J1 to J4 and K1 to K3 belong to 
      - serious
      - model/card.tcl writes the model card at any process, temperature and supply. Every
        parameter is linear in the supply between the two fitted ends and in temperature between
-       the fitted temperatures, tt takes the mean temperature slope of ss and ff, and the
+       the fitted temperatures around the point (tt is fitted at -20, 27 and 85 C), and the
        power-down current is interpolated in its logarithm. The model has a pd pin (a static
        state), and the gain switch stays in the network beside it. After: the example ends with
        exit 0 from a clean clone (its output in the README); the model's bandwidth is within

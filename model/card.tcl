@@ -53,67 +53,40 @@ proc blend {name low high fraction} {
     return [unscaled $name [expr {$low + $fraction * ([scaled $name $high] - $low)}]]
 }
 
-# Parameters of one process and supply at a temperature. Between two fitted temperatures each
-# parameter is linear, outside them the nearest pair is extended. A process fitted at one
-# temperature takes the mean slope of the processes fitted at two or more.
+# Parameters of one process and supply at a temperature, each linear between the two fitted
+# temperatures around it
 proc at_temperature {fitted process temp supply} {
     set temps [lsort -real [dict keys [dict get $fitted $process]]]
+    if {[llength $temps] < 2} {
+        error "process $process is fitted at [llength $temps] temperature, not at two or more"
+    }
+    set index 0
+    while {$index < [llength $temps] - 2 && $temp > [lindex $temps [expr {$index + 1}]]} {
+        incr index
+    }
+    set low [lindex $temps $index]
+    set high [lindex $temps [expr {$index + 1}]]
+    set fraction [expr {($temp - $low) / double($high - $low)}]
     set params [dict create]
-    if {[llength $temps] >= 2} {
-        set index 0
-        while {$index < [llength $temps] - 2 && $temp > [lindex $temps [expr {$index + 1}]]} {
-            incr index
-        }
-        set low [lindex $temps $index]
-        set high [lindex $temps [expr {$index + 1}]]
-        set fraction [expr {($temp - $low) / double($high - $low)}]
-        dict for {name value} [dict get $fitted $process $low $supply] {
-            dict set params $name [blend $name $value [dict get $fitted $process $high $supply $name] $fraction]
-        }
-        return $params
-    }
-
-    set others {}
-    foreach other [dict keys $fitted] {
-        if {$other ne $process && [dict size [dict get $fitted $other]] >= 2} {
-            lappend others $other
-        }
-    }
-    if {$others eq ""} {
-        error "process $process is fitted at one temperature and no other process at two"
-    }
-    set fitted_temp [lindex $temps 0]
-    dict for {name value} [dict get $fitted $process $fitted_temp $supply] {
-        set slope 0.0
-        foreach other $others {
-            set other_temps [lsort -real [dict keys [dict get $fitted $other]]]
-            set low [lindex $other_temps 0]
-            set high [lindex $other_temps end]
-            set rise [expr {[scaled $name [dict get $fitted $other $high $supply $name]]
-                    - [scaled $name [dict get $fitted $other $low $supply $name]]}]
-            set slope [expr {$slope + $rise / double($high - $low) / [llength $others]}]
-        }
-        dict set params $name [unscaled $name [expr {[scaled $name $value] + $slope * ($temp - $fitted_temp)}]]
+    dict for {name value} [dict get $fitted $process $low $supply] {
+        dict set params $name [blend $name $value [dict get $fitted $process $high $supply $name] $fraction]
     }
     return $params
 }
 
 # The card, named tahr_fda_here, with every parameter interpolated between the two supply ends.
-# The range is that of the fit: its coldest to its hottest temperature and its two supplies.
+# The range is that of the process's fit: its coldest to its hottest temperature and its two
+# supplies.
 proc model_card {folder process temp vdd} {
     set fitted [fitted_cards $folder]
     if {![dict exists $fitted $process]} {
         error "no fitted parameters for process $process in $folder; run make model"
     }
-    set temps {}
-    dict for {name by_temp} $fitted {
-        lappend temps {*}[dict keys $by_temp]
-    }
-    set temps [lsort -real $temps]
+    set by_temp [dict get $fitted $process]
+    set temps [lsort -real [dict keys $by_temp]]
     if {$temp < [lindex $temps 0] || $temp > [lindex $temps end]} {
         error "$temp C is outside the fitted range of [lindex $temps 0] to [lindex $temps end] C"
     }
-    set by_temp [dict get $fitted $process]
     set supplies [lsort -real [dict keys [dict get $by_temp [lindex [dict keys $by_temp] 0]]]]
     if {[llength $supplies] != 2} {
         error "$folder has cards for [llength $supplies] supplies of process $process, not 2"

@@ -1,5 +1,5 @@
-// tahr-fda core, behavioural model with the ports of tahr_fda_core; power-down is a static state, and the
-// wake-up and turn-off transients are not modelled
+// tahr-fda core, behavioural model with the ports of tahr_fda_core
+// Power-down is a static state, without the wake-up and turn-off transients.
 
 `include "constants.vams"
 `include "disciplines.vams"

@@ -410,18 +410,21 @@ proc card_values {command expected} {
 }
 
 # The cases' fits: gm1 1 and 2 (ss, -20 C), 3 and 4 (ss, 85 C), 5 and 6 (ff, -20 C), 9 and 10
-# (ff, 85 C), 4 and 5 (tt, 27 C) at 1.08 and 1.32 V, and idd_pd in decades.
+# (ff, 85 C), 2 and 3 (tt, -20 C), 4 and 5 (tt, 27 C), 7 and 8 (tt, 85 C) at 1.08 and 1.32 V, and
+# idd_pd in decades.
 foreach {name process temp vdd gm1 idd_pd} {
-    card_fitted_point     ss -20  1.08 1.0       1e-7
-    card_supply_order     tt 27   1.32 5.0       2e-6
-    card_between_corners  ss 32.5 1.20 2.5       1.414214e-6
-    card_one_temperature  tt 85   1.08 5.657143  1.272810e-5
+    card_fitted_point      ss -20  1.08 1.0  1e-7
+    card_supply_order      tt 27   1.32 5.0  2e-6
+    card_between_corners   ss 32.5 1.20 2.5  1.414214e-6
+    card_upper_interval    tt 56   1.08 5.5  1e-5
+    card_lower_interval    tt 3.5  1.32 4.0  6.324555e-7
 } {
     case $name [list card_values [list card $process $temp $vdd] [list gm1 $gm1 idd_pd $idd_pd]]
 }
 
 foreach {name arguments pattern} {
     card_garbled_file    {tt 27 1.08 card_garbled}  "names no process"
+    card_one_temperature {tt 27 1.08 card_single}   "fitted at 1 temperature"
     card_unknown_process {sf 27 1.08}               "no fitted parameters for process sf"
     card_missing_folder  {tt 27 1.08 no_such_dir}   "no fitted parameters"
     card_too_hot         {ss 86 1.20}               "outside the fitted range of -20 to 85 C"

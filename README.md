@@ -247,10 +247,11 @@ Magic". Only the fit row, which runs the schematic blocks, reads "met on the sch
 mismatch rows also run on the extraction, with one mismatch draw a finger or resistor segment.
 
 The extra crossings of `make cross` (every process, supply and temperature, and the passives at
-the opposite end to the MOS devices) are recorded in notes/cross.md for the circuit of commit
-e3e6475, before power-down. Every binding row was met there in both gains, and the lowest margin
-was the open-loop gain of 57.44 dB at ss, 85 C and 1.08 V. The cross has not been run on the
-power-down core, and the pd and wake benches are not part of it.
+the opposite end to the MOS devices) are recorded in notes/cross.md. On the power-down core and
+the drawn network (commit 2199943) every binding row was met there in both gains, and the note
+gives each row's worst point. The model's THD came within 4.06 dB of the transistors' at all 35
+points once every process was fitted at three temperatures. The pd and wake benches are not part
+of the cross.
 
 ### Drawn core
 
@@ -340,22 +341,22 @@ The wake-up and turn-off transients are not modelled, so the model answers for t
 only. The gain switch and its decode live in tahr_fda_fb, which the model benches place as
 transistors, so one model serves both gains.
 
-model/fit.tcl runs as the fit bench at every corner, at both supply ends. It takes the operating
+model/fit.tcl runs as the fit bench at every corner, and at tt also at -20 and 85 C, each time at
+both supply ends. It takes the operating
 point from the extracted closed loop, holds x1, the outputs and cms of the schematic blocks there,
 and reads the transconductances, conductances, Cc, Rz, the path gains and poles and the nonlinear
 terms from differential DC sweeps and admittances. The capacitances of x1, the outputs and the
 inputs come from the extracted core's own port admittances, and the non-dominant pole from the
 phase of its loaded open loop. The power-down current is what the extracted closed loop draws from
 vdd with pd high, less what the model's closed loop draws without it (the network, the junctions
-and the simulator's node shunts). The fit writes build/model/params, one file a corner with a
-card for each supply end, and the rebuilt check holds model/params equal to it, so a circuit
+and the simulator's node shunts). The fit writes build/model/params, one file a process and
+temperature (tt_m20c.inc is tt at -20 C) with a card for each supply end, and the rebuilt check holds model/params equal to it, so a circuit
 change that moves the model fails CI until `make model` is run and committed. notes/model-fit.md
 records what went wrong on the way.
 
 model/card.tcl interpolates between those fitted points. Each parameter is linear in the supply
-between 1.08 and 1.32 V and linear in temperature between the two fitted temperatures of ss and
-ff (-20 and 85 C). tt is fitted at 27 C only, so it takes the mean temperature slope of ss and ff.
-The power-down current is leakage, which grows exponentially with temperature, so it is
+between 1.08 and 1.32 V and linear in temperature between the two fitted temperatures around the
+point (-20 and 85 C for ss and ff, -20, 27 and 85 C for tt). The power-down current is leakage, which grows exponentially with temperature, so it is
 interpolated in its logarithm. The model benches and the THD bench's model half call it at their
 own process, temperature and supply, so `make corners` runs the model at any point of the range.
 The card is refused outside the fitted range (-20 to 85 C, 1.08 to 1.32 V).
@@ -373,8 +374,9 @@ PASS on every configuration. Each gives its worst point.
 
 Each new model row was seen to fail once on a broken copy (`signoff sim`, scratch copies of the
 project): the model's network left in gain 2 while the transistors ran in gain 4 gave 47.35 % at
-tt_27c and 1.08 V, the temperature interpolation run backwards (each fitted temperature taking
-the other's parameters, and tt's slope reversed) gave 28.62 % at tt, 85 C and 1.08 V, and the
+tt_27c and 1.08 V, the temperature interpolation run backwards (each point taking the other end of
+its interval, so that -20 and 85 C read the 27 C parameters) gave 16.63 % at ff, 85 C and 1.08 V,
+and the
 pd pin ignored by the model gave 1830 uA against 0.263 uA at tt_27c and 1.08 V. The tests of
 model/card.tcl (tests/measure_test.tcl on generated fits) failed with the supply ends swapped.
 

@@ -7,6 +7,55 @@ the passives at the opposite end to the MOS devices (ss with bcs, ff with wcs) a
 and both temperature ends, 8 points. It is not part of CI. The tables give the worst figure of each
 row and its point, as printed by `signoff sim` in build/cross/cross.log.
 
+## Power-down core and drawn network at commit 2199943
+
+The run is `make cross` on the working tree of commit 2199943 with the model rows no longer let
+go unmeasured, on the power-down core and the drawn network, both as their C-only extractions.
+The pd and wake benches are not part of the cross, but the latch bench's wake variant is. The
+whole cross took 1196 s on 8 cores. Its thd model half missed model_thd_diff at tt, -20 C and
+1.32 V (10.05 dB against 6), because tt was then fitted at 27 C alone
+(notes/model-temperature.md). After every process was fitted at -20, 27 and 85 C, the thd bench
+alone ran again over the 27 points (`signoff sim benches/cross.toml thd` with the cross's points);
+its figures replace the first run's in the thd rows below. The passive crossings sit at fitted
+temperatures and supplies, where the refit changed no parameter, so their thd rows are the first
+run's. Every binding row was met at all 35 points in both gains.
+
+| row | limit | worst of 27 | point | worst of 8 passive crossings | point |
+|---|---|---|---|---|---|
+| gain | 5.8 to 6.2 dB | 6.050 dB | ss, -20 C, 1.32 V | 6.017 dB | ff with wcs, -20 C, 1.32 V |
+| bandwidth | at least 80 MHz | 121.7 MHz | ss, 85 C, 1.08 V | 129.0 MHz | ff with wcs, 85 C, 1.08 V |
+| dc_gain | at least 50 dB | 59.72 dB | ss, 85 C, 1.08 V | 59.26 dB | ff with wcs, 85 C, 1.08 V |
+| pm_dm | at least 55 deg | 60.9 deg | ff, -20 C, 1.32 V | 61.9 deg | ss with bcs, -20 C, 1.32 V |
+| pm_cm | at least 50 deg | 58.8 deg | ff, 85 C, 1.32 V | 58.8 deg | ss with bcs, 85 C, 1.32 V |
+| recover_from_vdd | at most 200 ns | 27.5 ns | ss, 85 C, 1.32 V | 27.9 ns | ff with wcs, 85 C, 1.32 V |
+| recover_from_gnd | at most 200 ns | 23.9 ns | ss, 27 C, 1.08 V | 23.3 ns | ff with wcs, 85 C, 1.08 V |
+| wake_from_vdd | at most 200 ns | 54.7 ns | ss, -20 C, 1.32 V | 62.2 ns | ss with bcs, -20 C, 1.32 V |
+| wake_from_gnd | at most 200 ns | 51.4 ns | ss, -20 C, 1.08 V | 59.6 ns | ss with bcs, -20 C, 1.32 V |
+| thd | at most -50 dBc | -66.0 dBc | ss, 85 C, 1.08 V | -65.8 dBc | ss with bcs, 85 C, 1.08 V |
+| thd_swing | 790 to 830 mVpp | 818.0 mV | ss, -20 C, 1.32 V | 815.7 mV | ss with bcs, -20 C, 1.32 V |
+| model_thd_diff | at most 6 dB | 4.06 dB | ss, 27 C, 1.20 V | 1.92 dB | ss with bcs, -20 C, 1.32 V |
+| response_bw1 | at least 65 MHz | 74.0 MHz | ss, 85 C, 1.08 V | 79.9 MHz | ff with wcs, 85 C, 1.08 V |
+| response_peak | at most 0.5 dB | 0.077 dB | ff, -20 C, 1.32 V | 0.033 dB | ss with bcs, -20 C, 1.32 V |
+| step_settle | at most 15 ns | 10.36 ns | ff, 85 C, 1.08 V | 10.55 ns | ss with bcs, 85 C, 1.08 V |
+| step_overshoot | at most 10 % | 6.58 % | ff, -20 C, 1.32 V | 5.77 % | ss with bcs, -20 C, 1.32 V |
+| recover_source_up | at most 200 ns | 26.3 ns | ss, -20 C, 1.08 V | 17.2 ns | ss with bcs, -20 C, 1.08 V |
+| recover_source_dip | at most 200 ns | 26.3 ns | ss, -20 C, 1.08 V | 17.2 ns | ss with bcs, -20 C, 1.08 V |
+| gain4_gain | 11.84 to 12.24 dB | 11.969 dB | ff, 85 C, 1.08 V | 11.967 dB | ss with bcs, 85 C, 1.08 V |
+| gain4_open_pin | 5.8 to 6.2 dB | 6.050 dB | ss, -20 C, 1.32 V | 6.017 dB | ff with wcs, -20 C, 1.32 V |
+| gain4_bandwidth | at least 60 MHz | 81.0 MHz | ss, 85 C, 1.08 V | 89.2 MHz | ff with wcs, 85 C, 1.08 V |
+| gain4_pm_dm | at least 55 deg | 65.6 deg | ff, -20 C, 1.32 V | 67.1 deg | ss with bcs, -20 C, 1.32 V |
+| gain4_pm_cm | at least 50 deg | 61.5 deg | ff, -20 C, 1.32 V | 61.5 deg | ss with bcs, 85 C, 1.32 V |
+| gain4_thd | at most -50 dBc | -62.3 dBc | ss, 85 C, 1.08 V | -62.2 dBc | ss with bcs, 85 C, 1.08 V |
+| gain4_thd_swing | 790 to 830 mVpp | 805.9 mV | ff, 85 C, 1.08 V | 804.8 mV | ss with bcs, 85 C, 1.08 V |
+| gain4_recover_from_vdd | at most 200 ns | 27.1 ns | ss, 85 C, 1.32 V | 27.6 ns | ff with wcs, 85 C, 1.32 V |
+| gain4_recover_from_gnd | at most 200 ns | 24.5 ns | ss, 85 C, 1.08 V | 24.0 ns | ff with wcs, 85 C, 1.08 V |
+
+The stretch rows missed in the sign-off are missed here too, at the same points or at a passive
+crossing: response_bw1_stretch (74.0 MHz, and 79.9 MHz at ff with wcs, 85 C, 1.08 V),
+response_bw01 (25.1 and 27.9 MHz), step_settle_stretch (10.36 and 10.55 ns) and gain4_settle
+(16.75 ns, and 15.67 ns at ff with wcs, 85 C, 1.08 V). The model's THD stretch row was met
+(-65.8 dBc).
+
 ## Gain-4 network at commit 1efaa08
 
 The run is `make cross` on the working tree of commit 1efaa08, whose circuit is that of e3e6475

@@ -193,11 +193,26 @@ layout-png: layout
 
 # every configuration in signoff/, the included limits files aside
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELL_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
 # The rebuilt check runs ahead of the benches, so the fit is made first.
+# The drawn cells' configurations are short and mostly on one core, so they run beside the
+# amplifier's, each into a log that is printed once all have ended. Any exit status but 0 fails.
 check: measure-test layout antenna symbol fit
 	@echo "open items (signoff/pending):"; sed 's/^/  /' signoff/pending
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@rm -rf build/check; mkdir -p build/check
+	@for config in $(CELL_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		{ $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
+	done; \
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	wait; \
+	for config in $(CELL_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat build/check/$$name.log; \
+		test "$$(cat build/check/$$name.status 2>/dev/null)" = 0 || { echo "make check: $$config failed" >&2; status=1; }; \
+	done; \
+	exit $$status
 
 measure-test:
 	$(TCLSH) tests/measure_test.tcl

@@ -48,7 +48,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 0.1n 0.45u 0 0.1n
+tran 0.1n 0.45u 0 0.2n
 linearize v(outp) v(outn)
 wrdata thd.txt v(outp) v(outn)
 .endc

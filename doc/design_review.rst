@@ -419,8 +419,9 @@ clean clone, on the extracted core and network. J1 to J4 and K1 to K3 belong to 
      - The balance bench prints the CM error and the offset from its operating point before its
        two AC runs, so each sample runs once and the dc bench is gone. The locked rows cm_error
        and input_offset now read balance. The THD transients are 0.45 us, three periods after the
-       skipped 30 %, which moved every THD figure by at most 0.01 dB and 0.0 mV at the worst point
-       of each row (notes/thd-window.md). After: 1018 s (17 minutes) for the whole .ci/run on a clean clone.
+       skipped 30 %, at a step of up to 0.2 ns, which moved every THD figure by at most 0.01 dB
+       and 0.1 mV (notes/thd-window.md). The drawn cells' configurations run beside the
+       amplifier's in make check. After: 1018 s (17 minutes) for the whole .ci/run on a clean clone.
      - Locked rows cm_error, input_offset, dm_to_cm and cmrr on one bench at every corner and
        supply; the README's CI time.
    * - J6 make corners fails off the five fitted corners

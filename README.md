@@ -502,7 +502,8 @@ make typ check
 
 `make check` is the test command. It runs the tests of the measurement scripts, builds the three
 drawn cells, runs the antenna check and the symbol's testbench, fits the model (make fit) and then
-runs `signoff run` on every configuration in signoff/. CI
+runs `signoff run` on every configuration in signoff/, the three drawn cells' beside the
+amplifier's, and fails unless every one exits with 0. CI
 calls it through .ci/run, and a whole run of .ci/run on a clean clone of commit af0f290 with an
 empty HOME took 1018 s (17 minutes) on 8 cores, 753 s of it the amplifier's rows and 173 s its
 planted faults. The earlier run of commit f8648e0 took 25 minutes, before the dc bench left and
@@ -657,7 +658,7 @@ sources drive through 50 Ohm a side at a 0.75 V common mode, and each output car
 | ol | gain_db | loop opened at the amplifier inputs by 1 kH with the drive through 1 F, network in place |
 | loop | pm_dm_deg, pm_cm_deg | voltage and current injection at both outputs, antisymmetric for DM and symmetric for CM; a margin only for a loop whose phase at 1 kHz is within 30 degrees of 0 and whose gain crosses unity, -180 otherwise |
 | latch | from_vdd_ns, from_gnd_ns | outputs started at a rail, 1 us window, CM within 15 mV and Vod within 20 mV to the end; with {wake} = 1, pd high through the operating point and falling 1 ns after the release |
-| thd | thd_dbc, vod_pp_mv | 10 MHz at 800 mVpp for 0.45 us, DFT of the three whole periods after the first 30 % (thd_post.tcl) |
+| thd | thd_dbc, vod_pp_mv | 10 MHz at 800 mVpp for 0.45 us at steps of up to 0.2 ns, DFT of the three whole periods after the first 30 % (thd_post.tcl) |
 | thd4 | thd_dbc, vod_pp_mv | the thd deck in gain 4, with the drive halved, and the transistors' figures alone |
 | power | power_mw | supply current averaged over 200 ns of a transient |
 | balance | vocm_err_mv, vos_mv, dmcm_db, cmrr_db | one run a mismatch sample: the operating point with both sources at the input CM (the offset over the noise gain of 3), then AC at 10 MHz with DM and then CM drive, rppd mismatch included |

@@ -1,4 +1,4 @@
-# THD window of 0.45 us
+# THD window of 0.45 us and step of 0.2 ns
 
 The thd and thd4 benches drive the extracted amplifier with a 10 MHz sine sized for about
 800 mVpp at the output. benches/thd_post.tcl then takes a DFT of the differential output. It skips
@@ -47,3 +47,23 @@ not run.
 The .ci/run of commit af0f290 on a clean clone, the first whole sign-off with the new window, gave
 the same worst points: -66.02 dBc, 818.0 mV, -65.78 dBc, 0.89 dB, -62.31 dBc and 805.9 mV. Its
 amplifier rows took 753 s on 8 cores.
+
+## Step of 0.2 ns
+
+With the window cut the THD benches still took about 50 s a run under a full sign-off, a sixth of
+its simulator time, so the largest time step went from 0.1 to 0.2 ns. The output is still
+resampled on the 0.1 ns grid for the DFT, and 50 steps a period leave the ninth harmonic well
+resolved. The thd and thd4 benches ran at the five corners and both supplies on a scratch copy of
+commit 2d7986f with the new step (`signoff sim`), against the same points of that commit's
+clean-clone .ci/run.
+
+| row | worst point | 0.1 ns | 0.2 ns | largest change over the 10 points | a tenth of the margin |
+|---|---|---|---|---|---|
+| thd | ss_85c, 1.08 V | -66.02 dBc | -66.02 dBc | 0.01 dB | 1.60 dB |
+| thd_swing | ss_m20c, 1.32 V | 818.0 mV | 818.0 mV | 0.1 mV | 1.2 mV |
+| model_thd (stretch) | ss_85c, 1.08 V | -65.78 dBc | -65.78 dBc | 0.01 dB | 1.58 dB |
+| model_thd_diff | ff_85c, 1.32 V | 0.89 dB | 0.88 dB | 0.01 dB | 0.51 dB |
+| gain4_thd | ss_85c, 1.08 V | -62.31 dBc | -62.32 dBc | 0.01 dB | 1.23 dB |
+| gain4_thd_swing | ff_85c, 1.08 V | 805.9 mV | 805.9 mV | 0.1 mV | 1.59 mV |
+
+The ten points of each bench took 66 s (thd) and 61 s (thd4) on 8 cores, about 30 s a run.

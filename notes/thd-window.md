@@ -67,3 +67,5 @@ clean-clone .ci/run.
 | gain4_thd_swing | ff_85c, 1.08 V | 805.9 mV | 805.9 mV | 0.1 mV | 1.59 mV |
 
 The ten points of each bench took 66 s (thd) and 61 s (thd4) on 8 cores, about 30 s a run.
+`make thd-sweep` at ss_m20c and 1.08 V, the only corner of the sweep that was run again, gave its
+38 figures within 0.01 dB of the 0.1 ns step's (-40.31 dBc at 1600 mVpp on the transistors).

@@ -341,22 +341,22 @@ The wake-up and turn-off transients are not modelled, so the model answers for t
 only. The gain switch and its decode live in tahr_fda_fb, which the model benches place as
 transistors, so one model serves both gains.
 
-model/fit.tcl runs as the fit bench at every corner, and at tt also at -20 and 85 C, each time at
-both supply ends. It takes the operating
+model/fit.tcl runs as the fit bench for each process (tt, ss and ff with their passives) at -20,
+27 and 85 C and at both supply ends, 18 runs. It takes the operating
 point from the extracted closed loop, holds x1, the outputs and cms of the schematic blocks there,
 and reads the transconductances, conductances, Cc, Rz, the path gains and poles and the nonlinear
 terms from differential DC sweeps and admittances. The capacitances of x1, the outputs and the
 inputs come from the extracted core's own port admittances, and the non-dominant pole from the
 phase of its loaded open loop. The power-down current is what the extracted closed loop draws from
 vdd with pd high, less what the model's closed loop draws without it (the network, the junctions
-and the simulator's node shunts). The fit writes build/model/params, one file a process and
-temperature (tt_m20c.inc is tt at -20 C) with a card for each supply end, and the rebuilt check holds model/params equal to it, so a circuit
+and the simulator's node shunts). The fit writes build/model/params, one card a process,
+temperature and supply (tt_m20c_1v08.inc is tt at -20 C and 1.08 V), and the rebuilt check holds model/params equal to it, so a circuit
 change that moves the model fails CI until `make model` is run and committed. notes/model-fit.md
 records what went wrong on the way.
 
 model/card.tcl interpolates between those fitted points. Each parameter is linear in the supply
 between 1.08 and 1.32 V and linear in temperature between the two fitted temperatures around the
-point (-20 and 85 C for ss and ff, -20, 27 and 85 C for tt). The power-down current is leakage, which grows exponentially with temperature, so it is
+point. The power-down current is leakage, which grows exponentially with temperature, so it is
 interpolated in its logarithm. The model benches and the THD bench's model half call it at their
 own process, temperature and supply, so `make corners` runs the model at any point of the range.
 The card is refused outside the fitted range (-20 to 85 C, 1.08 to 1.32 V).
@@ -670,7 +670,7 @@ sources drive through 50 Ohm a side at a 0.75 V common mode, and each output car
 | pd_open | open_ua | pd and gain4 left open, vdd pin current averaged over 0.9 to 1 us of transient |
 | wake | wake_ns | power-down held through the operating point and 1 us, then pd falling with 200 mV of differential drive in gain 2 (100 mV in gain 4); time until the CM stays within 15 mV of Vref and Vod within 0.1 % of its final value, 1000 if the end is off 400 mV by 10 %, off its CM or settles only in the last quarter of the 500 ns window |
 | terms | one figure a budget term | the balance deck with mismatch on one device group at a time (make terms) |
-| fit | fit_residual_pct | model/fit.tcl, once a corner for both supply ends: block sweeps and the extracted core's ports, parameters into build/model/params |
+| fit | fit_residual_pct | model/fit.tcl, once a process, temperature and supply: block sweeps and the extracted core's ports, parameters into build/model/params |
 | model | bw_error_pct, model_bw_mhz, transistor_bw_mhz | the cl bench's closed loop on the model and on the extracted core in one deck, in either gain, with the model's card at the run's process, temperature and supply |
 | model_pd | pd_error_pct, model_pd_ua, transistor_pd_ua | both closed loops powered down, each vdd pin on a supply of its own, operating point |
 | thd, model half | model_thd_dbc, model_vod_pp_mv, thd_diff_db | the thd bench's post, benches/model_thd.tcl, reads the transistors' THD and then runs the same transient on the model |

@@ -15,8 +15,8 @@ THD hangs on small differences between fitted coefficients. A slope borrowed fro
 processes moves them far enough to deepen the null by 10 dB, although each parameter is close.
 
 Fix: every process is fitted at -20, 27 and 85 C (the fit_residual row now runs at those three
-temperatures of tt_27c, ss_85c and ff_85c, nine fits), and the card takes each parameter linear
-between the two fitted temperatures around the point. The thd bench over the 27 points of the
+temperatures of tt_27c, ss_85c and ff_85c, at both supply ends), and the card takes each parameter
+linear between the two fitted temperatures around the point. The thd bench over the 27 points of the
 cross then gave at most 4.06 dB (ss, 27 C, 1.20 V), and the extrapolation is gone from card.tcl.
 
 The points that remain furthest off sit at 1.20 V, between the two fitted supplies: the model's

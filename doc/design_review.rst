@@ -399,7 +399,7 @@ The landed gain of 4, power-down and macro were reviewed from their netlists, no
 waveforms and from runs outside the project (J1 to J6), and the plan of release 7 by hand
 analysis (K1 to K4). Release 7 lands in four steps. The first, the model of both modes over the
 whole range with one balance bench for the mismatch rows, answers J5, J6 and the first part of
-K4 below. "After" is ``signoff run signoff/tahr_fda.toml`` in the .ci/run of commit af0f290 on a
+K4 below. "After" is ``signoff run signoff/tahr_fda.toml`` in the .ci/run of commit 586f33f on a
 clean clone, on the extracted core and network. J1 to J4 and K1 to K3 belong to the later steps and are not answered here.
 
 .. list-table::
@@ -421,7 +421,8 @@ clean clone, on the extracted core and network. J1 to J4 and K1 to K3 belong to 
        and input_offset now read balance. The THD transients are 0.45 us, three periods after the
        skipped 30 %, at a step of up to 0.2 ns, which moved every THD figure by at most 0.01 dB
        and 0.1 mV (notes/thd-window.md). The drawn cells' configurations run beside the
-       amplifier's in make check. After: 1018 s (17 minutes) for the whole .ci/run on a clean clone.
+       amplifier's in make check. After: 1090 s (18 minutes) for the whole .ci/run on a clean
+       clone.
      - Locked rows cm_error, input_offset, dm_to_cm and cmrr on one bench at every corner and
        supply; the README's CI time.
    * - J6 make corners fails off the five fitted corners
@@ -430,15 +431,16 @@ clean clone, on the extracted core and network. J1 to J4 and K1 to K3 belong to 
      - serious
      - model/card.tcl writes the model card at any process, temperature and supply. Every
        parameter is linear in the supply between the two fitted ends and in temperature between
-       the fitted temperatures around the point (tt is fitted at -20, 27 and 85 C), and the
-       power-down current is interpolated in its logarithm. The model has a pd pin (a static
+       the fitted temperatures around the point (every process is fitted at -20, 27 and 85 C),
+       and the power-down current is interpolated in its logarithm. The model has a pd pin (a static
        state), and the gain switch stays in the network beside it. After: the example ends with
        exit 0 from a clean clone (its output in the README); the model's bandwidth is within
-       2.67 % of the transistors over the 27 points of the cross and 3.31 % in gain 4, and its
+       2.49 % of the transistors over the 27 points of the cross and 3.31 % in gain 4, and its
        power-down current within 0.02 %.
      - Project rows model_bandwidth_range (tt, ss and ff at -20, 27 and 85 C and 1.08, 1.20 and
        1.32 V), model_bandwidth_gain4 and model_pd_current; the locked model_bandwidth row; the
-       tests of model/card.tcl in tests/measure_test.tcl.
+       tests of model/card.tcl in tests/measure_test.tcl; the model THD over make cross, within
+       4.06 dB at 35 points (notes/cross.md, notes/model-temperature.md).
    * - K4 CI time after release 7
      - Dropping dc alone leaves CI near 19 minutes, and release 7 adds supply runs, 1 pF loop
        runs, a bias-off wake-up and extracted Cc switches.

@@ -113,7 +113,7 @@ maximum over the corners, the datasheet's own figures (flatness, step, noise, in
 step), the budgets, the model's parameters and the plots. `make datasheet` writes it from the last
 sign-off runs.
 
-The figures below come from `signoff run signoff/tahr_fda.toml` in the .ci/run of commit af0f290
+The figures below come from `signoff run signoff/tahr_fda.toml` in the .ci/run of commit 586f33f
 on a clean clone, which ended SIGNOFF PASS. It simulates the drawn core and the drawn feedback
 network, gain switches included, each as its C-only extraction (its table is
 build/signoff/tahr_fda/spec/table.md). Each row gives its worst point over the five corners and
@@ -151,8 +151,8 @@ this file.
 | recovery after the source CM rises from ground (own row) | at most 200 ns | 26.3 ns | ss_m20c, 1.08 V | 173.7 ns | met |
 | recovery after a dip of the source CM to ground (own row) | at most 200 ns | 26.3 ns | ss_m20c, 1.08 V | 173.7 ns | met |
 | model bandwidth against the extracted transistors | at most 15 % | 2.49 % | ff_85c, 1.32 V | 12.5 % | met |
-| model THD against the transistors, 800 mVpp (own row) | at most 6 dB | 0.89 dB | ff_85c, 1.32 V | 5.11 dB | met |
-| model fit, worst stage-2 current error (own row) | at most 6 % | 4.97 % (against the schematic blocks) | ss_85c | 1.03 % | met |
+| model THD against the transistors, 800 mVpp (own row) | at most 6 dB | 0.88 dB | ff_85c, 1.32 V | 5.12 dB | met |
+| model fit, worst stage-2 current error (own row) | at most 6 % | 4.97 % (against the schematic blocks) | ss, 85 C, 1.08 V | 1.03 % | met |
 | DM-to-CM at 10 MHz, every sample | at most -40 dB | -53.32 dB | ff_85c, 1.08 V | 13.3 dB | met (stretch) |
 | CMRR at 10 MHz, every sample | at least 60 dB | 58.52 dB | ff_85c, 1.08 V | -1.48 dB | missed (stretch), worst of 1000 samples, 2 under 60 dB |
 
@@ -361,16 +361,16 @@ interpolated in its logarithm. The model benches and the THD bench's model half 
 own process, temperature and supply, so `make corners` runs the model at any point of the range.
 The card is refused outside the fitted range (-20 to 85 C, 1.08 to 1.32 V).
 
-The model rows below come from the .ci/run of commit af0f290 on a clean clone, which ended SIGNOFF
+The model rows below come from the .ci/run of commit 586f33f on a clean clone, which ended SIGNOFF
 PASS on every configuration. Each gives its worst point.
 
 | row (model against the extracted transistors) | limit | worst | where |
 |---|---|---|---|
 | closed-loop -3 dB bandwidth, gain 2, five corners and both supplies (locked) | at most 15 % | 2.49 % | ff_85c, 1.32 V |
-| the same over tt, ss and ff at -20, 27 and 85 C and 1.08, 1.20 and 1.32 V (own row) | at most 15 % | 2.67 % | ff, 27 C, 1.32 V |
+| the same over tt, ss and ff at -20, 27 and 85 C and 1.08, 1.20 and 1.32 V (own row) | at most 15 % | 2.49 % | ff, 85 C, 1.32 V |
 | closed-loop -3 dB bandwidth, gain 4, five corners and both supplies (own row) | at most 15 % | 3.31 % | ff_85c, 1.08 V |
 | vdd pin current in power-down, tt_27c and ff_85c, both supplies (own row) | at most 20 % | 0.02 % | ff_85c, 1.08 V |
-| THD at 800 mVpp and 10 MHz, five corners and both supplies (own row) | at most 6 dB | 0.89 dB | ff_85c, 1.32 V |
+| THD at 800 mVpp and 10 MHz, five corners and both supplies (own row) | at most 6 dB | 0.88 dB | ff_85c, 1.32 V |
 
 Each new model row was seen to fail once on a broken copy (`signoff sim`, scratch copies of the
 project): the model's network left in gain 2 while the transistors ran in gain 4 gave 47.35 % at
@@ -504,10 +504,12 @@ make typ check
 drawn cells, runs the antenna check and the symbol's testbench, fits the model (make fit) and then
 runs `signoff run` on every configuration in signoff/, the three drawn cells' beside the
 amplifier's, and fails unless every one exits with 0. CI
-calls it through .ci/run, and a whole run of .ci/run on a clean clone of commit af0f290 with an
-empty HOME took 1018 s (17 minutes) on 8 cores, 753 s of it the amplifier's rows and 173 s its
-planted faults. The earlier run of commit f8648e0 took 25 minutes, before the dc bench left and
-the THD windows were cut.
+calls it through .ci/run, and a whole run of .ci/run on a clean clone of commit 586f33f with an
+empty HOME took 1090 s (18 minutes) on 8 cores, 794 s of it the amplifier's rows and 235 s its
+planted faults, most of that the refit of cc_four_times_model (18 fits beside the other faults'
+runs). The same tree less the 0.2 ns THD step and the parallel cell configurations took 1151 s,
+and commit af0f290, with the fit at the five corners only, 1018 s. The run of commit f8648e0 took
+25 minutes, before the dc bench left and the THD windows were cut.
 
 | target | what it runs |
 |---|---|
@@ -686,7 +688,7 @@ notes/operating-point.md.
 
 ## Planted faults
 
-The figures are those of `signoff run` on each configuration in the .ci/run of commit af0f290,
+The figures are those of `signoff run` on each configuration in the .ci/run of commit 586f33f,
 each the worst point of its row, and equal those of commit 579773f. Every fault that changes a
 drawn block patches its file in ip/ and its layout script together and rebuilds the layout. The
 cc_four_times_model fault refits the model with the changed Miller capacitors, so it keeps moving

@@ -383,8 +383,8 @@ model/card.tcl (tests/measure_test.tcl on generated fits) failed with the supply
 The specification's example `make corners CORNER=ss VDD=1.08 T=-20` runs cl, ol, loop, latch, thd,
 power and the model bench at ss, -20 C and 1.08 V. The process names the corner whose models and
 passives it takes (ss_85c, with the slow resistors and capacitors), and the temperature and supply
-override that corner's own. From a clean clone of commit 9bd7f5d with an empty HOME it ended with
-exit 0 after 2 minutes on 8 cores, the layout build included, and every row judged on it was met.
+override that corner's own. From a clean clone of commit 6626b7f with an empty HOME it ended with
+exit 0 after 100 s on 8 cores, the layout build included, and every row judged on it was met.
 The benches printed these lines (the loop lines are shortened to their margins), with the model's
 figures beside the transistors' in the thd and model lines:
 
@@ -398,7 +398,7 @@ loop ss_85c gain4=1 temp=-20.0 vdd=1.08: ... pm_dm_deg=70.796, pm_cm_deg=69.217
 latch ss_85c temp=-20.0 vdd=1.08: from_vdd_ns=19.08, from_gnd_ns=23.75
 latch ss_85c gain4=1 temp=-20.0 vdd=1.08: from_vdd_ns=20.4, from_gnd_ns=24.19
 latch ss_85c temp=-20.0 vdd=1.08 wake=1: from_vdd_ns=51.99, from_gnd_ns=51.37
-thd ss_85c temp=-20.0 vdd=1.08: thd_dbc=-73.25, vod_pp_mv=817.4, model_thd_dbc=-73.47, model_vod_pp_mv=817.4, thd_diff_db=0.22
+thd ss_85c temp=-20.0 vdd=1.08: thd_dbc=-73.25, vod_pp_mv=817.4, model_thd_dbc=-73.46, model_vod_pp_mv=817.3, thd_diff_db=0.21
 power ss_85c temp=-20.0 vdd=1.08: supply_current=-0.0017858, supply_ma=1.7858, power_mw=1.9287
 model ss_85c temp=-20.0 vdd=1.08: transistor_bw_mhz=151.26, model_bw_mhz=152.84, model_gain_db=6.044, bw_error_pct=1.04
 model ss_85c gain4=1 temp=-20.0 vdd=1.08: transistor_bw_mhz=113.65, model_bw_mhz=115.8, model_gain_db=12.041, bw_error_pct=1.9

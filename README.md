@@ -342,17 +342,17 @@ only. The gain switch and its decode live in tahr_fda_fb, which the model benche
 transistors, so one model serves both gains.
 
 model/fit.tcl runs as the fit bench for each process (tt, ss and ff with their passives) at -20,
-27 and 85 C and at both supply ends, 18 runs. It takes the operating
-point from the extracted closed loop, holds x1, the outputs and cms of the schematic blocks there,
-and reads the transconductances, conductances, Cc, Rz, the path gains and poles and the nonlinear
-terms from differential DC sweeps and admittances. The capacitances of x1, the outputs and the
-inputs come from the extracted core's own port admittances, and the non-dominant pole from the
-phase of its loaded open loop. The power-down current is what the extracted closed loop draws from
-vdd with pd high, less what the model's closed loop draws without it (the network, the junctions
-and the simulator's node shunts). The fit writes build/model/params, one card a process,
-temperature and supply (tt_m20c_1v08.inc is tt at -20 C and 1.08 V), and the rebuilt check holds model/params equal to it, so a circuit
-change that moves the model fails CI until `make model` is run and committed. notes/model-fit.md
-records what went wrong on the way.
+27 and 85 C and at both supply ends, 18 runs. It takes the operating point from the extracted
+closed loop, holds x1, the outputs and cms of the schematic blocks there, and reads the
+transconductances, conductances, Cc, Rz, the path gains and poles and the nonlinear terms from
+differential DC sweeps and admittances. The capacitances of x1, the outputs and the inputs come
+from the extracted core's own port admittances, and the non-dominant pole from the phase of its
+loaded open loop. The power-down current is what the extracted closed loop draws from vdd with pd
+high, less what the model's closed loop draws without it (the network, the junctions and the
+simulator's node shunts). The fit writes build/model/params, one card a process, temperature and
+supply (tt_m20c_1v08.inc is tt at -20 C and 1.08 V), and the rebuilt check holds model/params
+equal to it, so a circuit change that moves the model fails CI until `make model` is run and
+committed. notes/model-fit.md and notes/model-temperature.md record what went wrong on the way.
 
 model/card.tcl interpolates between those fitted points. Each parameter is linear in the supply
 between 1.08 and 1.32 V and linear in temperature between the two fitted temperatures around the

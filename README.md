@@ -507,7 +507,9 @@ amplifier's, and fails unless every one exits with 0. CI
 calls it through .ci/run, and a whole run of .ci/run on a clean clone of commit 586f33f with an
 empty HOME took 1090 s (18 minutes) on 8 cores, 794 s of it the amplifier's rows and 235 s its
 planted faults, most of that the refit of cc_four_times_model (18 fits beside the other faults'
-runs). The same tree less the 0.2 ns THD step and the parallel cell configurations took 1151 s,
+runs). Two later clean-clone runs with only the README changed took 1108 and 1133 s, so the margin
+to 20 minutes is one to two minutes. The same tree less the 0.2 ns THD step and the parallel cell
+configurations took 1151 s,
 and commit af0f290, with the fit at the five corners only, 1018 s. The run of commit f8648e0 took
 25 minutes, before the dc bench left and the THD windows were cut.
 

@@ -509,9 +509,8 @@ empty HOME took 1090 s (18 minutes) on 8 cores, 794 s of it the amplifier's rows
 planted faults, most of that the refit of cc_four_times_model (18 fits beside the other faults'
 runs). Two later clean-clone runs with only the README changed took 1108 and 1133 s, so the margin
 to 20 minutes is one to two minutes. The same tree less the 0.2 ns THD step and the parallel cell
-configurations took 1151 s,
-and commit af0f290, with the fit at the five corners only, 1018 s. The run of commit f8648e0 took
-25 minutes, before the dc bench left and the THD windows were cut.
+configurations took 1151 s, and commit af0f290, with the fit at the five corners only, 1018 s.
+The run of commit f8648e0 took 25 minutes, before the dc bench left and the THD windows were cut.
 
 | target | what it runs |
 |---|---|

@@ -634,7 +634,6 @@ wrdata open_loop.txt loop loop_model
     # Power-down: the transistors' vdd pin current less what the model's closed loop draws
     # without a supply current of its own (the network, the junctions and the node shunts)
     write_text card_here_$tag.inc [card tahr_fda_here]
-    set vdd $vsup  ;# the supply of closed_loop
     lassign [powered_down pd_$tag card_here_$tag.inc] transistors model
     set idd_pd [expr {$transistors - $model}]
     if {!($idd_pd > 0)} {

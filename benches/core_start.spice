@@ -1,7 +1,19 @@
 * operating point guess for the bare core (xdut is tahr_fda_core)
-* Newton from zero fails at the cold corners and the transient-op fallback is off,
-* so the bias and the linear state are given as a start.
+* The same values as the closed loop's guess in closed_loop_start.spice, which gives the reasons.
 .nodeset v(outp)={vref} v(outn)={vref} v(inp)=0.7 v(inn)=0.7
-+ v(xdut.x1p)={vdd-0.55} v(xdut.x1n)={vdd-0.55} v(xdut.pa)={vdd-0.55} v(xdut.pcm)={vdd-0.55}
-+ v(ibias)=0.35 v(xdut.nb)=0.35 v(xdut.ncas)=0.75 v(xdut.pb)={vdd-0.45} v(xdut.pcas)={vdd-0.7}
-+ v(xdut.en)={vdd} v(xdut.off)=0 v(xdut.tail)=0.3 v(xdut.nc1)=0.9
++ v(ibias)=0.33 v(xdut.nb)=0.33 v(xdut.en)={vdd} v(xdut.off)=0
++ v(xdut.x1p)={vdd-0.49} v(xdut.x1n)={vdd-0.49} v(xdut.pa)={vdd-0.49} v(xdut.pcm)={vdd-0.49}
++ v(xdut.pb)={vdd-0.45} v(xdut.pcas)={vdd-0.69} v(xdut.pst)={vdd-0.51}
++ v(xdut.ncas)=0.74 v(xdut.ncs)=0.69 v(xdut.ntail)=0.65 v(xdut.tail)=0.3
++ v(xdut.nc1)=0.9 v(xdut.cms)={vref}
++ v(xdut.xbias_npb)=0.27 v(xdut.xbias_npbm)=0.255 v(xdut.xbias_npc)=0.365
++ v(xdut.xbias_nref)=0.305 v(xdut.xbias_nrefm)=0.295 v(xdut.xbias_ntm)=0.275
++ v(xdut.xbias_nts)=0.285 v(xdut.xbias_nst)={vdd-0.64} v(xdut.xbias_ppb)={vdd-0.18}
++ v(xdut.xbias_pu)={vdd-0.23}
++ v(xdut.xstage1_d1p)=0.48 v(xdut.xstage1_d1n)=0.48 v(xdut.xstage1_lp)={vdd-0.18}
++ v(xdut.xstage1_ln)={vdd-0.18} v(xdut.xstage1_nrep)=0.5 v(xdut.xstage1_tailm)=0.25
++ v(xdut.xstage1_tails)=0.24
++ v(xdut.xstage2_sp)=0.235 v(xdut.xstage2_sn)=0.235 v(xdut.xstage2_zp)={vref}
++ v(xdut.xstage2_zn)={vref}
++ v(xdut.xcmfb_ca)={vdd-0.18} v(xdut.xcmfb_cb)={vdd-0.18} v(xdut.xcmfb_etail)=0.26
++ v(xdut.xcmfb_etm)=0.25

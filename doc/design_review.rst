@@ -445,7 +445,12 @@ clean clone, on the extracted core and network. J1 to J4 and K1 to K3 belong to 
      - Dropping dc alone leaves CI near 19 minutes, and release 7 adds supply runs, 1 pF loop
        runs, a bias-off wake-up and extracted Cc switches.
      - serious
-     - This step: dc gone and the THD windows cut, as for J5. The later steps keep the supply run
+     - This step: dc gone and the THD windows cut, as for J5, and the operating-point guess names
+       the core's inner nodes, which took the balance bench's Newton steps from 20 to 55 down to
+       13 to 22 and the input range bench at ff_85c and 1.08 V from 183 s to 10 s, figures within
+       the solver's tolerance (notes/operating-point.md). After: on the machine of 2026-12-26,
+       slower than the one of the 1090 s run, the same circuits took 1612 s before this change
+       and 1325 s after it, still over 20 minutes there. The later steps keep the supply run
        on the balance samples, draw the Cc switches with few wide fingers and run the bias-off
        wake-up at the slow corners only.
      - The README's CI time of a clean-clone run, measured after each step.

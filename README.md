@@ -503,14 +503,23 @@ make typ check
 `make check` is the test command. It runs the tests of the measurement scripts, builds the three
 drawn cells, runs the antenna check and the symbol's testbench, fits the model (make fit) and then
 runs `signoff run` on every configuration in signoff/, the three drawn cells' beside the
-amplifier's, and fails unless every one exits with 0. CI
-calls it through .ci/run, and a whole run of .ci/run on a clean clone of commit 586f33f with an
-empty HOME took 1090 s (18 minutes) on 8 cores, 794 s of it the amplifier's rows and 235 s its
-planted faults, most of that the refit of cc_four_times_model (18 fits beside the other faults'
-runs). Two later clean-clone runs with only the README changed took 1108 and 1133 s, so the margin
-to 20 minutes is one to two minutes. The same tree less the 0.2 ns THD step and the parallel cell
-configurations took 1151 s, and commit af0f290, with the fit at the five corners only, 1018 s.
-The run of commit f8648e0 took 25 minutes, before the dc bench left and the THD windows were cut.
+amplifier's, and fails unless every one exits with 0. CI calls it through .ci/run. Whole runs
+of .ci/run on a clean clone with an empty HOME, on 8 cores:
+
+| commit | machine | whole run | amplifier's rows | its planted faults |
+|---|---|---|---|---|
+| f8648e0 | an earlier session's | 25 min | not kept | not kept |
+| 586f33f | the session before this one | 1090 s | 794 s | 235 s |
+| ccc9c96 | the session before this one | 1133 s | not kept | not kept |
+| d4600a8 | 2026-12-26 | 1612 s | 1202 s | 312 s |
+| 0898a5f | 2026-12-26 | 1325 s | 940 s | 290 s |
+
+The machine of 2026-12-26 is slower than the one before: d4600a8 has the circuits and benches of
+ccc9c96 and took 1612 s on it against 1133 s. On it the run stays over 20 minutes. The f8648e0
+run came before the dc bench left and the THD windows were cut; 0898a5f names the core's inner
+nodes in the operating-point guess (notes/operating-point.md). The planted faults take about five
+minutes because signoff gives each fault one core and cc_four_times_model refits the model, 18
+fits in series.
 
 | target | what it runs |
 |---|---|

@@ -34,3 +34,26 @@ presets and the power-down bench reach them by one name on the schematic and on 
 The model bench, which holds the transistors and the model in one deck, then still failed at
 ss_85c and 1.32 V until the model's outputs and inputs were preset too (Vref and 0.7 V). The
 fit's decks carry the same presets.
+
+## Inner nodes, for CI time
+A clean-clone run of .ci/run of commit d4600a8 took 1612 s on the machine of 2026-12-26 (8 cores),
+1202 s of it the amplifier's rows. The balance bench took 3,424 s of simulator time over its 1000
+mismatch samples: 2.2 s a sample to read and expand the extracted netlist, then three operating
+points (the op and one inside each AC run) of 20 to 55 Newton steps each. The input range bench
+at ff_85c and 1.08 V took 183 s, because the AC run at each input CM point starts its operating
+point afresh from the presets and fell back to gmin stepping 36 times.
+
+The presets now name the core's inner nodes too (bias, stage 1, stage 2 and CM loop), at values
+mid-way between the operating points of the five corners at both supply ends, with the nodes that
+follow the supply given from vdd. Given the exact solution at ff_85c and 1.08 V, Newton needs 5 steps; with the new
+presets it needs 13 to 22 at the twenty points tried (sample 1 and 2 at each corner and supply),
+and the input range bench at ff_85c and 1.08 V runs in 10 s with no gmin stepping. The inner names
+are the extraction's (xstage1_d1p); a schematic run lacks them and ngspice drops a preset on a
+node that it does not find, which was checked on a small deck and on a name under xdut.xcore.
+
+The clean-clone run of commit 0898a5f then took 1325 s, 940 s of it the amplifier's rows. Against
+the run of d4600a8 every figure of every row and point moved by solver tolerance only: the largest
+moves were 0.014 MHz on a 113.6 MHz gain-4 bandwidth, 0.012 dB on a CMRR sample and 0.02 % on a
+model bandwidth difference. Every row's worst figure printed the same digits except the
+differential phase margin, 60.883 to 60.882 deg at ff_m20c and 1.32 V, a tenth of its margin
+being 0.59 deg.

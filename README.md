@@ -376,9 +376,9 @@ Each new model row was seen to fail once on a broken copy (`signoff sim`, scratc
 project): the model's network left in gain 2 while the transistors ran in gain 4 gave 47.35 % at
 tt_27c and 1.08 V, the temperature interpolation run backwards (each point taking the other end of
 its interval, so that -20 and 85 C read the 27 C parameters) gave 16.63 % at ff, 85 C and 1.08 V,
-and the
-pd pin ignored by the model gave 1830 uA against 0.263 uA at tt_27c and 1.08 V. The tests of
-model/card.tcl (tests/measure_test.tcl on generated fits) failed with the supply ends swapped.
+and the pd pin ignored by the model gave 1830 uA against 0.263 uA at tt_27c and 1.08 V. The
+tests of model/card.tcl (tests/measure_test.tcl on generated fits) failed with the supply ends
+swapped.
 
 The specification's example `make corners CORNER=ss VDD=1.08 T=-20` runs cl, ol, loop, latch, thd,
 power and the model bench at ss, -20 C and 1.08 V. The process names the corner whose models and

@@ -44,9 +44,19 @@ mc: layout
 
 JOBS ?= $(shell nproc)
 
+# Hashes of the input files, taken before and after a run outside CI and kept only when they
+# agree, so that the datasheet can name the commit whose files the run saw
+RUN_INPUTS := benches ip layout model signoff
+hash_inputs = git ls-files -co --exclude-standard -z -- $(RUN_INPUTS) | xargs -0 sha256sum > $(1)
+same_inputs = cmp -s $(1) $(2) || { echo "make $@: inputs changed during the run" >&2; diff $(1) $(2) >&2; exit 1; }
+
 # error budget, one device group at a time, on the schematic and outside CI
 terms:
+	mkdir -p build
+	$(call hash_inputs,build/terms.inputs)
 	$(SIGNOFF) sim benches/terms.toml terms --schematic --samples 100 --corner ff_m20c --at vdd=1.08 -j $(JOBS) --out build/terms
+	$(call hash_inputs,build/terms/inputs.sha256)
+	@$(call same_inputs,build/terms.inputs,build/terms/inputs.sha256)
 
 # True when a signoff sim run ($(1) its log, $(2) its exit status) stopped, or left a row unmeasured
 # other than those in $(3). Exit status 1 alone means a missed row, which these runs report.
@@ -96,20 +106,22 @@ model: fit
 
 # THD against amplitude on the model, with four transistor points at ss_m20c, outside CI
 thd-sweep: layout
+	$(call hash_inputs,build/thd_sweep.inputs)
 	$(SIGNOFF) sim benches/thd_sweep.toml thdsweep --corner $(ALL_CORNERS) --at vdd=1.08 -j $(JOBS) \
 		--out build/thd_sweep/run > build/thd_sweep.log 2>&1 || { tail -n 20 build/thd_sweep.log; exit 1; }
 	$(TCLSH) benches/thd_sweep.tcl build/thd_sweep/run > build/thd_sweep/thd_sweep.csv
+	$(call hash_inputs,build/thd_sweep/inputs.sha256)
+	@$(call same_inputs,build/thd_sweep.inputs,build/thd_sweep/inputs.sha256)
 
 # every bench behind the datasheet's rows at tt_27c and 1.20 V, the datasheet's typical column
-# The input hashes are taken before and after the benches and kept only when they agree, so that
-# the datasheet can tie the run to a commit. The fit is left out because it writes build/model/params.
-NOMINAL_BENCHES := cl ol loop latch balance thd power model startup response step srccm noise icmr cmstep
-NOMINAL_INPUTS  := benches ip layout model signoff
+# The fit is left out because it writes build/model/params.
+NOMINAL_BENCHES := cl ol loop latch balance thd thd4 power model model_pd startup response step srccm noise \
+	icmr cmstep pd pd_open wake
 
 nominal: layout
 	rm -rf build/nominal
 	mkdir -p build/nominal
-	git ls-files -co --exclude-standard -z -- $(NOMINAL_INPUTS) | xargs -0 sha256sum > build/nominal/inputs.before
+	$(call hash_inputs,build/nominal.inputs)
 	@for bench in $(NOMINAL_BENCHES); do \
 		echo "nominal: $$bench"; \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt_27c --at vdd=1.20 -j $(JOBS) --out build/nominal/$$bench \
@@ -120,12 +132,8 @@ nominal: layout
 		fi; \
 		grep '^row [^,]*, missed' build/nominal/$$bench.log || true; \
 	done
-	git ls-files -co --exclude-standard -z -- $(NOMINAL_INPUTS) | xargs -0 sha256sum > build/nominal/inputs.after
-	@cmp -s build/nominal/inputs.before build/nominal/inputs.after || \
-		{ echo "make nominal: inputs changed during the run:" >&2; \
-		  diff build/nominal/inputs.before build/nominal/inputs.after >&2; exit 1; }
-	mv build/nominal/inputs.before build/nominal/inputs.sha256
-	rm build/nominal/inputs.after
+	$(call hash_inputs,build/nominal/inputs.sha256)
+	@$(call same_inputs,build/nominal.inputs,build/nominal/inputs.sha256)
 
 # doc/datasheet.md and its plots from the last sign-off runs, make nominal, make terms, model/params
 # and make thd-sweep

@@ -5,7 +5,9 @@
 * from vdd. With only the top-level nodes the balance bench took 20 to 55 Newton steps and the
 * input range bench fell back to gmin stepping at most of its points (183 s at ff_85c, 1.08 V).
 * The inner nodes carry the extracted core's names; a schematic run has none of them, and ngspice
-* drops a nodeset on a node that it does not find.
+* drops a nodeset on a node that it does not find, but only when its value is a plain number: an
+* expression on a missing node stops ngspice with a syntax error. So the inner nodes that follow
+* the supply are left out.
 .nodeset v(outp)={vref} v(outn)={vref} v(xdut.inp)=0.7 v(xdut.inn)=0.7
 + v(ibias)=0.33 v(xdut.xcore.nb)=0.33 v(xdut.xcore.en)={vdd} v(xdut.xcore.off)=0
 + v(xdut.xcore.x1p)={vdd-0.49} v(xdut.xcore.x1n)={vdd-0.49} v(xdut.xcore.pa)={vdd-0.49} v(xdut.xcore.pcm)={vdd-0.49}
@@ -14,12 +16,7 @@
 + v(xdut.xcore.nc1)=0.9 v(xdut.xcore.cms)={vref}
 + v(xdut.xcore.xbias_npb)=0.27 v(xdut.xcore.xbias_npbm)=0.255 v(xdut.xcore.xbias_npc)=0.365
 + v(xdut.xcore.xbias_nref)=0.305 v(xdut.xcore.xbias_nrefm)=0.295 v(xdut.xcore.xbias_ntm)=0.275
-+ v(xdut.xcore.xbias_nts)=0.285 v(xdut.xcore.xbias_nst)={vdd-0.64} v(xdut.xcore.xbias_ppb)={vdd-0.18}
-+ v(xdut.xcore.xbias_pu)={vdd-0.23}
-+ v(xdut.xcore.xstage1_d1p)=0.48 v(xdut.xcore.xstage1_d1n)=0.48 v(xdut.xcore.xstage1_lp)={vdd-0.18}
-+ v(xdut.xcore.xstage1_ln)={vdd-0.18} v(xdut.xcore.xstage1_nrep)=0.5 v(xdut.xcore.xstage1_tailm)=0.25
-+ v(xdut.xcore.xstage1_tails)=0.24
-+ v(xdut.xcore.xstage2_sp)=0.235 v(xdut.xcore.xstage2_sn)=0.235 v(xdut.xcore.xstage2_zp)={vref}
-+ v(xdut.xcore.xstage2_zn)={vref}
-+ v(xdut.xcore.xcmfb_ca)={vdd-0.18} v(xdut.xcore.xcmfb_cb)={vdd-0.18} v(xdut.xcore.xcmfb_etail)=0.26
-+ v(xdut.xcore.xcmfb_etm)=0.25
++ v(xdut.xcore.xbias_nts)=0.285 v(xdut.xcore.xstage1_d1p)=0.48 v(xdut.xcore.xstage1_d1n)=0.48
++ v(xdut.xcore.xstage1_nrep)=0.5 v(xdut.xcore.xstage1_tailm)=0.25 v(xdut.xcore.xstage1_tails)=0.24
++ v(xdut.xcore.xstage2_sp)=0.235 v(xdut.xcore.xstage2_sn)=0.235 v(xdut.xcore.xstage2_zp)=0.6
++ v(xdut.xcore.xstage2_zn)=0.6 v(xdut.xcore.xcmfb_etail)=0.26 v(xdut.xcore.xcmfb_etm)=0.25

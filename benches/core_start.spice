@@ -6,14 +6,8 @@
 + v(xdut.pb)={vdd-0.45} v(xdut.pcas)={vdd-0.69} v(xdut.pst)={vdd-0.51}
 + v(xdut.ncas)=0.74 v(xdut.ncs)=0.69 v(xdut.ntail)=0.65 v(xdut.tail)=0.3
 + v(xdut.nc1)=0.9 v(xdut.cms)={vref}
-+ v(xdut.xbias_npb)=0.27 v(xdut.xbias_npbm)=0.255 v(xdut.xbias_npc)=0.365
-+ v(xdut.xbias_nref)=0.305 v(xdut.xbias_nrefm)=0.295 v(xdut.xbias_ntm)=0.275
-+ v(xdut.xbias_nts)=0.285 v(xdut.xbias_nst)={vdd-0.64} v(xdut.xbias_ppb)={vdd-0.18}
-+ v(xdut.xbias_pu)={vdd-0.23}
-+ v(xdut.xstage1_d1p)=0.48 v(xdut.xstage1_d1n)=0.48 v(xdut.xstage1_lp)={vdd-0.18}
-+ v(xdut.xstage1_ln)={vdd-0.18} v(xdut.xstage1_nrep)=0.5 v(xdut.xstage1_tailm)=0.25
-+ v(xdut.xstage1_tails)=0.24
-+ v(xdut.xstage2_sp)=0.235 v(xdut.xstage2_sn)=0.235 v(xdut.xstage2_zp)={vref}
-+ v(xdut.xstage2_zn)={vref}
-+ v(xdut.xcmfb_ca)={vdd-0.18} v(xdut.xcmfb_cb)={vdd-0.18} v(xdut.xcmfb_etail)=0.26
-+ v(xdut.xcmfb_etm)=0.25
++ v(xdut.xbias_npb)=0.27 v(xdut.xbias_npbm)=0.255 v(xdut.xbias_npc)=0.365 v(xdut.xbias_nref)=0.305
++ v(xdut.xbias_nrefm)=0.295 v(xdut.xbias_ntm)=0.275 v(xdut.xbias_nts)=0.285 v(xdut.xstage1_d1p)=0.48
++ v(xdut.xstage1_d1n)=0.48 v(xdut.xstage1_nrep)=0.5 v(xdut.xstage1_tailm)=0.25
++ v(xdut.xstage1_tails)=0.24 v(xdut.xstage2_sp)=0.235 v(xdut.xstage2_sn)=0.235
++ v(xdut.xstage2_zp)=0.6 v(xdut.xstage2_zn)=0.6 v(xdut.xcmfb_etail)=0.26 v(xdut.xcmfb_etm)=0.25

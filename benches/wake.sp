@@ -35,9 +35,12 @@ cln outn 0 {cload}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
-save outp outn
+save outp outn pd
 tran 0.2n $&tstop 0 1n
+wrdata wake.txt v(outp) v(outn) v(pd)
 let vod = v(outp) - v(outn)
 let cm = (v(outp) + v(outn)) / 2
 let last = length(vod) - 1

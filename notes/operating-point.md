@@ -57,3 +57,16 @@ moves were 0.014 MHz on a 113.6 MHz gain-4 bandwidth, 0.012 dB on a CMRR sample 
 model bandwidth difference. Every row's worst figure printed the same digits except the
 differential phase margin, 60.883 to 60.882 deg at ff_m20c and 1.32 V, a tenth of its margin
 being 0.59 deg.
+
+## Expressions on missing nodes
+After the inner-node presets every schematic run of a closed-loop or core bench stopped at its
+first line of analysis with ".nodeset syntax error", so `make terms` gave no value at all. The
+small deck that had been tried held plain numbers only. ngspice drops a preset on a node that it
+does not find when the value is a number, but a value given as an expression ({vdd-0.18},
+{vref}) on such a node stops the run; each of the nine inner presets with an expression failed
+alone on the schematic balance deck. Plain numbers at 1.20 V in their place broke the input range
+bench at ff_85c and 1.08 V (no operating point), so the seven inner presets that follow the
+supply (the PMOS-side bias, load and EA nodes) are left out, and the two stage-2 zero nodes take
+0.6 V. The input range bench at ff_85c and 1.08 V then runs in 16 s with the same figures to
+every printed digit, and the balance bench runs on the schematic and on the extraction at
+ss_m20c at both supply ends.

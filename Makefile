@@ -46,7 +46,7 @@ JOBS ?= $(shell nproc)
 
 # Hashes of the input files, taken before and after a run outside CI and kept only when they
 # agree, so that the datasheet can name the commit whose files the run saw
-RUN_INPUTS := benches ip layout model signoff
+RUN_INPUTS := benches ip layout model 'signoff/*.toml'
 hash_inputs = git ls-files -co --exclude-standard -z -- $(RUN_INPUTS) | xargs -0 sha256sum > $(1)
 same_inputs = cmp -s $(1) $(2) || { echo "make $@: inputs changed during the run" >&2; diff $(1) $(2) >&2; exit 1; }
 

@@ -221,8 +221,17 @@ the five corners and both supply ends.
    * - D4 Size of the datasheet generator
      - doc/datasheet.tcl is about 2,000 lines with its own TOML reader and git hashing.
      - minor
-     - Open, planned for release 6 (signoff/pending).
-     - Not yet covered.
+     - Rewritten in 696 lines. It reads what the runs wrote: report.json with tcllib's json,
+       values.csv, table.md for the row texts, the run folders' printed figures and curves, the
+       model's cards and the macro's LEF. A run is tied to a commit by the sha256 hashes that it
+       recorded, compared with the work tree and git status. The locked rows are taken from the
+       name lines of the limits file's spec tables. Each row goes to the first table of the
+       template whose name patterns match it, and a row that none names lands in a last table of
+       further rows.
+     - ``make datasheet`` on the sign-off runs of the .ci/run of commit f15d379 on a clean clone
+       and on ``make nominal``, ``make terms`` and ``make thd-sweep`` of f15d379. A row added to a
+       copy of that run's report, values and table was placed under further rows with no change
+       to the generator, and a changed bench file stopped it.
    * - G3 Cf across Rf as a cure by itself
      - Cf matched to the old summing node puts a pole in the signal gain at 89 MHz at ss_85c.
      - serious
@@ -532,3 +541,10 @@ These came up in simulation rather than in review. Each has a note with its caus
      - Short drain and source stubs at the switch, the legs' ends at the top of the array so
        that the summing-node columns stay short (notes/network-layout.md).
      - gain4_bandwidth and its stretch row; fb_summing_node_cap in the network's configuration.
+   * - The inner-node presets of the operating-point guess stopped every schematic run of a
+       closed-loop or core bench with a nodeset syntax error, so ``make terms`` gave no value.
+       ngspice drops a preset on a missing node only when its value is a plain number.
+     - The seven inner presets that follow the supply are left out, and the two stage-2 zero
+       nodes take 0.6 V (notes/operating-point.md).
+     - ``make terms`` of commit f15d379 on the schematic, and every row of its .ci/run on the
+       extraction.

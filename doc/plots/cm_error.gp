@@ -13,4 +13,6 @@ unset key
 set arrow from limit_low + 0, graph 0 to limit_low + 0, graph 1 nohead dt 2 lw 1.5 lc rgb "#d62728"
 set arrow from limit_high + 0, graph 0 to limit_high + 0, graph 1 nohead dt 2 lw 1.5 lc rgb "#d62728"
 
-plot data using 1:2:(width + 0) with boxes lc rgb "#1f6fb4"
+width = 0.25
+bin(x) = width * (floor(x / width) + 0.5)
+plot data using (bin($1)):(1) smooth frequency with boxes lc rgb "#1f6fb4"

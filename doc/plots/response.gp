@@ -4,7 +4,7 @@ load "doc/plots/common.gp"
 
 set logscale x
 set xrange [1:2000]
-set yrange [-12:9]
+set yrange [ymin + 0:ymax + 0]
 set xlabel "frequency (MHz)"
 set ylabel "Vod / Vid (dB)"
 set key bottom left

@@ -109,9 +109,15 @@ about 50 mV high for a few hundred nanoseconds.
 ## Results
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its minimum, typical and
-maximum over the corners, the datasheet's own figures (flatness, step, noise, input CM range, CM
-step), the budgets, the model's parameters and the plots. `make datasheet` writes it from the last
-sign-off runs.
+maximum over the corners, in tables for the specification's rows, gain 4, power-down and wake-up,
+the datasheet's own figures (flatness, step, noise, input CM range, CM step), start-up, the model
+and the drawn cells, with the budgets, the macro's pins and views, the model's parameters and the
+plots. `make datasheet` writes it with doc/datasheet.tcl from doc/datasheet.md.in and what the
+runs wrote: each configuration's report.json, values.csv and table.md, the run folders' printed
+figures and curves, the model's cards and the macro's LEF. Each row of a configuration goes to the
+first table of the template whose name patterns match it, and a row that no table names lands in
+a last table of further rows, so a new row needs no change to the generator. Each run is named by
+the commit whose committed files have the hashes that the run recorded.
 
 The figures below come from `signoff run signoff/tahr_fda.toml` in the .ci/run of commit 586f33f
 on a clean clone, which ended SIGNOFF PASS. It simulates the drawn core and the drawn feedback
@@ -526,7 +532,7 @@ fits in series.
 | make typ | closed loop at typical: gain, bandwidth and output CM |
 | make corners CORNER=ss VDD=1.08 T=-20 | cl, ol, loop, latch, thd, power and model at one process, supply and temperature, the model beside the transistors |
 | make mc | the balance bench with 100 fixed-seed mismatch samples at typical |
-| make terms | the error budget terms above, on the schematic (about 3 minutes on 8 cores) |
+| make terms | the error budget terms above, on the schematic, with the hashes of its inputs (about 3 minutes on 8 cores) |
 | make cross | cl, ol, loop, latch, thd, thd4, response, step and srccm over the whole cross of notes/cross.md, in both gains, on the extracted core (about 23 minutes on 8 cores) |
 | make layout | build/layout/tahr_fda_core.gds, tahr_fda_fb.gds and tahr_fda.gds from their scripts in layout/, with EXTBlock added over the rppd, and the macro's LEF build/layout/tahr_fda.lef |
 | make lvs | LVS of the core, the network and the macro, by `signoff run ... --only lvs` on their configurations |
@@ -536,9 +542,9 @@ fits in series.
 | make layout-png | doc/tahr_fda_core.png and doc/tahr_fda.png |
 | make fit | the model's parameters from the block runs at every corner, into build/model/params |
 | make model | make fit, then the parameters copied to model/params, where the model bench and CI read them |
-| make thd-sweep | THD at 10 MHz on the model from 200 to 1600 mVpp at 1.08 V and every corner, with four transistor points at ss_m20c, into build/thd_sweep/thd_sweep.csv (about 5 minutes, most of it one long transistor run) |
+| make thd-sweep | THD at 10 MHz on the model from 200 to 1600 mVpp at 1.08 V and every corner, with four transistor points at ss_m20c, into build/thd_sweep/thd_sweep.csv with the hashes of its inputs (about 5 minutes, most of it one long transistor run) |
 | make nominal | every bench behind the datasheet's rows at tt_27c and 1.20 V, the datasheet's typical column, into build/nominal with the hashes of its inputs (about 5 minutes on 8 cores) |
-| make datasheet | doc/datasheet.md and its plots, from the last sign-off runs, make nominal, make terms, model/params and make thd-sweep |
+| make datasheet | doc/datasheet.md and its plots, from the last sign-off runs of the four configurations (make check), make nominal, make terms, make thd-sweep, model/params and the macro's LEF; it stops when a run's inputs differ from the committed files |
 | make check | everything CI runs |
 
 `make corners` accepts the processes tt, ss and ff, a supply from 1.08 to 1.32 V and a temperature
@@ -723,8 +729,5 @@ The fourth release, a flat band and fast settling, is built: its rows are the pr
 recover_source_dip, binding at every corner and supply). The gain of 4 is built in the feedback
 network with its own rows, power-down in the core with its own rows, and the network and the whole
 IP are drawn as one macro with its LEF, symbol and antenna check. The model serves both gains and
-power-down at every process, temperature and supply of the range. The datasheet of both gains,
-power-down and the macro is listed in signoff/pending until it is built: doc/datasheet.md still
-gives the gain-2 network of commit 8ef2254, from the runs that it names, and `make datasheet`
-has not been run since the dc bench left (its CM error plot reads the cm_error row's bench, now
-balance).
+power-down at every process, temperature and supply of the range, and the datasheet covers both
+gains, power-down, the model over the range and the macro.

@@ -20,17 +20,22 @@ cln outn 0 {cload}
 
 .csparam vref_value = {vref}
 
+* The AC run keeps its operating point as a plot of its own, so no separate op is run.
+.option keepopinfo
+
 .control
 set num_threads=1
 
+* DM drive
+ac lin 1 10e6 10e6
+
 * operating point, offset referred to the input through the noise gain of 3
-op
+setplot op1
 let vocm_err_mv = ((v(outp) + v(outn)) / 2 - vref_value) * 1000
 let vos_mv = (v(outp) - v(outn)) / 3 * 1000
 print vocm_err_mv vos_mv
 
-* DM drive
-ac lin 1 10e6 10e6
+setplot ac1
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn)) / 2
 let dm_gain = mag(vod)

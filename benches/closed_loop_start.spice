@@ -7,7 +7,7 @@
 * The inner nodes carry the extracted core's names; a schematic run has none of them, and ngspice
 * drops a nodeset on a node that it does not find, but only when its value is a plain number: an
 * expression on a missing node stops ngspice with a syntax error. So the inner nodes that follow
-* the supply are left out.
+* the supply take numbers at 1.08, 1.20 or 1.32 V, whichever end or middle is nearest.
 .nodeset v(outp)={vref} v(outn)={vref} v(xdut.inp)=0.7 v(xdut.inn)=0.7
 + v(ibias)=0.33 v(xdut.xcore.nb)=0.33 v(xdut.xcore.en)={vdd} v(xdut.xcore.off)=0
 + v(xdut.xcore.x1p)={vdd-0.49} v(xdut.xcore.x1n)={vdd-0.49} v(xdut.xcore.pa)={vdd-0.49} v(xdut.xcore.pcm)={vdd-0.49}
@@ -20,3 +20,16 @@
 + v(xdut.xcore.xstage1_nrep)=0.5 v(xdut.xcore.xstage1_tailm)=0.25 v(xdut.xcore.xstage1_tails)=0.24
 + v(xdut.xcore.xstage2_sp)=0.235 v(xdut.xcore.xstage2_sn)=0.235 v(xdut.xcore.xstage2_zp)=0.6
 + v(xdut.xcore.xstage2_zn)=0.6 v(xdut.xcore.xcmfb_etail)=0.26 v(xdut.xcore.xcmfb_etm)=0.25
+.if (vdd < 1.14)
+.nodeset v(xdut.xcore.xbias_nst)=0.44 v(xdut.xcore.xbias_ppb)=0.90 v(xdut.xcore.xbias_pu)=0.85
++ v(xdut.xcore.xstage1_lp)=0.90 v(xdut.xcore.xstage1_ln)=0.90 v(xdut.xcore.xcmfb_ca)=0.90
++ v(xdut.xcore.xcmfb_cb)=0.90
+.elseif (vdd > 1.26)
+.nodeset v(xdut.xcore.xbias_nst)=0.68 v(xdut.xcore.xbias_ppb)=1.14 v(xdut.xcore.xbias_pu)=1.09
++ v(xdut.xcore.xstage1_lp)=1.14 v(xdut.xcore.xstage1_ln)=1.14 v(xdut.xcore.xcmfb_ca)=1.14
++ v(xdut.xcore.xcmfb_cb)=1.14
+.else
+.nodeset v(xdut.xcore.xbias_nst)=0.56 v(xdut.xcore.xbias_ppb)=1.02 v(xdut.xcore.xbias_pu)=0.97
++ v(xdut.xcore.xstage1_lp)=1.02 v(xdut.xcore.xstage1_ln)=1.02 v(xdut.xcore.xcmfb_ca)=1.02
++ v(xdut.xcore.xcmfb_cb)=1.02
+.endif

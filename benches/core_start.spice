@@ -11,3 +11,13 @@
 + v(xdut.xstage1_d1n)=0.48 v(xdut.xstage1_nrep)=0.5 v(xdut.xstage1_tailm)=0.25
 + v(xdut.xstage1_tails)=0.24 v(xdut.xstage2_sp)=0.235 v(xdut.xstage2_sn)=0.235
 + v(xdut.xstage2_zp)=0.6 v(xdut.xstage2_zn)=0.6 v(xdut.xcmfb_etail)=0.26 v(xdut.xcmfb_etm)=0.25
+.if (vdd < 1.14)
+.nodeset v(xdut.xbias_nst)=0.44 v(xdut.xbias_ppb)=0.90 v(xdut.xbias_pu)=0.85 v(xdut.xstage1_lp)=0.90
++ v(xdut.xstage1_ln)=0.90 v(xdut.xcmfb_ca)=0.90 v(xdut.xcmfb_cb)=0.90
+.elseif (vdd > 1.26)
+.nodeset v(xdut.xbias_nst)=0.68 v(xdut.xbias_ppb)=1.14 v(xdut.xbias_pu)=1.09 v(xdut.xstage1_lp)=1.14
++ v(xdut.xstage1_ln)=1.14 v(xdut.xcmfb_ca)=1.14 v(xdut.xcmfb_cb)=1.14
+.else
+.nodeset v(xdut.xbias_nst)=0.56 v(xdut.xbias_ppb)=1.02 v(xdut.xbias_pu)=0.97 v(xdut.xstage1_lp)=1.02
++ v(xdut.xstage1_ln)=1.02 v(xdut.xcmfb_ca)=1.02 v(xdut.xcmfb_cb)=1.02
+.endif

@@ -213,7 +213,7 @@ proc run {name} {
             }
             if {[dict size $values] == 0} {fail "$dir: no bench runs; run make nominal"}
             set commit [inputs_commit "make nominal" [hash_file [file join $dir inputs.sha256]]]
-            set label "`make nominal` at commit $commit (every bench of the rows at tt_27c and 1.20 V)"
+            set label "`make nominal` on the files of commit $commit (every bench of the rows at tt_27c and 1.20 V)"
             set run [dict create dir $dir values $values label $label]
         }
         terms - sweep {
@@ -221,7 +221,7 @@ proc run {name} {
             set command [dict get {terms "make terms" sweep "make thd-sweep"} $name]
             set commit [inputs_commit $command [hash_file [file join $dir inputs.sha256]]]
             if {$name eq "sweep"} {set dir [file join $dir run]}
-            set run [dict create dir $dir values {} label "`$command` at commit $commit"]
+            set run [dict create dir $dir values {} label "`$command` on the files of commit $commit"]
         }
         default {
             set dir [file join [option signoff] $name]
@@ -230,7 +230,7 @@ proc run {name} {
                 fail "$dir/report.json: SIGNOFF [dict get $report verdict]"
             }
             set commit [inputs_commit "signoff run signoff/$name.toml" [dict get $report inputs]]
-            set label "`signoff run signoff/$name.toml` at commit $commit, which ended SIGNOFF [dict get $report verdict]"
+            set label "`signoff run signoff/$name.toml` on the files of commit $commit, which ended SIGNOFF [dict get $report verdict]"
             set run [dict create dir $dir report $report label $label \
                 values [load_values [file join $dir spec values.csv]] abouts [abouts $dir $report]]
         }

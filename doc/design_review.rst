@@ -544,7 +544,6 @@ These came up in simulation rather than in review. Each has a note with its caus
    * - The inner-node presets of the operating-point guess stopped every schematic run of a
        closed-loop or core bench with a nodeset syntax error, so ``make terms`` gave no value.
        ngspice drops a preset on a missing node only when its value is a plain number.
-     - The seven inner presets that follow the supply are left out, and the two stage-2 zero
-       nodes take 0.6 V (notes/operating-point.md).
-     - ``make terms`` of commit f15d379 on the schematic, and every row of its .ci/run on the
-       extraction.
+     - The seven inner presets that follow the supply take plain numbers chosen by ``.if`` on
+       vdd, and the two stage-2 zero nodes take 0.6 V (notes/operating-point.md).
+     - ``make terms`` on the schematic, and every row of the .ci/run on the extraction.

@@ -63,10 +63,20 @@ After the inner-node presets every schematic run of a closed-loop or core bench 
 first line of analysis with ".nodeset syntax error", so `make terms` gave no value at all. The
 small deck that had been tried held plain numbers only. ngspice drops a preset on a node that it
 does not find when the value is a number, but a value given as an expression ({vdd-0.18},
-{vref}) on such a node stops the run; each of the nine inner presets with an expression failed
-alone on the schematic balance deck. Plain numbers at 1.20 V in their place broke the input range
-bench at ff_85c and 1.08 V (no operating point), so the seven inner presets that follow the
-supply (the PMOS-side bias, load and EA nodes) are left out, and the two stage-2 zero nodes take
-0.6 V. The input range bench at ff_85c and 1.08 V then runs in 16 s with the same figures to
-every printed digit, and the balance bench runs on the schematic and on the extraction at
-ss_m20c at both supply ends.
+{vref}, or a parameter's name) on such a node stops the run; each of the nine inner presets with
+an expression failed alone on the schematic balance deck.
+
+Plain numbers at 1.20 V in their place broke the input range bench at ff_85c and 1.08 V (no
+operating point). Leaving the seven inner presets that follow the supply out (the PMOS-side bias,
+load and EA nodes) ran everywhere, with every figure of the clean-clone run of commit f15d379
+within solver tolerance of the run of commit 9bc096c (the largest moves 0.0058 dB on one CMRR
+sample and 0.0011 MHz on the gain-2 bandwidth at ss_m20c and 1.08 V, every row's worst figure
+the same digits). But the balance bench then needed 90 Newton iterations for sample 7 at ss_m20c
+and 1.08 V against 63 before, and the clean-clone run took 1539 s against 1325 to 1438 s.
+
+So those seven nodes now take plain numbers chosen by `.if` on vdd: the values at 1.08 V below
+1.14 V, at 1.32 V above 1.26 V and at 1.20 V between. The stage-2 zero nodes take 0.6 V. The
+balance bench also takes the operating point from its first AC run (option keepopinfo) instead of
+running one of its own. Sample 7 at ss_m20c and 1.08 V then needs 42 iterations, its four figures
+move by less than 0.001 mV and 0.001 dB, and the schematic balance deck and the input range bench
+at ff_85c and 1.08 V (14 s) run.

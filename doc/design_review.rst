@@ -228,8 +228,8 @@ the five corners and both supply ends.
        name lines of the limits file's spec tables. Each row goes to the first table of the
        template whose name patterns match it, and a row that none names lands in a last table of
        further rows.
-     - ``make datasheet`` on the sign-off runs of the .ci/run of commit f15d379 on a clean clone
-       and on ``make nominal``, ``make terms`` and ``make thd-sweep`` of f15d379. A row added to a
+     - ``make datasheet`` on the sign-off runs of the .ci/run of commit 205ef6c on a clean clone
+       and on ``make nominal``, ``make terms`` and ``make thd-sweep`` of 205ef6c. A row added to a
        copy of that run's report, values and table was placed under further rows with no change
        to the generator, and a changed bench file stopped it.
    * - G3 Cf across Rf as a cure by itself

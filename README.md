@@ -440,7 +440,9 @@ with the CM error and offset read from the balance deck. It gave 2.69 mV of CM e
 devices against 2.38 mV (the fixed share 1.47 against 1.33 mV) and 1.41 mV of offset sigma for all
 devices against 1.56 mV, with every other CM error and offset term within 0.02 mV of the tables.
 The cm_error row gives 2.37 mV of sigma for all devices together at this corner on the extracted
-core (7.11 mV at 3 sigma).
+core (7.11 mV at 3 sigma). `make terms` could not run on the schematic at commits 0898a5f to 3c946c2
+(notes/operating-point.md), and the datasheet gives every term of its run on the files of commit
+205ef6c.
 
 Input offset, referred through the noise gain of 3.
 
@@ -514,18 +516,22 @@ of .ci/run on a clean clone with an empty HOME, on 8 cores:
 
 | commit | machine | whole run | amplifier's rows | its planted faults |
 |---|---|---|---|---|
-| f8648e0 | an earlier session's | 25 min | not kept | not kept |
-| 586f33f | the session before this one | 1090 s | 794 s | 235 s |
-| ccc9c96 | the session before this one | 1133 s | not kept | not kept |
+| f8648e0 | an earlier one | 25 min | not kept | not kept |
+| 586f33f | the one before 2026-12-26 | 1090 s | 794 s | 235 s |
+| ccc9c96 | the one before 2026-12-26 | 1133 s | not kept | not kept |
 | d4600a8 | 2026-12-26 | 1612 s | 1202 s | 312 s |
 | 0898a5f | 2026-12-26 | 1325 s | 940 s | 290 s |
+| e983368 | 2026-12-26 | 1539 s | 1081 s | 362 s |
+| 205ef6c | 2026-12-26 | 1379 s | 973 s | 316 s |
 
 The machine of 2026-12-26 is slower than the one before: d4600a8 has the circuits and benches of
 ccc9c96 and took 1612 s on it against 1133 s. On it the run stays over 20 minutes. The f8648e0
 run came before the dc bench left and the THD windows were cut; 0898a5f names the core's inner
-nodes in the operating-point guess (notes/operating-point.md). The planted faults take about five
-minutes because signoff gives each fault one core and cc_four_times_model refits the model, 18
-fits in series.
+nodes in the operating-point guess. e983368 left the inner nodes that follow the supply out of
+that guess, because their expressions stopped the schematic runs, and 205ef6c gives them back as
+plain numbers chosen by the supply, with the balance bench taking its operating point from its
+AC run (notes/operating-point.md). The planted faults take about five minutes because signoff
+gives each fault one core and cc_four_times_model refits the model, 18 fits in series.
 
 | target | what it runs |
 |---|---|

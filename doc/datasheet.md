@@ -88,16 +88,17 @@ against the pull.
 
 ## Modes
 
-**Gain.** gain4 is static. Change it while the output is not being sampled, and allow the
-settling time of the new gain. Both gains hold the same loop and swing rows, listed in their own
-tables below.
+**Gain.** gain4 is a static select. The transient of a change of gain is not characterised here,
+so change it while the output is not in use. Both gains hold the same loop and swing rows, listed
+in their own tables below.
 
-**Power-down.** With pd high every current of the vdd pin stops, and the outputs, x1 and the CM
-paths are pulled to the rails. The bench current keeps flowing into ibias in power-down, where it
-holds the reference node nb at its running voltage, so that nothing has to recharge the mirrors'
-gates at wake-up. The wake-up figures below hold only with the bench current on throughout. A
-bias generator that is switched off with the amplifier leaves nb to recharge from zero, and the
-wake-up is then longer than these figures.
+**Power-down.** With pd high the vdd pin draws only the leakage given below. x1, the CM paths
+and the PMOS biases are pulled to vdd and the NMOS cascode gates to vss, so no node is left
+floating. The outputs are left to the feedback network and sit near the levels that the source
+drives through it. The bench current keeps flowing into ibias in power-down, where it holds the reference node nb
+at its running voltage, so that nothing has to recharge the mirrors' gates at wake-up. The
+wake-up figures below hold only with the bench current on throughout. A wake-up with the bench
+current switched off together with the amplifier is not characterised in this datasheet.
 
 ## Conditions
 
@@ -129,8 +130,8 @@ and supply.
 ## Specified performance
 
 The tables of this datasheet come from two runs. Min, max, the tt_27c column at both supply ends,
-the worst point, margin and status come from `signoff run signoff/tahr_fda.toml` at commit f15d379, which ended SIGNOFF PASS. Typical comes from
-`make nominal` at commit f15d379 (every bench of the rows at tt_27c and 1.20 V). Each run records a hash of every input file, and the commit named is the one
+the worst point, margin and status come from `signoff run signoff/tahr_fda.toml` on the files of commit 205ef6c, which ended SIGNOFF PASS. Typical comes from
+`make nominal` on the files of commit 205ef6c (every bench of the rows at tt_27c and 1.20 V). Each run records a hash of every input file, and the commit named is the one
 whose committed files have exactly those hashes. In these runs the core and the network are their
 extracted layouts, and the five blocks of the model's fit are their schematics.
 
@@ -150,7 +151,7 @@ row is printed and gates nothing.
 | Common-mode loop phase margin, extracted, all corners | at least 50 | 58.85 | 62.88 | 66.9 | deg | 63.42 / 62.6 | ff_85c, 1.32 V | 8.85 | extracted | met |
 | Recovery to the output CM from both outputs at VDD, no latch, all corners | at most 200 | 9.77 | 21.19 | 27.49 | ns | 17.53 / 22.97 | ss_85c, 1.32 V | 173 | extracted | met |
 | Recovery to the output CM from both outputs at ground, no latch, all corners | at most 200 | 9.49 | 17.09 | 23.75 | ns | 19.6 / 9.49 | ss_m20c, 1.08 V | 176 | extracted | met |
-| Output CM error Vocm - Vref, mean +- 3 sigma, with the error amplifier's offset, mismatch | at least -15, at most 15, mean ± 3 sigma | -8.508 | 0.09053 ± 7.51 | 8.261 | mV | 0.7359 ± 7.53 / -0.327 ± 7.46 | ff_85c, 1.32 V | 6.49 | extracted | met |
+| Output CM error Vocm - Vref, mean +- 3 sigma, with the error amplifier's offset, mismatch | at least -15, at most 15, mean ± 3 sigma | -8.508 | 0.09044 ± 7.51 | 8.261 | mV | 0.7359 ± 7.53 / -0.327 ± 7.46 | ff_85c, 1.32 V | 6.49 | extracted | met |
 | Input offset, untrimmed, mean +- 3 sigma, mismatch | at least -9, at most 9, mean ± 3 sigma | -4.113 | 0.1534 ± 4.2 | 4.403 | mV | 0.1533 ± 4.2 / 0.1532 ± 4.2 | ss_85c, 1.08 V | 4.6 | extracted | met |
 | THD at 800 mVpp differential output and 10 MHz, extracted, all corners | at most -50 | -89.55 | -79.24 | -66.02 | dBc | -70.83 / -83.53 | ss_85c, 1.08 V | 16 | extracted | met |
 | Supply power with the bias reference, typical corner | at most 3.6 | 2.227 | 2.227 | 2.227 | mW | no sweep | tt_27c | 1.37 | extracted | met |
@@ -207,8 +208,8 @@ step around its final value.
 | pcm from vdd 1 us after pd rises, all corners | at most 50 | 0.02297 | 0.03055 | 0.03989 | mV | 0.03144 / 0.03028 | ss_85c, 1.08 V | 50 | extracted | met |
 | x1p from vdd 1 us after pd rises, all corners | at most 50 | 0.02704 | 0.04244 | 0.4892 | mV | 0.04426 / 0.04166 | ff_85c, 1.08 V | 49.5 | extracted | met |
 | x1n from vdd 1 us after pd rises, all corners | at most 50 | 0.02704 | 0.04246 | 0.4892 | mV | 0.04429 / 0.04167 | ff_85c, 1.08 V | 49.5 | extracted | met |
-| ncas from vss 1 us after pd rises, all corners | at most 50 | 4.514e-06 | 6.849e-05 | 0.002388 | mV | 8.319e-05 / 6.505e-05 | ff_85c, 1.08 V | 50 | extracted | met |
-| ncs from vss 1 us after pd rises, all corners | at most 50 | 6.581e-05 | 8.270e-05 | 0.002351 | mV | 9.094e-05 / 8.339e-05 | ff_85c, 1.08 V | 50 | extracted | met |
+| ncas from vss 1 us after pd rises, all corners | at most 50 | 4.514e-06 | 6.849e-05 | 0.002388 | mV | 8.318e-05 / 6.505e-05 | ff_85c, 1.08 V | 50 | extracted | met |
+| ncs from vss 1 us after pd rises, all corners | at most 50 | 6.581e-05 | 8.270e-05 | 0.002351 | mV | 9.093e-05 / 8.339e-05 | ff_85c, 1.08 V | 50 | extracted | met |
 | ntail from vss 1 us after pd rises, all corners | at most 50 | 9.379e-05 | 0.001575 | 0.09312 | mV | 0.001862 / 0.001397 | ff_85c, 1.08 V | 49.9 | extracted | met |
 | nc1 from vss 1 us after pd rises, all corners | at most 50 | 1.232e-05 | 1.667e-05 | 0.004895 | mV | 1.232e-05 / 3.218e-05 | ff_85c, 1.08 V | 50 | extracted | met |
 | tail from vss 1 us after pd rises, all corners | at most 50 | 2.681e-04 | 0.0166 | 0.8565 | mV | 0.01859 / 0.01539 | ff_85c, 1.08 V | 49.1 | extracted | met |
@@ -314,7 +315,7 @@ at ground and the swing of the THD run:
 
 THD at 10 MHz against the differential output swing at 1.08 V. The lines are the model at every
 corner and the points are runs of the extracted core in the colour of their corner, both from
-`make thd-sweep` at commit f15d379. The dotted line is the specification's limit.
+`make thd-sweep` on the files of commit 205ef6c. The dotted line is the specification's limit.
 
 The transistor points of the sweep beside the model at the same drive:
 
@@ -349,7 +350,7 @@ The dashed lines are the specification's limits, which the cm_error row holds at
 of each point.
 
 No trim is used, so every offset is untrimmed. Each budget term below was simulated alone by
-`make terms` at commit f15d379, with 100 samples at ff_m20c and 1.08 V, with mismatch on that device group only
+`make terms` on the files of commit 205ef6c, with 100 samples at ff_m20c and 1.08 V, with mismatch on that device group only
 and every other device nominal, on the schematic. That corner had the first circuit's worst CM
 error. The hand figures use the kit's Pelgrom coefficients (threshold 3.9 mV um for NMOS and
 2.2 mV um for PMOS, current factor 0.5 and 0.33 percent um) and gm/ID from the nominal operating
@@ -415,7 +416,7 @@ area, the higher one the kit's own mismatch of the pair, which counts their 0.5 
 
 The macro tahr_fda is one drawn cell of 211.8 by 517.7 um (109632 um2),
 the core above the feedback network, with 4232 fF of
-extracted wiring capacitance, from `signoff run signoff/tahr_fda_macro.toml` at commit f15d379, which ended SIGNOFF PASS. DRC: no violation.
+extracted wiring capacitance, from `signoff run signoff/tahr_fda_macro.toml` on the files of commit 205ef6c, which ended SIGNOFF PASS. DRC: no violation.
 LVS: 102 devices and 10 ports match; as the configuration's ports. LEF: 0 pieces of metal under no PIN or OBS; 10 pins; 211.78 by 517.67 um. The kit's density and
 antenna rules are not run by signoff, and `make antenna` runs the kit's antenna deck beside it.
 Pins, from the LEF that `make layout` writes, with each position measured from the lower left
@@ -458,7 +459,7 @@ The GDS, LEF and extraction are built, never committed.
 
 The core is one drawn cell, tahr_fda_core, of 76637 um2
 with 2772 fF of extracted wiring capacitance, from
-`signoff run signoff/tahr_fda_core.toml` at commit f15d379, which ended SIGNOFF PASS. DRC: no violation. LVS: 86 devices and 11 ports match; as the configuration's ports.
+`signoff run signoff/tahr_fda_core.toml` on the files of commit 205ef6c, which ended SIGNOFF PASS. DRC: no violation. LVS: 86 devices and 11 ports match; as the configuration's ports.
 
 | figure | limit | min | typical | max | unit | tt_27c at 1.08 / 1.32 V | worst at | margin | source | status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -474,7 +475,7 @@ matched nets get mirrored wiring. The pictures are written by `make layout-png`.
 ### Feedback network
 
 The network is one drawn cell, tahr_fda_fb, of 27766 um2,
-from `signoff run signoff/tahr_fda_fb.toml` at commit f15d379, which ended SIGNOFF PASS. DRC: no violation. LVS: 16 devices and 9 ports match; as the configuration's ports.
+from `signoff run signoff/tahr_fda_fb.toml` on the files of commit 205ef6c, which ended SIGNOFF PASS. DRC: no violation. LVS: 16 devices and 9 ports match; as the configuration's ports.
 
 | figure | limit | min | typical | max | unit | tt_27c at 1.08 / 1.32 V | worst at | margin | source | status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -597,7 +598,7 @@ In power-down:
 
 The THD rows hold the model at the supply ends, where its cards are fitted. Between them the card
 is interpolated linearly in the supply, and there the model's THD is further off the
-transistors'. At 1.20 V, from `make nominal` at commit f15d379 (every bench of the rows at tt_27c and 1.20 V):
+transistors'. At 1.20 V, from `make nominal` on the files of commit 205ef6c (every bench of the rows at tt_27c and 1.20 V):
 
 | point | transistor THD (dBc) | model THD (dBc) | difference (dB) |
 |---|---|---|---|

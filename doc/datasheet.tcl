@@ -128,6 +128,15 @@ proc printed {folder name} {
 
 # the folders of a bench whose point passes a filter: KEY=VALUE, KEY= (not swept) or corner=@ROW
 proc folders {run bench filter} {
+    set conditions {}
+    foreach condition [split $filter ,] {
+        if {$condition eq "-"} {continue}
+        if {![regexp {^([a-z][a-z0-9_]*)=(.*)$} $condition -> key value]} {
+            fail "[option template]: unreadable filter $condition"
+        }
+        if {[string match @* $value]} {set value [dict get [row $run [string range $value 1 end]] worst_point $key]}
+        lappend conditions $key $value
+    }
     set found {}
     # make nominal keeps each bench in a run folder of its own
     set base [dict get $run dir]
@@ -135,14 +144,7 @@ proc folders {run bench filter} {
     foreach folder [glob -nocomplain -type d -directory [file join $base spec $bench] *] {
         set point [folder_point [file tail $folder]]
         set keep 1
-        foreach condition [split $filter ,] {
-            if {$condition eq "-"} {continue}
-            if {![regexp {^([a-z][a-z0-9_]*)=(.*)$} $condition -> key value]} {
-                fail "[option template]: unreadable filter $condition"
-            }
-            if {[string match @* $value]} {
-                set value [dict get [row $run [string range $value 1 end]] worst_point $key]
-            }
+        foreach {key value} $conditions {
             if {$key in {corner vdd sample}} {
                 set have [dict get $point $key]
             } else {
@@ -342,6 +344,11 @@ proc locked_rows {} {
     return $names
 }
 
+proc unplaced {run_name} {
+    return [lmap name [dict keys [dict get [run $run_name] abouts]] {
+        expr {[dict exists $::placed $run_name $name] ? [continue] : $name}}]
+}
+
 # Each row goes to the first table of its run whose patterns match it; "locked" stands for the
 # rows of the locked limits file. A row left over at the end stops the generator.
 proc rows_table {run_name patterns} {
@@ -349,18 +356,16 @@ proc rows_table {run_name patterns} {
     set nominal [run nominal]
     if {$patterns eq "rest"} {
         set patterns *
-        set left [lmap name [dict keys [dict get $run abouts]] {
-            expr {[dict exists $::placed $run_name $name] ? [continue] : $name}}]
-        if {$left eq {}} {return ""}
+        if {[unplaced $run_name] eq {}} {return ""}
         set heading "## Further rows\n\nThe configuration holds these rows beyond those above:\n\n"
     }
     set lines [list "| figure | limit | min | typical | max | unit | tt_27c at 1.08 / 1.32 V | worst at | margin | source | status |" \
         "|---|---|---|---|---|---|---|---|---|---|---|"]
-    foreach name [dict keys [dict get $run abouts]] {
-        if {[dict exists $::placed $run_name $name]} {continue}
+    set locked [expr {"locked" in $patterns ? [locked_rows] : {}}]
+    foreach name [unplaced $run_name] {
         set match 0
         foreach pattern $patterns {
-            if {($pattern eq "locked" && $name in [locked_rows]) || [string match $pattern $name]} {set match 1}
+            if {($pattern eq "locked" && $name in $locked) || [string match $pattern $name]} {set match 1}
         }
         if {!$match} {continue}
         dict set ::placed $run_name $name 1
@@ -429,14 +434,14 @@ proc grid {run_name name key} {
 
 # a statistic of one printed figure over every folder of a bench
 proc statistic {run_name bench figure what} {
-    set values [lmap pair [folders [run $run_name] $bench -] {printed [lindex $pair 1] $figure}]
+    set pairs [folders [run $run_name] $bench -]
+    set values [lmap pair $pairs {printed [lindex $pair 1] $figure}]
     switch $what {
         mean {return [num [mean $values] 3]}
         sigma {return [num [sigma $values] 3]}
         rms {return [num [rms $values] 3]}
         count {
-            set places [lsort -unique [lmap pair [folders [run $run_name] $bench -] {
-                list [dict get [lindex $pair 0] corner] [dict get [lindex $pair 0] vdd]}]]
+            set places [lsort -unique [lmap pair $pairs {list [dict get [lindex $pair 0] corner] [dict get [lindex $pair 0] vdd]}]]
             return "[llength $values] samples, [expr {[llength $values] / [llength $places]}] at each of\
                 [llength $places] corner and supply points"
         }
@@ -683,9 +688,7 @@ foreach line $body {
 }
 
 # every row of the amplifier's run in some table
-set left [lmap name [dict keys [dict get [run tahr_fda] abouts]] {
-    expr {[dict exists $placed tahr_fda $name] ? [continue] : $name}}]
-if {$left ne {}} {fail "[option template]: rows in no table: [join $left {, }]"}
+if {[unplaced tahr_fda] ne {}} {fail "[option template]: rows in no table: [join [unplaced tahr_fda] {, }]"}
 
 foreach png $plots {
     file copy -force $png [file dirname [option out]]

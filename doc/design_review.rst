@@ -221,7 +221,7 @@ the five corners and both supply ends.
    * - D4 Size of the datasheet generator
      - doc/datasheet.tcl is about 2,000 lines with its own TOML reader and git hashing.
      - minor
-     - Rewritten in 696 lines. It reads what the runs wrote: report.json with tcllib's json,
+     - Rewritten in 699 lines. It reads what the runs wrote: report.json with tcllib's json,
        values.csv, table.md for the row texts, the run folders' printed figures and curves, the
        model's cards and the macro's LEF. A run is tied to a commit by the sha256 hashes that it
        recorded, compared with the work tree and git status. The locked rows are taken from the

@@ -23,7 +23,7 @@ corner_name_tt := tt_27c
 corner_name_ss := ss_85c
 corner_name_ff := ff_85c
 
-.PHONY: typ corners mc terms cross layout lvs pex antenna symbol layout-png fit model thd-sweep nominal datasheet check measure-test clean
+.PHONY: typ corners mc terms cross layout lvs pex paircap antenna symbol layout-png fit model thd-sweep nominal datasheet check measure-test clean
 
 typ: layout
 	$(SIGNOFF) sim $(CONFIG) cl --corner tt_27c
@@ -116,7 +116,7 @@ thd-sweep: layout
 # every bench behind the datasheet's rows at tt_27c and 1.20 V, the datasheet's typical column
 # The fit is left out because it writes build/model/params.
 NOMINAL_BENCHES := cl ol loop latch balance thd thd4 power model model_pd startup response step srccm noise \
-	icmr cmstep pd pd_open wake
+	icmr cmstep pd pd_open wake supply
 
 nominal: layout
 	rm -rf build/nominal
@@ -165,6 +165,11 @@ pex: layout
 	$(SIGNOFF) run $(CORE_CONFIG) --only pex,spec
 	$(SIGNOFF) run $(FB_CONFIG) --only pex,spec
 	$(SIGNOFF) run $(CONFIG) --only spec
+
+# each matched pair's wiring capacitance in the core's extraction (notes/cmrr-redraw.md)
+paircap: layout
+	$(SIGNOFF) extract $(CORE_CONFIG) tahr_fda_core
+	$(TCLSH) layout/paircap.tcl build/extracted/tahr_fda_core.spice
 
 # the kit's antenna deck, which signoff does not run, on every drawn cell
 antenna: layout

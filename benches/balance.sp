@@ -1,8 +1,9 @@
-* tahr-fda output CM error, input offset, DM-to-CM conversion and CMRR
+* tahr-fda output CM error, input offset, DM-to-CM conversion, CMRR and DM supply rejection
 .include ../ip/tahr_fda_core.spice
 .include ../ip/tahr_fda.spice
 
-vdd vdd 0 {vdd}
+* the bench current comes from an ideal source, so only the amplifier's own supply rejection is seen
+vdd vdd 0 dc {vdd} ac 0
 ibias vdd ibias 20u
 vref vref 0 {vref}
 
@@ -50,5 +51,15 @@ ac lin 1 10e6 10e6
 let cm_to_dm = mag(v(outp) - v(outn))
 let cmrr_db = db(ac1.dm_gain / cm_to_dm)
 print cmrr_db
+
+* 1 V of AC on the supply, sources quiet: Vod's rejection, the supply over Vod, at 1 and 10 MHz
+alter vsp acmag=0
+alter vsn acmag=0
+alter vdd acmag=1
+ac dec 1 1e6 10e6
+let vod_supply = mag(v(outp) - v(outn))
+let psrr_dm_1mhz_db = -db(vod_supply[0])
+let psrr_dm_10mhz_db = -db(vod_supply[1])
+print psrr_dm_1mhz_db psrr_dm_10mhz_db
 .endc
 .end

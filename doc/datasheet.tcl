@@ -126,7 +126,8 @@ proc printed {folder name} {
     fail "$folder printed no $name"
 }
 
-# the folders of a bench whose point passes a filter: KEY=VALUE, KEY= (not swept) or corner=@ROW
+# the folders of a bench whose point passes a filter: KEY=VALUE, KEY= (not swept), KEY=* (any
+# value, swept) or corner=@ROW
 proc folders {run bench filter} {
     set conditions {}
     foreach condition [split $filter ,] {
@@ -150,7 +151,7 @@ proc folders {run bench filter} {
             } else {
                 set have [expr {[dict exists $point keys $key] ? [dict get $point keys $key] : ""}]
             }
-            if {$have ne $value && !([is_number $have] && [is_number $value] && $have == $value)} {set keep 0}
+            if {$value eq "*" ? $have eq "" : $have ne $value && !([is_number $have] && [is_number $value] && $have == $value)} {set keep 0}
         }
         # configuration order of the corners, then supply, keys and sample
         set order "[lsearch $::corners [dict get $point corner]] [dict get $point vdd] [dict get $point keys]"
@@ -434,7 +435,7 @@ proc grid {run_name name key} {
 
 # a statistic of one printed figure over every folder of a bench
 proc statistic {run_name bench figure what} {
-    set pairs [folders [run $run_name] $bench -]
+    set pairs [folders [run $run_name] $bench sample=*]
     set values [lmap pair $pairs {printed [lindex $pair 1] $figure}]
     switch $what {
         mean {return [num [mean $values] 3]}

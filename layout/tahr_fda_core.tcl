@@ -422,13 +422,98 @@ foreach net $nets {
 
 source [file join [file dirname [info script]] metal.tcl]
 
+# The lowest of count adjacent levels on which a run from x0 to x1 meets no other run, 1 um
+# apart; the run is entered on each of them.
+proc free_level {name x0 x1 count} {
+    upvar 1 $name levels
+    set level 0
+    while 1 {
+        set free 1
+        for {set k $level} {$k < $level + $count && $k < [llength $levels]} {incr k} {
+            foreach run [lindex $levels $k] {
+                if {$x0 < [lindex $run 1] + 1.0 && [lindex $run 0] < $x1 + 1.0} {set free 0}
+            }
+        }
+        if {$free} break
+        incr level
+    }
+    for {set k $level} {$k < $level + $count} {incr k} {
+        while {$k >= [llength $levels]} {lappend levels {}}
+        lset levels $k [concat [lindex $levels $k] [list [list $x0 $x1]]]
+    }
+    return $level
+}
+
 # a drop onto a track: Metal2 from y_from to the track, Via2, and the track's reach noted
 proc to_track {net zone x y_from} {
-    global track reach
-    set y $track($zone,$net)
+    global reach
+    set y [track_y $zone $net $x]
     if {$zone eq "below"} {m2_stub $x $y_from [expr {$y - 0.15}]} else {m2_stub $x $y_from [expr {$y + 0.15}]}
     via via2 $x $y
     lappend reach($zone,$net) $x
+}
+
+# A net's track at x: its own level, but for a crossed pair the lower of the two levels on the
+# p net's left and the n net's right, and the upper one on the other side.
+proc track_y {zone net x} {
+    global track crossed crossed_n axis
+    if {[info exists crossed($zone,$net)]} {
+        set levels [list $track($zone,$net) $track($zone,$crossed($zone,$net))]
+        return [lindex [lsort -real $levels] [expr {$x < $axis ? 0 : 1}]]
+    }
+    if {[info exists crossed_n($zone,$net)]} {
+        set levels [list $track($zone,$net) $track($zone,$crossed_n($zone,$net))]
+        return [lindex [lsort -real $levels] [expr {$x < $axis ? 1 : 0}]]
+    }
+    return $track($zone,$net)
+}
+
+# Via3 from a track onto the net's column, which then reaches that level
+proc column_via {net y} {
+    global column column_low column_high
+    via via3 $column($net) $y
+    set column_low($net) [expr {min($column_low($net), $y)}]
+    set column_high($net) [expr {max($column_high($net), $y)}]
+}
+
+# A pair's crossover on the axis. Left of it the p net is on the lower level and the n net
+# on the upper; right of it the other way round. The n net steps down on Metal3 at the axis,
+# and the p net steps up on Metal2 0.6 um left of it and runs under the n net's step to
+# 0.6 um right of it. Each half is joined to its net's column, which lies on its own side.
+proc cross_over {zone p_net n_net} {
+    global track reach column axis
+    set y_low $track($zone,$p_net)
+    set y_high $track($zone,$n_net)
+    set x_up [expr {$axis - 0.6}]
+    set x_over [expr {$axis + 0.6}]
+    foreach {net side} [list $p_net left $n_net left $p_net right $n_net right] {
+        set xs {}
+        foreach x $reach($zone,$net) {
+            if {($side eq "left") == ($x < $axis)} {lappend xs $x}
+        }
+        if {[llength $xs] == 0} {
+            puts stderr "tahr_fda_core.tcl: $net has no drop $side of the axis in its crossover"
+            quit -noprompt
+        }
+        set part($net,$side) $xs
+    }
+    # Both nets run over the pair's whole span, so that the net with the outer drops is not
+    # the longer one.
+    set x_start [expr {min([tcl::mathfunc::min {*}$part($p_net,left) {*}$part($n_net,left)], $column($p_net)) - 0.15}]
+    set x_end [expr {max([tcl::mathfunc::max {*}$part($p_net,right) {*}$part($n_net,right)], $column($n_net)) + 0.15}]
+    # p: lower level to x_up, Metal2 up and across, upper level from x_over
+    rect m3 $x_start [expr {$y_low - 0.1}] [expr {$x_up + 0.15}] [expr {$y_low + 0.1}]
+    via via2 $x_up $y_low
+    rect m2 [expr {$x_up - 0.1}] $y_low [expr {$x_up + 0.1}] [expr {$y_high + 0.1}]
+    rect m2 [expr {$x_up - 0.1}] [expr {$y_high - 0.1}] [expr {$x_over + 0.1}] [expr {$y_high + 0.1}]
+    via via2 $x_over $y_high
+    rect m3 [expr {$x_over - 0.15}] [expr {$y_high - 0.1}] $x_end [expr {$y_high + 0.1}]
+    column_via $p_net $y_low
+    # n: upper level to the axis, down on Metal3, lower level on
+    rect m3 $x_start [expr {$y_high - 0.1}] [expr {$axis + 0.1}] [expr {$y_high + 0.1}]
+    rect m3 [expr {$axis - 0.1}] [expr {$y_low - 0.1}] [expr {$axis + 0.1}] [expr {$y_high + 0.1}]
+    rect m3 [expr {$axis - 0.1}] [expr {$y_low - 0.1}] $x_end [expr {$y_low + 0.1}]
+    column_via $n_net $y_low
 }
 
 set count 0
@@ -522,11 +607,17 @@ foreach row $rows {
 
     # Track levels below and above the devices. A net's track runs from its column to its
     # farthest piece, and nets whose runs do not overlap share a level, so the p and n
-    # nets of a pair lie on one level and mirror each other.
+    # nets of a pair lie on one level and mirror each other. A pair whose nets both have
+    # pieces on both sides of the axis takes two adjacent levels and crosses over in the
+    # channel: the p net runs on the lower level left of the axis and the upper one right of
+    # it, the n net the other way round, because the net on the upper level carries about
+    # 4 fF more.
     array unset span
+    array unset sides
     foreach {piece x} $placed {
         foreach zone {below above} {
             foreach net [dict get $piece $zone] {
+                set sides($zone,$net,[expr {$x < $axis ? "left" : "right"}]) 1
                 set x_end [expr {$x + [piece_width $piece]}]
                 if {![info exists span($zone,$net)]} {set span($zone,$net) [list $column($net) $column($net)]}
                 lassign $span($zone,$net) x0 x1
@@ -534,25 +625,28 @@ foreach row $rows {
             }
         }
     }
+    array unset crossed
+    array unset crossed_n
     foreach zone {below above} {
         set $zone {}
         set levels($zone) {}
+        foreach {p_net n_net} $pairs {
+            if {[llength [array names sides $zone,$p_net,*]] < 2 ||
+                [llength [array names sides $zone,$n_net,*]] < 2} continue
+            set x0 [expr {min([lindex $span($zone,$p_net) 0], [lindex $span($zone,$n_net) 0])}]
+            set x1 [expr {max([lindex $span($zone,$p_net) 1], [lindex $span($zone,$n_net) 1])}]
+            set level [free_level levels($zone) $x0 $x1 2]
+            set level_of($zone,$p_net) $level
+            set level_of($zone,$n_net) [expr {$level + 1}]
+            set crossed($zone,$p_net) $n_net
+            set crossed_n($zone,$n_net) $p_net
+            puts "tahr_fda_core.tcl: $p_net and $n_net cross over $zone the row at y = $y"
+            lappend $zone $p_net $n_net
+        }
         foreach net [concat $pairs $nets] {
             if {![info exists span($zone,$net)] || $net in [set $zone]} continue
             lappend $zone $net
-            lassign $span($zone,$net) x0 x1
-            set level 0
-            while {$level < [llength $levels($zone)]} {
-                set free 1
-                foreach run [lindex $levels($zone) $level] {
-                    if {$x0 < [lindex $run 1] + 1.0 && [lindex $run 0] < $x1 + 1.0} {set free 0}
-                }
-                if {$free} break
-                incr level
-            }
-            if {$level == [llength $levels($zone)]} {lappend levels($zone) {}}
-            lset levels($zone) $level [concat [lindex $levels($zone) $level] [list [list $x0 $x1]]]
-            set level_of($zone,$net) $level
+            set level_of($zone,$net) [free_level levels($zone) {*}$span($zone,$net) 1]
         }
     }
 
@@ -579,14 +673,17 @@ foreach row $rows {
     # tracks, from the channel to their last drop
     foreach zone {below above} {
         foreach net [set $zone] {
+            if {[info exists crossed($zone,$net)]} {
+                cross_over $zone $net $crossed($zone,$net)
+                continue
+            }
+            if {[info exists crossed_n($zone,$net)]} continue
             set y_net $track($zone,$net)
             set ends [concat $reach($zone,$net) $column($net)]
             set x_start [expr {[tcl::mathfunc::min {*}$ends] - 0.15}]
             set x_end [expr {[tcl::mathfunc::max {*}$ends] + 0.15}]
             rect m3 $x_start [expr {$y_net - 0.1}] $x_end [expr {$y_net + 0.1}]
-            via via3 $column($net) $y_net
-            set column_low($net) [expr {min($column_low($net), $y_net)}]
-            set column_high($net) [expr {max($column_high($net), $y_net)}]
+            column_via $net $y_net
         }
     }
 

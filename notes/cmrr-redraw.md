@@ -32,8 +32,8 @@ All on the extraction, balance bench, ff_85c and 1.08 V unless named.
 The last is the product, with the 0.3 pF bypass kept because nc1 carries about 80 fF of wiring.
 The old replica leg was not kept.
 
-## Fix
-None yet. The row is a stretch row and stays listed in signoff/pending. The repair is a channel
+## Fix (first pass)
+None yet at that point. The row is a stretch row and stays listed in signoff/pending. The repair is a channel
 whose right half mirrors the left in every layer, so that a net's capacitance does not depend on
 its side. That belongs to the layout work of the drawn macro, where the network and its
 summing-node wiring are drawn too.
@@ -59,3 +59,92 @@ level second carries about 4 fF more to vss. The earlier column swap moved both 
 the level order. The repair is a crossover that gives each net of a pair the lower level on one
 side of the axis and the upper level on the other, which the script's level allocation cannot
 draw today. The mirrored single columns were not kept.
+
+## The crossover (release 7)
+layout/tahr_fda_core.tcl now gives a pair whose two nets both reach across the axis two adjacent
+levels and crosses them over in the channel: left of the axis the p net runs on the lower level
+and the n net on the upper, right of it the other way round. The n net steps down on Metal3 at
+the axis, and the p net steps up on Metal2 0.6 um left of it and runs under the n net's step to
+0.6 um right of it. Both tracks of a crossed pair run over the pair's whole span, so that the net
+whose drops lie outermost (inp and d1p in the pair's ABBA row) is not the longer one. Seven pairs
+cross: inp/inn below the input pair, d1p/d1n above it, pa/pcm below the loads' row and lp/ln and
+ca/cb above it, pa/pcm above the EA pair and rpm/rnm above the detector (build/layout's magic log
+names them). DRC and LVS pass.
+
+`make layout`, `signoff extract signoff/tahr_fda_core.toml tahr_fda_core` and
+`tclsh layout/paircap.tcl` give each pair's wiring capacitance, total and to vss, in fF. Before
+is the layout of commit 5bd21bd (and of the crossover_undone fault, whose extraction gives the
+same table to the last digit); after is the crossover with the equal-length tracks.
+
+| pair | before: p, n, n - p | to vss: p, n | after: p, n, n - p | to vss: p, n |
+|---|---|---|---|---|
+| inp/inn | 11.72, 14.06, +2.34 | 4.45, 7.33 | 14.15, 14.15, +0.01 | 6.30, 6.19 |
+| d1p/d1n | 30.46, 35.41, +4.95 | 3.86, 6.54 | 33.29, 34.91, +1.61 | 5.79, 5.34 |
+| lp/ln | 48.01, 54.28, +6.27 | 1.03, 0.05 | 52.79, 51.96, -0.84 | 0.62, 0.50 |
+| ca/cb | 35.89, 35.73, -0.16 | 0.07, 0.10 | 36.67, 36.92, +0.25 | 0.09, 0.12 |
+| x1p/x1n | 88.39, 89.53, +1.15 | 19.66, 8.15 | 88.40, 89.55, +1.14 | 19.66, 8.15 |
+| outp/outn | 87.15, 88.07, +0.92 | 12.47, 10.35 | 88.81, 89.74, +0.92 | 14.11, 11.96 |
+
+A first cut crossed the levels but kept each track to its own drops: inp/inn then differed by
+-0.83 fF (13.55 against 12.71) and d1p/d1n by +0.74 fF, the outer net now the heavier; running
+both over the whole span took inp/inn to 0.01 fF. What is left on d1p/d1n is the Metal4 column
+beside each: d1p's neighbour columns carry ntail, d1n's ncas and ncs, about 2.75 fF each. x1p and
+x1n differ in how their capacitance divides between vss and vdd, both quiet at the signal, which
+does not move the CMRR but shows in the DM supply rejection without mismatch (about 84 to 89 dB
+at 1 MHz, the same before and after).
+
+CMRR at 10 MHz without mismatch on the extracted core and network (balance bench, `signoff sim
+signoff/tahr_fda.toml balance --samples 0`):
+
+| corner | before, 1.08 / 1.32 V | after, 1.08 / 1.32 V |
+|---|---|---|
+| tt_27c | 75.9 / 76.7 dB | 107.5 / 111.5 dB |
+| ss_85c | 74.4 / 75.8 dB | 100.3 / 112.0 dB |
+| ss_m20c | 74.6 / 75.2 dB | 102.5 / 107.7 dB |
+| ff_m20c | 77.3 / 77.8 dB | 113.2 / 111.5 dB |
+| ff_85c | 77.7 / 78.9 dB | 121.2 / 103.1 dB |
+
+The cmrr_systematic row (at least 80 dB at every corner and supply) holds this term, and the
+crossover_undone fault (tests/faults/crossover_undone.patch) takes it back under 80 dB at every
+point.
+
+## The random term after the crossover
+The locked row still misses. On the extracted core with the crossover, 1000 samples (`signoff sim
+signoff/tahr_fda.toml balance`): worst 59.03 dB at ff_85c and 1.08 V (sample 32), 59.89 dB
+(sample 27) next, 2 under 60 dB, every other corner and supply at 63.0 dB or more. The same seeds
+before the crossover gave 58.52 and 59.98 dB at that point, so the systematic term cost about
+0.5 dB in the worst sample. The inverse CMRR of those 100 samples has an rms of 0.041 % (0.043 %
+before).
+
+Why ff_85c at 1.08 V: at that point the pair and its cascode share 0.28 V between the tail and x1
+(x1 = VDD - VSG of stage 2 = 0.649 V and the tail 0.367 V in the extracted sample 32). The schematic's operating point gives the
+pair 0.159 V of VDS against a saturation voltage of 0.167 V and the cascode 0.124 V against
+0.164 V, both at the edge of triode; at 1.32 V they get 0.194 and 0.331 V. Sample 32 gives 62.1 dB
+at 1 kHz and 59.0 dB at 10 MHz, and 61.0, 60.2 and 56.7 dB with the source CM at 0.65, 0.70 and
+0.80 V. The CM input moves the network's CM current and so the x1 CM, and with the cascodes in
+triode the x1 nodes turn that into DM through their mismatch.
+
+The budget terms at that point, `signoff sim benches/terms.toml terms --schematic --samples 100
+--corner ff_85c --at vdd=1.08` (inverse CMRR, rms of 100 samples, schematic): feedback resistors
+0.023 %, gain switches 0.019 %, stage 1 0.032 %, stage 2 0.012 %, all devices 0.040 %. A second
+run with the term list of benches/terms.tcl narrowed to stage 1 and 2 (a scratch edit, not kept)
+split stage 1 into the NMOS cascodes xm1cp/n 0.020 %, path A xmpap/n 0.018 %, the pair 0.005 % and
+the fixed share and PMOS cascodes 0.003 % each, and stage 2 into its PMOS 0.011 %.
+
+Attempts on the random term, each on the schematic at ff_85c and 1.08 V, 100 samples, in a scratch
+copy of the project; none is kept:
+
+| attempt | inverse CMRR rms | worst of 100 | other rows |
+|---|---|---|---|
+| today's circuit (schematic) | 0.040 % | 61.18 dB | |
+| ideal stage-1 tail current (diagnostic) | 0.039 % | 60.99 dB | the tail's output conductance is not the path |
+| gain switches 140u/0.13u, twice as wide | 0.056 % | 55.88 dB | worse: the switch term grows with its width |
+| switched leg reversed, the PMOS switch at the output end (70u) | 0.034 % | 61.14 dB | gain 6.28 dB at ss_m20c and 1.32 V against 6.2 dB |
+| as above, 140u and the leg shortened by 2.4 um | 0.034 % | 61.20 dB | 0.1 % settling 1000 ns (never) at ss_m20c and 1.08 V, -0.1 dB bandwidth 20 MHz |
+
+At the output end the switch's VSG is the output voltage, which swings 0.4 to 0.8 V with the
+signal, so the PMOS turns off at the bottom of the swing; only a switch at the summing node, a
+virtual ground, keeps its on-resistance still. The part that would bring the worst sample back
+over 60 dB is the stage-1 headroom at ff_85c and 1.08 V, a change of the first stage that moves
+every locked row and is left to a later release. cmrr_stretch stays listed with the figure of the
+sign-off run.

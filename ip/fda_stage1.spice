@@ -14,14 +14,16 @@ xm1cn x1n nc1  d1n  vss sg13_lv_nmos w=40u l=0.3u ng=8
 * The gate follows the tail, so the pair keeps its VDS over the corners and the input CM.
 * At 1.08 V there are only 0.28 V between the tail and x1 for the pair and its cascode. The pair
 * gets the larger share, because a short pair near its saturation edge turns input CM into DM
-* through its mismatch (notes/pair-vds-cmrr.md). The leg carries nearly a pb unit, so that
+* through its mismatch (notes/pair-vds-cmrr.md); at ff_85c and 1.08 V it keeps its saturation
+* voltage and the cascode runs in triode, which holds the CMRR in every sample
+* (notes/cmrr-redraw.md). The leg carries nearly a pb unit, so that
 * nc1 and its bypass recharge in about 10 ns after power-down (notes/wake-up.md). The bypass
 * keeps nc1 on the tail past 10 MHz.
 * Four tail fingers return its current, and the 1.4 uA that they carry beyond it centres the
 * output CM over the corners.
 xmrep_p nc1 pb   vdd  vdd sg13_lv_pmos w=18u l=0.5u ng=4  ; 18 uA, 4.5 um fingers against the pb unit's 5
 xmrep   nc1 nc1  nrep vss sg13_lv_nmos w=6u l=0.3u ng=1   ; cascode density
-xrrep   nrep tail vss rppd w=0.5u l=21.6u b=0              ; 11.3 kOhm, pair VDS about 0.19 V
+xrrep   nrep tail vss rppd w=0.5u l=23.6u b=0              ; 12.3 kOhm, pair VDS 0.17 V at ff_85c and 1.08 V
 xcbyp   nc1 tail cap_cmim w=14u l=14u                      ; 0.3 pF against about 80 fF of wiring on nc1
 
 * tail, cascoded down to the EA tail's VDS

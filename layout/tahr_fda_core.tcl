@@ -93,7 +93,7 @@ set mos_table {
 #   name   kind  w     l      first  second
 set passive_table {
     xrnb   r     1     7.7    ibias  nb
-    xrrep  r     0.5   21.6   nrep   tail
+    xrrep  r     0.5   23.6   nrep   tail
     xcnb   c     25.8  25.8   nb     vss
     xcbyp  c     14    14     nc1    tail
     xrp    r     0.5   98.2   senp   cms

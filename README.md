@@ -101,7 +101,7 @@ over the corners). These three figures come from `signoff sim` of the pd bench o
 of the circuit of commit 0a40a0a, at every corner and both supply ends.
 
 Two parts make the wake-up fast (notes/wake-up.md). The replica leg that sets the pair cascodes'
-gate nc1 carries 18 uA into 11.3 kOhm, so nc1 recharges in about 10 ns. A 400u/2u NMOS with its
+gate nc1 carries 18 uA into 12.3 kOhm, so nc1 recharges in about 10 ns. A 400u/2u NMOS with its
 gate on nb and its drain and source on off forms a channel as off falls and takes from nb the
 channel charge that the copies hand back when they leave triode, which would otherwise hold nb
 about 50 mV high for a few hundred nanoseconds.

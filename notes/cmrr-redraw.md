@@ -85,6 +85,14 @@ same table to the last digit); after is the crossover with the equal-length trac
 | x1p/x1n | 88.39, 89.53, +1.15 | 19.66, 8.15 | 88.40, 89.55, +1.14 | 19.66, 8.15 |
 | outp/outn | 87.15, 88.07, +0.92 | 12.47, 10.35 | 88.81, 89.74, +0.92 | 14.11, 11.96 |
 
+The first cut chose the pairs to cross by their spans (the p net's track reaching right of the
+channel and the n net's left of it). The core configuration's layout_cc_swapped fault then failed
+to build instead of failing LVS: with the Miller capacitors' x1 ends swapped, x1p's only drop in
+the detector row lies right of the axis and its column left of it, so it was taken for a crossed
+pair with no left-hand drop and the script stopped. A pair now crosses only when both of its nets
+have pieces on both sides of the axis; the product's layout is the same, and the fault builds
+and fails LVS again.
+
 A first cut crossed the levels but kept each track to its own drops: inp/inn then differed by
 -0.83 fF (13.55 against 12.71) and d1p/d1n by +0.74 fF, the outer net now the heavier; running
 both over the whole span took inp/inn to 0.01 fF. What is left on d1p/d1n is the Metal4 column
@@ -117,12 +125,14 @@ before the crossover gave 58.52 and 59.98 dB at that point, so the systematic te
 before).
 
 Why ff_85c at 1.08 V: at that point the pair and its cascode share 0.28 V between the tail and x1
-(x1 = VDD - VSG of stage 2 = 0.649 V and the tail 0.367 V in the extracted sample 32). The schematic's operating point gives the
-pair 0.159 V of VDS against a saturation voltage of 0.167 V and the cascode 0.124 V against
+(x1 = VDD - VSG of stage 2 = 0.649 V and the tail 0.367 V in the extracted sample 32). The
+schematic's operating point gives the pair 0.159 V of VDS against a saturation voltage of 0.167 V and the cascode 0.124 V against
 0.164 V, both at the edge of triode; at 1.32 V they get 0.194 and 0.331 V. Sample 32 gives 62.1 dB
 at 1 kHz and 59.0 dB at 10 MHz, and 61.0, 60.2 and 56.7 dB with the source CM at 0.65, 0.70 and
-0.80 V. The CM input moves the network's CM current and so the x1 CM, and with the cascodes in
-triode the x1 nodes turn that into DM through their mismatch.
+0.80 V: the higher the input CM, the less room the pair has. The split of the term below names
+the cascodes and path A, but the attempts further down show that what sets it is the pair's own
+VDS: lowering nc1 makes it worse, raising nc1 makes it better, and the cascodes' or the tail's
+own impedance barely matter.
 
 The budget terms at that point, `signoff sim benches/terms.toml terms --schematic --samples 100
 --corner ff_85c --at vdd=1.08` (inverse CMRR, rms of 100 samples, schematic): feedback resistors
@@ -132,19 +142,41 @@ split stage 1 into the NMOS cascodes xm1cp/n 0.020 %, path A xmpap/n 0.018 %, th
 the fixed share and PMOS cascodes 0.003 % each, and stage 2 into its PMOS 0.011 %.
 
 Attempts on the random term, each on the schematic at ff_85c and 1.08 V, 100 samples, in a scratch
-copy of the project; none is kept:
+copy of the project (the inverse CMRR's rms is the steadier figure; the worst of 100 moves with
+the draws):
 
 | attempt | inverse CMRR rms | worst of 100 | other rows |
 |---|---|---|---|
 | today's circuit (schematic) | 0.040 % | 61.18 dB | |
 | ideal stage-1 tail current (diagnostic) | 0.039 % | 60.99 dB | the tail's output conductance is not the path |
 | gain switches 140u/0.13u, twice as wide | 0.056 % | 55.88 dB | worse: the switch term grows with its width |
+| gain switches 50u and 35u | 0.037 %, 0.035 % | 61.17, 61.03 dB | with 35u and the 23.6u replica resistor below, 0.030 % and 62.74 dB, but the lowest source CM at ss_m20c, 1.08 V at 0.640 V against the 0.6 V stretch row |
 | switched leg reversed, the PMOS switch at the output end (70u) | 0.034 % | 61.14 dB | gain 6.28 dB at ss_m20c and 1.32 V against 6.2 dB |
 | as above, 140u and the leg shortened by 2.4 um | 0.034 % | 61.20 dB | 0.1 % settling 1000 ns (never) at ss_m20c and 1.08 V, -0.1 dB bandwidth 20 MHz |
+| stage 2 350u wide, so that x1 sits higher | 0.042 % | 60.94 dB | the cascode's VDS is not the path |
+| pair cascodes 80u, twice as wide | 0.037 % | 61.22 dB | |
+| replica resistor 19.6u and 17.6u (nc1 18 and 36 mV lower) | 0.052 %, 0.074 % | 58.82, 55.88 dB | the pair's VDS is the path |
+| replica resistor 23.6u, 25.6u, 27.6u (nc1 18, 36, 54 mV higher) | 0.036 %, 0.036 %, 0.037 % | 62.21, 62.03, 61.47 dB | |
+| 23.6u with 80u cascodes | 0.042 % | 60.18 dB | |
+| path A and MPA 72u/0.6u | 0.037 % | 60.43 dB | |
 
 At the output end the switch's VSG is the output voltage, which swings 0.4 to 0.8 V with the
 signal, so the PMOS turns off at the bottom of the swing; only a switch at the summing node, a
-virtual ground, keeps its on-resistance still. The part that would bring the worst sample back
-over 60 dB is the stage-1 headroom at ff_85c and 1.08 V, a change of the first stage that moves
-every locked row and is left to a later release. cmrr_stretch stays listed with the figure of the
-sign-off run.
+virtual ground, keeps its on-resistance still. The narrow switches would cost the input CM range,
+the wide cascodes and path A gave little, and the lower nc1 is worse: the term is the pair's own
+VDS. At ff_85c and 1.08 V the pair had 0.159 V against a saturation voltage of 0.167 V and its
+cascode 0.124 V against 0.164 V.
+
+## Fix
+The replica resistor xrrep goes from 21.6 to 23.6 um (11.3 to 12.3 kOhm), which lifts nc1 and
+the pair's drains by about 18 mV. At ff_85c and 1.08 V (schematic) the pair now has 0.171 V
+against 0.166 V and the cascode 0.112 V, in triode; at 1.32 V they have 0.209 and 0.314 V. The
+extracted core with the crossover and this resistor, 1000 samples (`signoff sim
+signoff/tahr_fda.toml balance`): worst 60.74 dB at ff_85c and 1.08 V (sample 58), rms of the
+inverse CMRR 0.034 % at that point against 0.041 %, every other point at 62.2 dB or more; 0 of
+1000 samples under 60 dB. Every other row of the amplifier's configuration on the extracted
+leaves at every corner moved by little: the open-loop gain at ss_85c and 1.08 V fell from 59.7
+to 58.4 dB (the cascode's smaller VDS), and the -1 dB bandwidth, 0.1 % settling, CM-step
+overshoot and gain-4 settling stretch rows moved slightly the right way (75.1 MHz, 10.33 ns,
+30.7 %, 16.60 ns). The margin over 60 dB is 0.7 dB in the worst of 1000 samples, thin; the row
+is held in every sign-off run.

@@ -464,6 +464,69 @@ clean clone, on the extracted core and network. J1 to J4 and K1 to K3 belong to 
        wake-up at the slow corners only.
      - The README's CI time of a clean-clone run, measured after each step.
 
+Review of the modes and the macro: the core's balance
+-----------------------------------------------------
+
+The third step of release 7 answers J1, J4, the minor finding on 1 pF and its share of K4. "After"
+is ``signoff run signoff/tahr_fda.toml`` in the .ci/run of commit 25e9acc on a clean clone, on the
+extracted core and network. J2, J3 and K1 to K3 belong to the last step and are not answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, with the figure after
+     - Covered by
+   * - J1 the locked CMRR row lost on the redrawn core
+     - 58.52 dB in the worst of 1000 samples at ff_85c and 1.08 V; without mismatch the extracted
+       core turned CM into DM at -74 to -79 dB, because the second net of each overlapping pair
+       of tracks got the upper level.
+     - serious
+     - Each pair whose nets have pieces on both sides of the axis crosses its two levels over on
+       the axis, both tracks over the pair's whole span: inp against inn 14.15 and 14.15 fF (was
+       11.72 and 14.06), d1p against d1n 33.29 and 34.91 fF (was 30.46 and 35.41). CMRR without
+       mismatch 97.3 dB or more at every corner and supply. That alone left 59.03 dB in the worst
+       sample: at ff_85c and 1.08 V the input pair sat under its saturation voltage, and the
+       cascode replica resistor went from 11.3 to 12.3 kOhm, so that the pair keeps 0.171 V
+       against 0.166 V there. After: 60.74 dB in the worst of 1000 samples, none under 60 dB
+       (notes/cmrr-redraw.md, with the attempts).
+     - The locked cmrr row in every sample (no longer pending); the project's row cmrr_systematic,
+       at least 80 dB without mismatch at every corner and supply; the crossover_undone fault,
+       caught by cmrr_systematic (73.8 to 78.7 dB).
+   * - J4 no supply rejection in the datasheet
+     - No row or figure said what the supply does to the outputs.
+     - moderate
+     - The balance bench puts 1 V on vdd in every mismatch sample and prints Vod's rejection at 1
+       and 10 MHz; a supply bench prints the output CM's at every corner and supply and writes the
+       curve from 10 kHz to 1 GHz. The limits come from the application. After: Vod 55.99 dB at
+       1 MHz and 54.24 dB at 10 MHz in the worst of 1000 samples (ss_85c, 1.08 V); output CM
+       37.73 dB at 1 MHz and 22.44 dB at 10 MHz at the worst point
+       (notes/supply-rejection.md).
+     - Project rows psrr_dm_1mhz and psrr_dm_10mhz (at least 40 and 34 dB, every sample),
+       psrr_cm_1mhz and psrr_cm_10mhz (at least 20 dB, every corner and supply); the datasheet's
+       table and curve.
+   * - Minor: 1 pF per output
+     - At 1 pF the DM margin was 55.4 degrees at ff_m20c, and no load range was stated.
+     - minor
+     - Margin rows with 1 pF and with no load on each output, both gains. After: 55.27 and 54.48
+       degrees (DM and CM, gain 2) and 61.44 and 56.94 degrees (gain 4) at 1 pF, ff_m20c and
+       1.32 V; 66.89 and 62.76 degrees at the least with no load. The datasheet gives 0 to 1 pF
+       on each output as the load range.
+     - Project rows pm_dm_1pf, pm_cm_1pf, gain4_pm_dm_1pf, gain4_pm_cm_1pf and the four no-load
+       rows, at least 45 degrees at every corner and supply.
+   * - K4 CI time after release 7
+     - See the first step.
+     - serious
+     - The supply run rides on the balance samples (three more AC points a sample), and the new
+       rows add ten supply runs, 40 loop runs, ten balance runs without mismatch and one fault.
+       After: 1686 s for the whole .ci/run on a clean clone of 25e9acc (amplifier's rows
+       1187 s, faults 404 s), on the machine of 2026-12-26, where the same work took
+       1379 to 1639 s before this step; still over 20 minutes there.
+     - The README's CI times.
+
 Findings met while designing
 ----------------------------
 
@@ -547,3 +610,19 @@ These came up in simulation rather than in review. Each has a note with its caus
      - The seven inner presets that follow the supply take plain numbers chosen by ``.if`` on
        vdd, and the two stage-2 zero nodes take 0.6 V (notes/operating-point.md).
      - ``make terms`` on the schematic, and every row of the .ci/run on the extraction.
+   * - The crossover left the worst CMRR sample at 59.03 dB: at ff_85c and 1.08 V the input pair
+       ran 8 mV under its saturation voltage with the cascode in triode, and its mismatch turned
+       the input CM into DM.
+     - The cascode replica resistor from 21.6 to 23.6 um, which lifts nc1 and the pair's drains by
+       about 18 mV; narrower gain switches, wider cascodes or path A, a lower nc1 and a switch at
+       the output end were tried and not kept (notes/cmrr-redraw.md).
+     - The locked cmrr row in every sample.
+   * - The first crossover chose its pairs by their spans and stopped the layout script under
+       the layout_cc_swapped fault, whose build then failed instead of its LVS.
+     - A pair crosses only when both nets have pieces on both sides of the axis
+       (notes/cmrr-redraw.md).
+     - The core configuration's layout_cc_swapped fault.
+   * - ``ac lin 2 1e6 10e6`` gave one frequency point, so the balance bench's supply run stopped
+       on its second point.
+     - ``ac dec 1 1e6 10e6`` (notes/supply-rejection.md).
+     - Every sample of the balance bench; psrr_dm_1mhz and psrr_dm_10mhz.

@@ -10,7 +10,7 @@ set key top right
 
 # the project's limit, held at 1 and 10 MHz
 set arrow from 1, limit + 0 to 10, limit + 0 nohead lw 2 lc rgb "#606060"
-set label sprintf("%g dB at 1 and 10 MHz", limit + 0) at 10, limit + 0 offset 1, 0 tc rgb "#606060"
+set label sprintf("limit %g dB at 1 and 10 MHz", limit + 0) at 1, limit + 0 offset 0, -1.2 tc rgb "#606060"
 
 plot for [k = 1:words(files)] word(files, k) skip 1 using ($1 / 1e6):2 with lines lw 1.2 \
         lc rgb corner_colour(k) dt supply_dash(k) notitle, \

@@ -110,7 +110,8 @@ about 50 mV high for a few hundred nanoseconds.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its minimum, typical and
 maximum over the corners, in tables for the specification's rows, gain 4, power-down and wake-up,
-the datasheet's own figures (flatness, step, noise, input CM range, CM step), start-up, the model
+the datasheet's own figures (flatness, step, noise, input CM range, CM step), the load range,
+start-up, the CMRR without mismatch and the supply rejection with its curve, the model
 and the drawn cells, with the budgets, the macro's pins and views, the model's parameters and the
 plots. `make datasheet` writes it with doc/datasheet.tcl from doc/datasheet.md.in and what the
 runs wrote: each configuration's report.json, values.csv and table.md, the run folders' printed
@@ -160,7 +161,7 @@ this file.
 | model THD against the transistors, 800 mVpp (own row) | at most 6 dB | 0.88 dB | ff_85c, 1.32 V | 5.12 dB | met |
 | model fit, worst stage-2 current error (own row) | at most 6 % | 4.97 % (against the schematic blocks) | ss, 85 C, 1.08 V | 1.03 % | met |
 | DM-to-CM at 10 MHz, every sample | at most -40 dB | -53.32 dB | ff_85c, 1.08 V | 13.3 dB | met (stretch) |
-| CMRR at 10 MHz, every sample | at least 60 dB | 58.52 dB | ff_85c, 1.08 V | -1.48 dB | missed (stretch), worst of 1000 samples, 2 under 60 dB |
+| CMRR at 10 MHz, every sample | at least 60 dB | 60.74 dB | ff_85c, 1.08 V | 0.74 dB | met (stretch), worst of 1000 samples, none under 60 dB, from the run of 25e9acc below |
 
 In gain 4 (gain4 high) the same run gives the rows below, the project's own, on the same
 benches with the source drive halved where the output swing is held.
@@ -227,17 +228,20 @@ dummy the wake-up took 205 ns in gain 2 and 241 ns in gain 4 (ss_85c, 1.08 V, bi
 stretch rows both missed), and with the EA inputs swapped both rail starts read 1000 ns.
 
 The stretch rows gate nothing, and every missed one is listed in signoff/pending with its note.
-The CMRR is set by the Rf to Rg ratio match and the gain switches (notes/gain-switch-cmrr.md and
-the CMRR budget below), and on the redrawn core the wiring's asymmetry between the halves adds a
-systematic term near -79 dB, which took the worst of 1000 samples from 60.42 to 56.51 dB. The
-mirrored drawing of the network brought it back to 58.52 dB (notes/cmrr-redraw.md). The two
+The CMRR is set by the Rf to Rg ratio match, the gain switches (notes/gain-switch-cmrr.md and
+the CMRR budget below) and, at ff_85c and 1.08 V, the input pair's VDS. On the core redrawn for
+power-down the wiring's asymmetry between the halves added a systematic term near -79 dB, which
+took the worst of 1000 samples from 60.42 to 56.51 dB, 58.52 dB with the network drawn. The
+crossover of the pair tracks in the core's channel removed that term, and a 1 kOhm longer
+cascode replica resistor gave the pair its saturation voltage back at ff_85c and 1.08 V: 60.74 dB
+(notes/cmrr-redraw.md and the section below). The two
 bandwidth stretch rows are set by the spread of gm1/Cc between ss_85c and ff_m20c
 (notes/flat-band-stretch.md), the 10 ns settling stretch row by the summing node's capacitance,
 which grew with the gain switch (notes/gain-switch-settling.md), and the gain-4 settling stretch
 row by the open switch's coupling (notes/network-layout.md). The datasheet's own
 stretch rows (noise, input CM range, CM step) run in the same configuration. Of those, the output
 CM overshoot after a Vref step is missed (31.0 % against 20 %, notes/cm-step-overshoot.md), and
-the lowest source CM is 0.591 V at ss_m20c and 1.08 V against 0.6 V, set by the gain switch.
+the lowest source CM is 0.593 V at ss_m20c and 1.08 V against 0.6 V (run of 25e9acc), set by the gain switch.
 
 The model rows compare the model with the extracted core at each point, and the fit row is the model
 against its schematic blocks. The THD sweep on the model shows where the model holds: at ss_m20c and
@@ -259,16 +263,54 @@ gives each row's worst point. The model's THD came within 4.06 dB of the transis
 points once every process was fitted at three temperatures. The pd and wake benches are not part
 of the cross.
 
+### Balance, supply rejection and load range
+
+The core's channel crosses the two tracks of each matched pair over on the axis (notes/cmrr-redraw.md),
+the balance bench adds 1 V of AC on vdd to every mismatch sample, a supply bench measures the
+output CM's rejection, and the loop bench runs with 1 pF and with no load on each output. The
+figures below come from `signoff run signoff/tahr_fda.toml` in the .ci/run of commit 25e9acc on a
+clean clone, which ended SIGNOFF PASS; all rows are the project's own but the CMRR row.
+
+| figure | limit | core extracted | corner and supply | margin | status |
+|---|---|---|---|---|---|
+| CMRR at 10 MHz, every sample (locked stretch row) | at least 60 dB | 60.74 dB | ff_85c, 1.08 V, sample 58 | 0.74 dB | met (stretch) |
+| CMRR at 10 MHz without mismatch | at least 80 dB | 97.30 dB | ss_85c, 1.08 V | 17.3 dB | met |
+| supply over Vod at 1 MHz, every sample | at least 40 dB | 56.00 dB | ss_85c, 1.08 V, sample 77 | 16.0 dB | met |
+| supply over Vod at 10 MHz, every sample | at least 34 dB | 54.24 dB | ss_85c, 1.08 V, sample 25 | 20.2 dB | met |
+| supply over the output CM at 1 MHz | at least 20 dB | 37.73 dB | ss_85c, 1.08 V | 17.7 dB | met |
+| supply over the output CM at 10 MHz | at least 20 dB | 22.44 dB | ss_85c, 1.08 V | 2.4 dB | met |
+| DM phase margin, 1 pF per output | at least 45 deg | 55.27 deg | ff_m20c, 1.32 V | 10.3 deg | met |
+| CM phase margin, 1 pF per output | at least 45 deg | 54.48 deg | ff_m20c, 1.32 V | 9.5 deg | met |
+| DM phase margin, 1 pF per output, gain 4 | at least 45 deg | 61.44 deg | ff_m20c, 1.32 V | 16.4 deg | met |
+| CM phase margin, 1 pF per output, gain 4 | at least 45 deg | 56.94 deg | ff_m20c, 1.32 V | 11.9 deg | met |
+| DM phase margin, no load | at least 45 deg | 66.89 deg | ff_m20c, 1.08 V | 21.9 deg | met |
+| CM phase margin, no load | at least 45 deg | 62.76 deg | ff_85c, 1.32 V | 17.8 deg | met |
+| DM phase margin, no load, gain 4 | at least 45 deg | 69.70 deg | ff_m20c, 1.32 V | 24.7 deg | met |
+| CM phase margin, no load, gain 4 | at least 45 deg | 65.58 deg | ff_85c, 1.32 V | 20.6 deg | met |
+
+With the margins held at no load, 500 fF and 1 pF, the datasheet gives 0 to 1 pF on each output
+as the load range. The bench current comes from an ideal source in the supply runs, so the
+rejection is the amplifier's own; the limits come from the application (a quarter LSB of a 10-bit
+ADC at 800 mVpp for 20 mV of ripple at 1 MHz or 10 mV at 10 MHz, and 2 mV of output CM).
+
+Each new row was seen to fail once on a broken copy: the crossover_undone fault (the crossover
+left out of the layout script) gives 73.8 to 78.7 dB without mismatch in the same run; with the
+rejection's sign turned in the balance and supply benches the four rejection rows read -84 to -26
+dB at tt_27c; with the crossed feedback the four DM margin rows at 1 pF and with no load read
+-180 degrees at ff_m20c, and with the EA inputs swapped the four CM margin rows did
+(notes/supply-rejection.md).
+
 ### Drawn core
 
 | figure | value | run |
 |---|---|---|
-| area | 76,637 um2 (about 207 by 370 um) | `signoff run signoff/tahr_fda_core.toml` at commit 0a40a0a, lvs |
-| wiring capacitance | 2,772 fF in all, most of it on vss (1,487 fF) and nb (922 fF) | `signoff extract` of the same layout |
-| x1p, x1n | 88.4 and 89.5 fF | summed from the same extraction |
-| outp, outn | 87.2 and 88.1 fF | same |
-| inp, inn | 11.7 and 14.1 fF | same |
-| pa, pcm, cms | 58.7, 78.1 and 33.9 fF | same |
+| area | 77,050 um2 | `signoff run signoff/tahr_fda_core.toml` in the .ci/run of commit 25e9acc, lvs |
+| wiring capacitance | 2,785 fF in all | the same run, pex |
+| x1p, x1n | 88.4 and 89.6 fF | `make paircap` at commit 25e9acc |
+| outp, outn | 88.8 and 89.7 fF | same |
+| inp, inn | 14.15 and 14.15 fF (11.7 and 14.1 fF before the crossover) | same |
+| d1p, d1n | 33.3 and 34.9 fF (30.5 and 35.4 fF before the crossover) | same |
+| pa, pcm | 65.9 and 77.5 fF | same |
 | idle supply current (own row, 1.4 to 2.0 mA) | 1.786 to 1.965 mA over ss_m20c, tt_27c and ff_85c | the same configuration at commit 0a40a0a, core_idle bench on the gain-4 network in gain 2 |
 
 The core passes the kit's KLayout DRC deck (density and antenna rules not run) and LVS (86 devices
@@ -523,6 +565,7 @@ of .ci/run on a clean clone with an empty HOME, on 8 cores:
 | 0898a5f | 2026-12-26 | 1325 s | 940 s | 290 s |
 | e983368 | 2026-12-26 | 1539 s | 1081 s | 362 s |
 | 205ef6c | 2026-12-26 | 1379 s | 973 s | 316 s |
+| 25e9acc | 2026-12-26 | 1686 s | 1187 s | 404 s |
 
 The machine of 2026-12-26 is slower than the one before: d4600a8 has the circuits and benches of
 ccc9c96 and took 1612 s on it against 1133 s. On it the run stays over 20 minutes. The f8648e0
@@ -530,7 +573,9 @@ run came before the dc bench left and the THD windows were cut; 0898a5f names th
 nodes in the operating-point guess. e983368 left the inner nodes that follow the supply out of
 that guess, because their expressions stopped the schematic runs, and 205ef6c gives them back as
 plain numbers chosen by the supply, with the balance bench taking its operating point from its
-AC run (notes/operating-point.md). The planted faults take about five minutes because signoff
+AC run (notes/operating-point.md). 25e9acc adds the supply run to every balance sample, the
+supply bench, the loop runs at 1 pF and with no load, the balance runs without mismatch and the
+crossover_undone fault. The planted faults take about five minutes because signoff
 gives each fault one core and cc_four_times_model refits the model, 18 fits in series.
 
 | target | what it runs |
@@ -543,6 +588,7 @@ gives each fault one core and cc_four_times_model refits the model, 18 fits in s
 | make layout | build/layout/tahr_fda_core.gds, tahr_fda_fb.gds and tahr_fda.gds from their scripts in layout/, with EXTBlock added over the rppd, and the macro's LEF build/layout/tahr_fda.lef |
 | make lvs | LVS of the core, the network and the macro, by `signoff run ... --only lvs` on their configurations |
 | make pex | the C-only extractions with the core's and the network's own rows, then every row of the amplifier on the extractions |
+| make paircap | each matched pair's wiring capacitance, total and to vss, in the core's extraction (layout/paircap.tcl on `signoff extract`) |
 | make antenna | the kit's KLayout antenna deck on the three drawn cells, reports under build/antenna |
 | make symbol | the xschem testbench netlisted by xschem and run in ngspice in both gains, under build/symbol |
 | make layout-png | doc/tahr_fda_core.png and doc/tahr_fda.png |
@@ -680,12 +726,13 @@ sources drive through 50 Ohm a side at a 0.75 V common mode, and each output car
 |---|---|---|
 | cl | gain_db, bw_mhz | AC from the source, gain at 1 MHz and the -3 dB point, in either gain or with gain4 open |
 | ol | gain_db | loop opened at the amplifier inputs by 1 kH with the drive through 1 F, network in place |
-| loop | pm_dm_deg, pm_cm_deg | voltage and current injection at both outputs, antisymmetric for DM and symmetric for CM; a margin only for a loop whose phase at 1 kHz is within 30 degrees of 0 and whose gain crosses unity, -180 otherwise |
+| loop | pm_dm_deg, pm_cm_deg | voltage and current injection at both outputs, antisymmetric for DM and symmetric for CM; a margin only for a loop whose phase at 1 kHz is within 30 degrees of 0 and whose gain crosses unity, -180 otherwise; run with 500 fF, 1 pF and no load on each output |
 | latch | from_vdd_ns, from_gnd_ns | outputs started at a rail, 1 us window, CM within 15 mV and Vod within 20 mV to the end; with {wake} = 1, pd high through the operating point and falling 1 ns after the release |
 | thd | thd_dbc, vod_pp_mv | 10 MHz at 800 mVpp for 0.45 us at steps of up to 0.2 ns, DFT of the three whole periods after the first 30 % (thd_post.tcl) |
 | thd4 | thd_dbc, vod_pp_mv | the thd deck in gain 4, with the drive halved, and the transistors' figures alone |
 | power | power_mw | supply current averaged over 200 ns of a transient |
-| balance | vocm_err_mv, vos_mv, dmcm_db, cmrr_db | one run a mismatch sample: the operating point with both sources at the input CM (the offset over the noise gain of 3), then AC at 10 MHz with DM and then CM drive, rppd mismatch included |
+| balance | vocm_err_mv, vos_mv, dmcm_db, cmrr_db, psrr_dm_1mhz_db, psrr_dm_10mhz_db | one run a mismatch sample: the operating point with both sources at the input CM (the offset over the noise gain of 3), then AC at 10 MHz with DM and then CM drive, then 1 V of AC on vdd with the sources quiet at 1 and 10 MHz (the supply over Vod), rppd mismatch included; run once more at each point without mismatch for cmrr_systematic |
+| supply | psrr_cm_1mhz_db, psrr_cm_10mhz_db, psrr_cm_min_db | closed loop in gain 2 with 1 V of AC on vdd and the bench current from an ideal source, from 10 kHz to 1 GHz: the supply over the output CM at 1 and 10 MHz and its least up to 10 MHz, and the curve in supply.txt |
 | startup | cm_err_mv, vod_mv | 100 ns ramp of supply, bench current, Vref and sources, state over the last 500 ns of 2 us |
 | srccm | first_ns, second_ns | sources held at ground through the 100 ns supply ramp, ramped to 0.75 V at 1 us, dipped to ground and back; time after each return until the CM stays within 15 mV and Vod within 20 mV, 1000 if never |
 | core_idle | idle_ma | the drawn core alone in closed loop on the product's feedback network, supply current from a transient |
@@ -727,6 +774,7 @@ the fitted parameters (model/params/ff_85c.inc differed first).
 | fb_rf_leg_crossed | the first segment of each Rf drawn onto the other half's summing node, in the layout only | lvs of the drawn network |
 | gain_switch_polarity | gain switches driven from the first inverter of the gain4 decode, in the network's file and its layout | gain4_gain (5.95 dB) |
 | pcm_pullup_missing | the pull-up of pcm left out of the block and the layout, so path B stays on in power-down | pd_current (35.4 uA at tt_27c and 1.32 V) |
+| crossover_undone | the pair tracks of the core's channel left on one level order, in the layout only (figure from the run of 25e9acc) | cmrr_systematic (73.8 dB at ss_85c and 1.08 V) |
 
 ## Later releases
 

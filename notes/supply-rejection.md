@@ -20,25 +20,30 @@ picked up the edited deck, where 92 of 100 samples stopped with "indexing a scal
 (vod_supply)". Fix: `ac dec 1 1e6 10e6`, which gives exactly 1 and 10 MHz (checked by printing
 the frequency vector in a copy of a run folder).
 
-## Figures while designing
-The rows' figures of the sign-off run are in the README. All extracted, `signoff sim signoff/tahr_fda.toml supply loop` and `signoff sim
-signoff/tahr_fda.toml balance` on the crossover's layout:
+## Figures
+From `signoff run signoff/tahr_fda.toml` in the .ci/run of commit 25e9acc, extracted:
 
 | figure | worst | where |
 |---|---|---|
-| Vod rejection at 1 / 10 MHz in sample 32, the worst CMRR sample | 55.4 / 52.6 dB | ff_85c, 1.08 V |
-| Vod rejection without mismatch, 1 MHz / 10 MHz | 83.6 / 63.4 dB | ff_85c, 1.08 V |
-| output CM rejection at 1 MHz | 39.3 dB | ss_85c, 1.08 V |
-| output CM rejection at 10 MHz | 22.7 dB | ss_85c, 1.08 V |
-| DM / CM margin at 1 pF, gain 2 | 55.3 / 54.5 deg | ff_m20c, 1.32 V |
-| DM / CM margin at 1 pF, gain 4 | 61.5 / 56.9 deg | ff_m20c, 1.32 V |
-| DM / CM margin with no load, gain 2 | 66.9 / 63.2 deg | ff_m20c, 1.32 V |
+| Vod rejection at 1 MHz, 1000 samples | 55.99 dB | ss_85c, 1.08 V, sample 77 |
+| Vod rejection at 10 MHz, 1000 samples | 54.24 dB | ss_85c, 1.08 V, sample 25 |
+| output CM rejection at 1 MHz | 37.73 dB | ss_85c, 1.08 V |
+| output CM rejection at 10 MHz | 22.44 dB | ss_85c, 1.08 V |
+| DM / CM margin at 1 pF, gain 2 | 55.27 / 54.48 deg | ff_m20c, 1.32 V |
+| DM / CM margin at 1 pF, gain 4 | 61.44 / 56.94 deg | ff_m20c, 1.32 V |
+| DM / CM margin with no load, gain 2 | 66.89 / 62.76 deg | ff_m20c, 1.08 V / ff_85c, 1.32 V |
+| DM / CM margin with no load, gain 4 | 69.70 / 65.58 deg | ff_m20c, 1.32 V / ff_85c, 1.32 V |
+
+Without mismatch (`signoff sim signoff/tahr_fda.toml balance --samples 0` on the crossover's layout
+before the replica resistor changed) the Vod rejection was 83.6 dB at 1 MHz and 63.4 dB at 10 MHz
+at ff_85c and 1.08 V.
 
 The CM rejection at 10 MHz is the row with the least room: the CM loop's gain falls with
-frequency, and near 100 MHz the supply reaches the output CM almost unattenuated. It is set by
+frequency, and from about 100 to 300 MHz the supply reaches the output CM unattenuated (up to
+0.7 dB of gain near 180 MHz at ff_m20c). It is set by
 the CM loop's bandwidth at ss_85c, the slowest corner, and is left as it is.
 
-Without mismatch the Vod rejection does not move with the crossover (83.2 to 88.0 dB at 1 MHz
+Without mismatch the Vod rejection does not move with the crossover (82.8 to 88.0 dB at 1 MHz
 before it, 83.6 to 88.9 dB after): x1p and x1n carry about the same wiring capacitance in all
 (88.4 and 89.6 fF) but split it differently between vss (19.7 and 8.2 fF) and vdd (21.3 and
 34.3 fF), so the supply reaches them unequally. That term is 40 dB under the row's limit and is

@@ -1,4 +1,4 @@
-* tahr-fda supply rejection: 1 V of AC on vdd, the output CM and Vod against it
+* tahr-fda supply rejection of the output CM: 1 V of AC on vdd against the output CM
 .include ../ip/tahr_fda_core.spice
 .include ../ip/tahr_fda.spice
 

@@ -454,18 +454,13 @@ proc to_track {net zone x y_from} {
 }
 
 # A net's track at x: its own level, but for a crossed pair the lower of the two levels on the
-# p net's left and the n net's right, and the upper one on the other side.
+# side where the net runs low (the p net's left, the n net's right), the upper one elsewhere.
 proc track_y {zone net x} {
-    global track crossed crossed_n axis
-    if {[info exists crossed($zone,$net)]} {
-        set levels [list $track($zone,$net) $track($zone,$crossed($zone,$net))]
-        return [lindex [lsort -real $levels] [expr {$x < $axis ? 0 : 1}]]
-    }
-    if {[info exists crossed_n($zone,$net)]} {
-        set levels [list $track($zone,$net) $track($zone,$crossed_n($zone,$net))]
-        return [lindex [lsort -real $levels] [expr {$x < $axis ? 1 : 0}]]
-    }
-    return $track($zone,$net)
+    global track crossed axis
+    if {![info exists crossed($zone,$net)]} {return $track($zone,$net)}
+    lassign $crossed($zone,$net) partner low_side
+    set levels [lsort -real [list $track($zone,$net) $track($zone,$partner)]]
+    return [lindex $levels [expr {($x < $axis) == ($low_side eq "left") ? 0 : 1}]]
 }
 
 # Via3 from a track onto the net's column, which then reaches that level
@@ -626,7 +621,6 @@ foreach row $rows {
         }
     }
     array unset crossed
-    array unset crossed_n
     foreach zone {below above} {
         set $zone {}
         set levels($zone) {}
@@ -638,8 +632,8 @@ foreach row $rows {
             set level [free_level levels($zone) $x0 $x1 2]
             set level_of($zone,$p_net) $level
             set level_of($zone,$n_net) [expr {$level + 1}]
-            set crossed($zone,$p_net) $n_net
-            set crossed_n($zone,$n_net) $p_net
+            set crossed($zone,$p_net) [list $n_net left]
+            set crossed($zone,$n_net) [list $p_net right]
             puts "tahr_fda_core.tcl: $p_net and $n_net cross over $zone the row at y = $y"
             lappend $zone $p_net $n_net
         }
@@ -673,11 +667,12 @@ foreach row $rows {
     # tracks, from the channel to their last drop
     foreach zone {below above} {
         foreach net [set $zone] {
+            # a crossed pair is drawn once, from its p net
             if {[info exists crossed($zone,$net)]} {
-                cross_over $zone $net $crossed($zone,$net)
+                lassign $crossed($zone,$net) partner low_side
+                if {$low_side eq "left"} {cross_over $zone $net $partner}
                 continue
             }
-            if {[info exists crossed_n($zone,$net)]} continue
             set y_net $track($zone,$net)
             set ends [concat $reach($zone,$net) $column($net)]
             set x_start [expr {[tcl::mathfunc::min {*}$ends] - 0.15}]

@@ -526,6 +526,12 @@ extracted core and network. J2, J3 and K1 to K3 belong to the last step and are 
        1187 s, faults 404 s), on the machine of 2026-12-26, where the same work took
        1379 to 1639 s before this step; still over 20 minutes there.
      - The README's CI times.
+   * - Minor: the macro's own wiring
+     - Its summing-node wiring couples inp and inn unequally, and these rows run the core and
+       network apart.
+     - minor
+     - Not fixed; the datasheet and README say so.
+     - signoff/pending, macro_cmrr_systematic.
 
 Findings met while designing
 ----------------------------

@@ -122,7 +122,8 @@ the commit whose committed files have the hashes that the run recorded.
 
 The figures below come from `signoff run signoff/tahr_fda.toml` in the .ci/run of commit 586f33f
 on a clean clone, which ended SIGNOFF PASS. It simulates the drawn core and the drawn feedback
-network, gain switches included, each as its C-only extraction (its table is
+network, gain switches included, each as its C-only extraction, placed apart and joined in the
+bench without the macro's own wiring between them (its table is
 build/signoff/tahr_fda/spec/table.md). Each row gives its worst point over the five corners and
 both supply ends, and its margin. Mismatch rows use 100 fixed-seed samples at every corner and
 supply, and one balance run a sample gives all four of them. Every figure equals that of the run
@@ -151,17 +152,17 @@ this file.
 | -1 dB bandwidth (own row) | at least 65 MHz | 74.0 MHz | ss_85c, 1.08 V | 9.0 MHz | met |
 | -1 dB bandwidth (own stretch row) | at least 80 MHz | 74.0 MHz | ss_85c, 1.08 V | -6.0 MHz | missed (stretch) |
 | -0.1 dB bandwidth (own stretch row) | at least 30 MHz | 25.1 MHz | ss_85c, 1.08 V | -4.9 MHz | missed (stretch) |
-| peaking (own row) | at most 0.5 dB | 0.077 dB | ff_m20c, 1.32 V | 0.42 dB | met |
+| peaking (own row) | at most 0.5 dB | 0.077 dB | ff_m20c, 1.32 V | 0.42 dB | met; core and network apart; larger on the whole macro |
 | 0.1 % settling, 400 mV step (own row) | at most 15 ns | 10.36 ns | ff_85c, 1.08 V | 4.64 ns | met |
 | 0.1 % settling (own stretch row) | at most 10 ns | 10.36 ns | ff_85c, 1.08 V | -0.36 ns | missed (stretch) |
-| step overshoot (own row) | at most 10 % | 6.58 % | ff_m20c, 1.32 V | 3.4 % | met |
+| step overshoot (own row) | at most 10 % | 6.58 % | ff_m20c, 1.32 V | 3.4 % | met; core and network apart; larger on the whole macro |
 | recovery after the source CM rises from ground (own row) | at most 200 ns | 26.3 ns | ss_m20c, 1.08 V | 173.7 ns | met |
 | recovery after a dip of the source CM to ground (own row) | at most 200 ns | 26.3 ns | ss_m20c, 1.08 V | 173.7 ns | met |
 | model bandwidth against the extracted transistors | at most 15 % | 2.49 % | ff_85c, 1.32 V | 12.5 % | met |
 | model THD against the transistors, 800 mVpp (own row) | at most 6 dB | 0.88 dB | ff_85c, 1.32 V | 5.12 dB | met |
 | model fit, worst stage-2 current error (own row) | at most 6 % | 4.97 % (against the schematic blocks) | ss, 85 C, 1.08 V | 1.03 % | met |
 | DM-to-CM at 10 MHz, every sample | at most -40 dB | -53.32 dB | ff_85c, 1.08 V | 13.3 dB | met (stretch) |
-| CMRR at 10 MHz, every sample | at least 60 dB | 60.74 dB | ff_85c, 1.08 V | 0.74 dB | met (stretch), worst of 1000 samples, none under 60 dB, from the run of 25e9acc below |
+| CMRR at 10 MHz, every sample | at least 60 dB | 60.74 dB | ff_85c, 1.08 V | 0.74 dB | met (stretch) on the core and network apart; some samples of the whole macro fall under 60 dB (worst of 1000 samples, from the run of 25e9acc below) |
 
 In gain 4 (gain4 high) the same run gives the rows below, the project's own, on the same
 benches with the source drive halved where the output swing is held.
@@ -234,7 +235,7 @@ power-down the wiring's asymmetry between the halves added a systematic term nea
 took the worst of 1000 samples from 60.42 to 56.51 dB, 58.52 dB with the network drawn. The
 crossover of the pair tracks in the core's channel removed that term, and a 1 kOhm longer
 cascode replica resistor gave the pair its saturation voltage back at ff_85c and 1.08 V: 60.74 dB
-(notes/cmrr-redraw.md and the section below). The two
+with the core and network apart (notes/cmrr-redraw.md and the section below). The two
 bandwidth stretch rows are set by the spread of gm1/Cc between ss_85c and ff_m20c
 (notes/flat-band-stretch.md), the 10 ns settling stretch row by the summing node's capacitance,
 which grew with the gain switch (notes/gain-switch-settling.md), and the gain-4 settling stretch
@@ -269,14 +270,15 @@ The core's channel crosses the two tracks of each matched pair over on the axis 
 the balance bench adds 1 V of AC on vdd to every mismatch sample, a supply bench measures the
 output CM's rejection, and the loop bench runs with 1 pF and with no load on each output. The
 figures below come from `signoff run signoff/tahr_fda.toml` in the .ci/run of commit 25e9acc on a
-clean clone, which ended SIGNOFF PASS; all rows are the project's own but the CMRR row.
+clean clone, which ended SIGNOFF PASS, with the core and network extracted apart as above; all
+rows are the project's own but the CMRR row.
 
 | figure | limit | core extracted | corner and supply | margin | status |
 |---|---|---|---|---|---|
-| CMRR at 10 MHz, every sample (locked stretch row) | at least 60 dB | 60.74 dB | ff_85c, 1.08 V, sample 58 | 0.74 dB | met (stretch) |
-| CMRR at 10 MHz without mismatch | at least 80 dB | 97.30 dB | ss_85c, 1.08 V | 17.3 dB | met |
+| CMRR at 10 MHz, every sample (locked stretch row) | at least 60 dB | 60.74 dB | ff_85c, 1.08 V, sample 58 | 0.74 dB | met (stretch) on the core and network apart; some samples of the whole macro fall under 60 dB |
+| CMRR at 10 MHz without mismatch | at least 80 dB | 97.30 dB | ss_85c, 1.08 V | 17.3 dB | met on the core and network apart, missed on the whole macro |
 | supply over Vod at 1 MHz, every sample | at least 40 dB | 56.00 dB | ss_85c, 1.08 V, sample 77 | 16.0 dB | met |
-| supply over Vod at 10 MHz, every sample | at least 34 dB | 54.24 dB | ss_85c, 1.08 V, sample 25 | 20.2 dB | met |
+| supply over Vod at 10 MHz, every sample | at least 34 dB | 54.24 dB | ss_85c, 1.08 V, sample 25 | 20.2 dB | met; lower on the whole macro |
 | supply over the output CM at 1 MHz | at least 20 dB | 37.73 dB | ss_85c, 1.08 V | 17.7 dB | met |
 | supply over the output CM at 10 MHz | at least 20 dB | 22.44 dB | ss_85c, 1.08 V | 2.4 dB | met |
 | DM phase margin, 1 pF per output | at least 45 deg | 55.27 deg | ff_m20c, 1.32 V | 10.3 deg | met |

@@ -130,10 +130,14 @@ and supply.
 ## Specified performance
 
 The tables of this datasheet come from two runs. Min, max, the tt_27c column at both supply ends,
-the worst point, margin and status come from `signoff run signoff/tahr_fda.toml` on the files of commit 25e9acc, which ended SIGNOFF PASS. Typical comes from
-`make nominal` on the files of commit 25e9acc (every bench of the rows at tt_27c and 1.20 V). Each run records a hash of every input file, and the commit named is the one
+the worst point, margin and status come from `signoff run signoff/tahr_fda.toml` on the files of commit fbe791d, which ended SIGNOFF PASS. Typical comes from
+`make nominal` on the files of commit fbe791d (every bench of the rows at tt_27c and 1.20 V). Each run records a hash of every input file, and the commit named is the one
 whose committed files have exactly those hashes. In these runs the core and the network are their
-extracted layouts, and the five blocks of the model's fit are their schematics.
+extracted layouts, placed apart and joined in the bench, without the macro's own wiring between
+them, and the five blocks of the model's fit are their schematics. That wiring couples the two
+summing nodes unequally, so on the whole macro the peaking and the step overshoot are larger than
+these rows give, the supply rejection of Vod at 10 MHz is lower, the CMRR at 10 MHz without
+mismatch fails its 80 dB row, and some mismatch samples fall under 60 dB of CMRR at 10 MHz.
 
 Min and max run over every corner and supply, and the margin is taken at the worst point, on the
 side nearer the limit. For a mismatch row judged on every sample, min and max run over every
@@ -246,10 +250,10 @@ rows are stretch rows.
 | Closed-loop -1 dB bandwidth at gain 2, all corners | at least 65 | 75.12 | 114.5 | 170.3 | MHz | 112.7 / 115.2 | ss_85c, 1.08 V | 10.1 | extracted | met |
 | Closed-loop -1 dB bandwidth at gain 2, all corners | at least 80 (stretch) | 75.12 | 114.5 | 170.3 | MHz | 112.7 / 115.2 | ss_85c, 1.08 V | -4.88 | extracted | missed (stretch) |
 | Closed-loop -0.1 dB bandwidth at gain 2, all corners | at least 30 (stretch) | 25.63 | 50.2 | 123.2 | MHz | 49.28 / 50.6 | ss_85c, 1.08 V | -4.37 | extracted | missed (stretch) |
-| Closed-loop gain above its 1 MHz value, all corners | at most 0.5 | 0 | 0 | 0.08525 | dB | 0 / 0 | ff_m20c, 1.32 V | 0.415 | extracted | met |
+| Closed-loop gain above its 1 MHz value, all corners | at most 0.5 | 0 | 0 | 0.08525 | dB | 0 / 0 | ff_m20c, 1.32 V | 0.415 | extracted, core and network apart; larger on the whole macro | met |
 | Settling to 0.1 % after a 400 mV differential output step with 100 ps input edges, all corners | at most 15 | 8.174 | 9.306 | 10.33 | ns | 9.408 / 9.258 | ff_85c, 1.08 V | 4.67 | extracted | met |
 | Settling to 0.1 % after a 400 mV differential output step with 100 ps input edges, all corners | at most 10 (stretch) | 8.174 | 9.306 | 10.33 | ns | 9.408 / 9.258 | ff_85c, 1.08 V | -0.333 | extracted | missed (stretch) |
-| Overshoot of a 400 mV differential output step, all corners | at most 10 | 0.9533 | 3.148 | 6.702 | % | 3.07 / 3.171 | ff_m20c, 1.32 V | 3.3 | extracted | met |
+| Overshoot of a 400 mV differential output step, all corners | at most 10 | 0.9533 | 3.148 | 6.702 | % | 3.07 / 3.171 | ff_m20c, 1.32 V | 3.3 | extracted, core and network apart; larger on the whole macro | met |
 | Closed-loop -3 dB bandwidth at gain 2 from the datasheet's response bench, all corners | at least 110 (stretch) | 123 | 168.2 | 222 | MHz | 165.8 / 169.2 | ss_85c, 1.08 V | 13 | extracted | met (stretch) |
 | Differential output noise density at 1 MHz, all corners | at most 50 (stretch) | 29.07 | 34.09 | 40.29 | nV/rtHz | 34.12 / 34.07 | ss_85c, 1.08 V | 9.71 | extracted | met (stretch) |
 | Differential output noise density at 10 MHz, all corners | at most 40 (stretch) | 23.21 | 27.17 | 32.04 | nV/rtHz | 27.18 / 27.16 | ss_85c, 1.08 V | 7.96 | extracted | met (stretch) |
@@ -334,7 +338,7 @@ at ground and the swing of the THD run:
 
 THD at 10 MHz against the differential output swing at 1.08 V. The lines are the model at every
 corner and the points are runs of the extracted core in the colour of their corner, both from
-`make thd-sweep` on the files of commit 25e9acc. The dotted line is the specification's limit.
+`make thd-sweep` on the files of commit fbe791d. The dotted line is the specification's limit.
 
 The transistor points of the sweep beside the model at the same drive:
 
@@ -364,11 +368,14 @@ after the transistors, with the same drive, and compares the two:
 
 The core's channel crosses the two tracks of each matched pair over on the axis, so that each net
 of a pair lies on the lower level on one side and on the upper level on the other. Without
-mismatch the extracted core and network then turn CM into DM at 10 MHz at the level of this row:
+mismatch the extracted core and network, placed apart, turn CM into DM at 10 MHz at the level of
+this row:
 
 | figure | limit | min | typical | max | unit | tt_27c at 1.08 / 1.32 V | worst at | margin | source | status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | CMRR at 10 MHz without mismatch, extracted core and network, all corners | at least 80 | 97.3 | 112.2 | 112.4 | dB | 103.8 / 111.5 | ss_85c, 1.08 V | 17.3 | extracted | met |
+
+The whole macro fails this row, because its summing-node wiring is unbalanced.
 
 With 1 V of AC on vdd and the bench current from an ideal source into ibias, so that only the
 amplifier's own rejection is seen (a bias generator's rejection adds to it), the rejection is
@@ -383,6 +390,8 @@ of ripple at 1 MHz or 10 mV at 10 MHz may move Vod by a quarter LSB of a 10-bit 
 | Supply rejection of Vod at 10 MHz, 1 V on vdd over Vod, every sample, mismatch | at least 34, every sample | 54.24 | mean 67.01 | 93.31 | dB | mean 64.74 / mean 67.11 | ss_85c, 1.08 V, sample 25 | 20.2 | extracted | met |
 | Supply rejection of the output CM at 1 MHz, 1 V on vdd over the output CM, all corners | at least 20 | 37.73 | 46.01 | 51.02 | dB | 40.9 / 48.46 | ss_85c, 1.08 V | 17.7 | extracted | met |
 | Supply rejection of the output CM at 10 MHz, 1 V on vdd over the output CM, all corners | at least 20 | 22.44 | 26.52 | 30.35 | dB | 25.74 / 26.91 | ss_85c, 1.08 V | 2.44 | extracted | met |
+
+On the whole macro the rejection of Vod at 10 MHz is lower than these rows give.
 
 The DM rows are the worst of 1000 samples, 100 at each of 10 corner and supply points; the mean over
 them is 77.8 dB at 1 MHz and
@@ -404,7 +413,7 @@ The dashed lines are the specification's limits, which the cm_error row holds at
 of each point.
 
 No trim is used, so every offset is untrimmed. Each budget term below was simulated alone by
-`make terms` on the files of commit 25e9acc, with 100 samples at ff_m20c and 1.08 V, with mismatch on that device group only
+`make terms` on the files of commit fbe791d, with 100 samples at ff_m20c and 1.08 V, with mismatch on that device group only
 and every other device nominal, on the schematic. That corner had the first circuit's worst CM
 error. The hand figures use the kit's Pelgrom coefficients (threshold 3.9 mV um for NMOS and
 2.2 mV um for PMOS, current factor 0.5 and 0.33 percent um) and gm/ID from the nominal operating
@@ -470,7 +479,7 @@ area, the higher one the kit's own mismatch of the pair, which counts their 0.5 
 
 The macro tahr_fda is one drawn cell of 211.8 by 519.7 um (110056 um2),
 the core above the feedback network, with 4246 fF of
-extracted wiring capacitance, from `signoff run signoff/tahr_fda_macro.toml` on the files of commit 25e9acc, which ended SIGNOFF PASS. DRC: no violation.
+extracted wiring capacitance, from `signoff run signoff/tahr_fda_macro.toml` on the files of commit fbe791d, which ended SIGNOFF PASS. DRC: no violation.
 LVS: 102 devices and 10 ports match; as the configuration's ports. LEF: 0 pieces of metal under no PIN or OBS; 10 pins; 211.78 by 519.67 um. The kit's density and
 antenna rules are not run by signoff, and `make antenna` runs the kit's antenna deck beside it.
 Pins, from the LEF that `make layout` writes, with each position measured from the lower left
@@ -513,7 +522,7 @@ The GDS, LEF and extraction are built, never committed.
 
 The core is one drawn cell, tahr_fda_core, of 77050 um2
 with 2785 fF of extracted wiring capacitance, from
-`signoff run signoff/tahr_fda_core.toml` on the files of commit 25e9acc, which ended SIGNOFF PASS. DRC: no violation. LVS: 86 devices and 11 ports match; as the configuration's ports.
+`signoff run signoff/tahr_fda_core.toml` on the files of commit fbe791d, which ended SIGNOFF PASS. DRC: no violation. LVS: 86 devices and 11 ports match; as the configuration's ports.
 
 | figure | limit | min | typical | max | unit | tt_27c at 1.08 / 1.32 V | worst at | margin | source | status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -529,7 +538,7 @@ matched nets get mirrored wiring. The pictures are written by `make layout-png`.
 ### Feedback network
 
 The network is one drawn cell, tahr_fda_fb, of 27766 um2,
-from `signoff run signoff/tahr_fda_fb.toml` on the files of commit 25e9acc, which ended SIGNOFF PASS. DRC: no violation. LVS: 16 devices and 9 ports match; as the configuration's ports.
+from `signoff run signoff/tahr_fda_fb.toml` on the files of commit fbe791d, which ended SIGNOFF PASS. DRC: no violation. LVS: 16 devices and 9 ports match; as the configuration's ports.
 
 | figure | limit | min | typical | max | unit | tt_27c at 1.08 / 1.32 V | worst at | margin | source | status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -652,7 +661,7 @@ In power-down:
 
 The THD rows hold the model at the supply ends, where its cards are fitted. Between them the card
 is interpolated linearly in the supply, and there the model's THD is further off the
-transistors'. At 1.20 V, from `make nominal` on the files of commit 25e9acc (every bench of the rows at tt_27c and 1.20 V):
+transistors'. At 1.20 V, from `make nominal` on the files of commit fbe791d (every bench of the rows at tt_27c and 1.20 V):
 
 | point | transistor THD (dBc) | model THD (dBc) | difference (dB) |
 |---|---|---|---|
